@@ -1,0 +1,75 @@
+# ==============================================================================
+# Makefile : build, test and sign off dashpair-cells
+# ==============================================================================
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must hold $(PDK))
+endif
+
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
+KLAYOUT := klayout -zz
+
+CELLS   := cells/prims.tcl
+PRIMS   := pair_ref pair_min pair_max
+PACKAGE := $(wildcard tcl/dashpair/*.tcl tcl/dashpair/draw/*.tcl)
+BENCHES := pair
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+.PHONY: all layouts netlists benches png test tests signoff clean study-pair-source
+
+all: layouts netlists benches
+
+layouts: build/layouts.stamp
+netlists: $(PRIMS:%=build/netlist/%.spice)
+benches: $(BENCHES:%=build/benches/%.spice)
+png: build/png/pair_ref.png
+
+build/layouts.stamp: $(CELLS) $(PACKAGE) scripts/layout.tcl
+	@mkdir -p build
+	DASHPAIR_CELLS=$(CELLS) DASHPAIR_BUILD=build $(MAGIC) scripts/layout.tcl > build/layout.log 2>&1 \
+		|| { tail -n 20 build/layout.log; exit 1; }
+	@for cell in $(PRIMS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+	touch $@
+
+$(PRIMS:%=build/netlist/%.spice) &: $(CELLS) $(PACKAGE) scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $(CELLS) build/netlist
+
+# xschem exits 0 when a symbol is missing, so its netlist is searched for that.
+build/benches/%.spice: xschem/tb_%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	@mkdir -p build/benches $(HOME)/.xschem
+	$(XSCHEM) -o build/benches -N $*.spice $<
+	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
+
+build/png/%.png: build/layouts.stamp scripts/png.py
+	@mkdir -p build/png
+	$(KLAYOUT) -r scripts/png.py -rd gds=build/gds/$*.gds -rd png=$@ \
+		-rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
+
+# ------------------------------------------------------------------------------
+# Test and sign-off
+# ------------------------------------------------------------------------------
+test: tests signoff
+
+# Each stage prints its own time for .ci/run.
+tests: all
+	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
+		echo "stage time tests: $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: all
+	@start=$$(date +%s); signoff run signoff/prims.toml; status=$$?; \
+		echo "stage time signoff prims: $$(( $$(date +%s) - start )) s"; exit $$status
+
+clean:
+	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Studies outside CI
+# ------------------------------------------------------------------------------
+# pair_ref's offset at tt, 1.2 V, with and without its source wiring resistance
+study-pair-source: signoff
+	tclsh scripts/pair_source.tcl

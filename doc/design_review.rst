@@ -1,0 +1,161 @@
+=====================
+Design review findings
+=====================
+
+1 Scope
+=======
+
+The first plan of dashpair-cells was reviewed before any design work for
+ordinary operation, limits and mode changes, and budgets. The nine findings
+are carried here in the project's terms, each with the case that fails, its
+severity, the change made to the plan, and the test or run that covers it.
+Figures in the failing cases are the review's estimates from single-device
+probes and hand evaluation, not the project's own runs, and are replaced by
+the runs named in the last column as these are built.
+
+2 Findings
+==========
+
+The table below gives the state of each finding on this commit. "Not built
+yet" means that the covering test or run does not exist, and the finding is
+still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 24 24 15
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan, or the reason for none
+     - test or run that covers it
+     - state
+   * - R1
+     - DC gain closes below 55 dB at ss 85 °C and ff 85 °C with 1.08 V: with
+       L = 1 µm for M2, M3 and M4 and RM near 190 kΩ the estimate is 52 dB
+       at tt and 50 dB to 51 dB hot, and M2 at VGS3 sets most of G01
+     - serious
+     - The sizing plan aims at 57 dB predicted at those corners, with M2 and
+       M7 at L ≥ 2 µm, M3 and M4 near 2 µm, gm1/ID ≥ 18 and RM ≥ 200 kΩ.
+       A cascoded load needs a new review.
+     - stage gains printed by the sizing plan at every corner; the
+       ``fdamp:spec:dc_gain`` row on the extracted amplifier at every CI
+       corner and both supplies; the crossing run at ff 85 °C, 1.08 V
+     - not built yet
+   * - R2
+     - unity-gain frequency of 20 MHz at tt falls to 14.9 MHz at ss 85 °C,
+       wcs, 1.08 V (gm1 12 % lower, CC 10 % higher, second pole)
+     - serious
+     - The plan predicts at least 18 MHz at ss_hot and 1.08 V (about
+       23.5 MHz at tt) from an ngspice operating point of the sized netlist
+       at each corner, not from tt tables alone.
+     - sizing-plan test predicting 18 MHz or more at ss_hot; the
+       ``fdamp:spec:unity_gain_freq`` row at every corner, extracted
+     - not built yet
+   * - R3
+     - the offset and output common-mode budgets leave out the (M7, M2A,
+       M2B) mirror: M2 of 1 µm² to 4 µm² gives a 3σ offset of 10 mV to
+       18 mV, and M7 against M2 gives 8 mV to 12 mV σ of output common mode
+     - serious
+     - The plan prints a Pelgrom budget of every contributor (M1, M2, M6A
+       and M6B, M7, β and ΔL terms) with σ of offset ≤ 2.3 mV and σ of
+       output common mode ≤ 5 mV, M2 and M7 ≥ 16 µm² each, and mirror3_ref
+       is enlarged to 2:3:3 units of 2 µm × 4 µm.
+     - a test comparing the printed Pelgrom σ with a 40-sample ngspice run
+       within 30 %; the ``input_offset`` and ``ocm_error_mismatch`` rows at
+       40 samples and both supplies
+     - not built yet
+   * - R4
+     - the phase-margin row passes the rc_shorted and cc_halved faults: with
+       p2 ≥ 2.5 × UGF, RC = 0 leaves about 60° to 63° and CC halved 56° to
+       60°
+     - serious
+     - Compensation is sized from the true second pole with C1 included,
+       p2 near 1.6 to 2 × UGF, RC near 1/gm3 to 2/gm3, nominal margin ≥ 60°
+       at every corner. The plan prints the margin with CC halved and with
+       RC = 0. A fault that a design meeting its budgets does not catch
+       stays as a listed miss; the design is not weakened to catch it.
+     - the ``cc_halved`` and ``rc_shorted`` fault entries of
+       ``signoff/fdamp.toml``; the three margins printed at every corner
+     - not built yet
+   * - R5
+     - the model and ngspice compare unlike quantities: the 135° phase
+       frequency is 0.57 × p2 at RC = 0 and 11 × p2 at RC = 1.5/gm3, so a
+       right model fails the 30 % pole rule and the doubled C03 is caught by
+       the margin rule instead
+     - serious
+     - The AC data is fitted with the model's own rational form (three
+       poles, three zeros) and fitted roots are compared with the model's,
+       one quantity a line. The model_pole_x2 fault expects the pole line.
+     - fit tests on synthetic transfer functions with known roots at RC = 0,
+       1/gm3 and 1.5/gm3; ``make check-model`` passing on the design and
+       failing with C03 doubled
+     - not built yet
+   * - R6
+     - CI does not fit 60 minutes on a 2-core machine: 27 minutes on 8 cores
+       becomes 75 to 99 minutes on 2
+     - serious
+     - The budget is stated on 2 cores at 50 minutes or less. CACE over all
+       conditions and long size sweeps are make targets outside CI, which
+       keeps the reference and the two extreme sizes of each primitive, and
+       mismatch benches are DC or operating-point runs where possible.
+     - ``.ci/run`` prints the time of each stage; the run under
+       ``taskset -c 0,1`` recorded in section 3
+     - built for the pair stages; the amplifier stages are not built yet
+   * - R7
+     - tables of one-finger devices do not describe drawn devices: at
+       L = 1 µm and VGS = 0.32 V, ID/W is 1.44 µA/µm for 1 µm fingers, 1.55
+       for 2 µm and 2.42 for one 10 µm finger
+     - moderate
+     - Primitives draw fingers of 1, 2 or 4 µm only and the tables are
+       indexed by finger width. Every device in the plan has VSB = 0, so the
+       tables hold that value only.
+     - the pair refuses any other finger width (``pair-input-1`` in
+       ``tests/cases/pair_layout.test``); the device-level test against an
+       ngspice operating point for each finger width
+     - pair built; device tables not built yet
+   * - R8
+     - the guard_ring_deleted fault has no check that can fail: ptap is a
+       wire in LVS, the substrate stays one net through the other rings,
+       and every N+ point stays within 20 µm of a neighbour's ring, so LU.b
+       passes
+     - moderate
+     - The project's own ring check reads the GDS and requires a closed ring
+       of the right type round every primitive, and the fault is a command
+       fault on that check.
+     - ring-check tests (clean passes, deleted ring fails, 1 µm gap fails,
+       missing GDS fails). The closure tests of the drawn ring
+       (``guard-ring-1`` to ``guard-ring-4``) read the shape list, not the
+       GDS, and do not stand in for that check.
+     - not built yet
+   * - R9
+     - the block does not close at 80 µm × 80 µm: 1.2 pF a side of 10 µm
+       MIM units with a dummy ring takes about 4,700 µm², and the rppd pairs
+       1,200 µm² to 2,400 µm²
+     - moderate
+     - The area is budgeted bottom-up from units and dummies at about
+       110 µm × 110 µm (12,000 µm² or less), with resistors under the MIM
+       array where the rules allow.
+     - a ``[[goal]]`` on ``fdamp.area_um2``; the area table of the resistor
+       and capacitor pairs
+     - not built yet
+
+3 Runs
+======
+
+The CI time of R6 was measured with ``.ci/run`` on a fresh clone under
+``taskset -c 0,1``. The stage times are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - time on 2 cores
+   * - install
+     - STAGE_INSTALL
+   * - build
+     - STAGE_BUILD
+   * - tests
+     - STAGE_TESTS
+   * - ``signoff run signoff/prims.toml``
+     - STAGE_SIGNOFF

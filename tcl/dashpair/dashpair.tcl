@@ -1,0 +1,12 @@
+# ==============================================================================
+# dashpair.tcl : layout primitives and sizing for IHP SG13G2
+# ==============================================================================
+namespace eval dashpair {
+    variable root [file dirname [info script]]
+}
+
+foreach part {draw/common.tcl draw/guard.tcl draw/pair.tcl netlist.tcl cells.tcl sim.tcl} {
+    source [file join $dashpair::root $part]
+}
+
+package provide dashpair 0.1

@@ -1,0 +1,57 @@
+# ==============================================================================
+# netlist.tcl : SPICE subcircuits from the primitives' parameters
+# ==============================================================================
+namespace eval dashpair::netlist {
+    variable model
+    array set model {
+        nmos  sg13_lv_nmos
+        pmos  sg13_lv_pmos
+    }
+}
+
+proc dashpair::netlist::um {nm} {
+    return [format %gu [expr {$nm / 1000.0}]]
+}
+
+# ------------------------------------------------------------------------------
+# Primitives
+# ------------------------------------------------------------------------------
+proc dashpair::netlist::pair {params} {
+    variable model
+    set spec [dashpair::draw::pair_spec $params]
+    set device $model([dict get $spec type])
+    set fingers [dict get $spec fingers]
+    set w [dict get $spec w]
+    set l [um [dict get $spec l]]
+    set dummies [expr {2 * [dict get $spec dummies] * [dict get $spec rows]}]
+    if {[dict get $spec gates] eq "joined"} {
+        lassign {G G} ga gb
+    } else {
+        lassign {GA GB} ga gb
+    }
+    set lines [list ".subckt [dict get $spec name] [dict get $spec ports]"]
+    lappend lines "XA DA $ga S B $device w=[um [expr {$fingers * $w}]] l=$l ng=$fingers"
+    lappend lines "XB DB $gb S B $device w=[um [expr {$fingers * $w}]] l=$l ng=$fingers"
+    lappend lines "XDUMMY S S S B $device w=[um [expr {$dummies * $w}]] l=$l ng=$dummies"
+    lappend lines ".ends [dict get $spec name]"
+    return [join $lines \n]
+}
+
+proc dashpair::netlist::guard {params} {
+    dashpair::draw::guard $params
+    set name [dict get $params name]
+    return [join [list ".subckt $name B" ".ends $name"] \n]
+}
+
+# ------------------------------------------------------------------------------
+# Cell files
+# ------------------------------------------------------------------------------
+proc dashpair::netlist::write {cell path source} {
+    set text [dashpair::netlist::[dict get $cell primitive] [dict get $cell params]]
+    set name [dict get $cell params name]
+    set handle [open $path w]
+    puts $handle "* $name : written by tcl/dashpair/netlist.tcl from $source"
+    puts $handle $text
+    puts $handle ".end"
+    close $handle
+}

@@ -1,0 +1,85 @@
+# ==============================================================================
+# sim.tcl : run a bench in ngspice outside sign-off and read its figures
+# ==============================================================================
+namespace eval dashpair::sim {
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+# A bench from build/benches has no title of its own worth keeping and leaves
+# the cells and VDD to the caller, as sign-off does.
+proc dashpair::sim::deck {bench netlists params} {
+    set lines [split [string trimright $bench] \n]
+    set body [lrange $lines 1 end]
+    set head [list "* [file tail [lindex $lines 0]] run outside sign-off"]
+    dict for {name value} $params {
+        lappend head ".param $name=$value"
+    }
+    foreach path $netlists {
+        lappend head ".include [file normalize $path]"
+    }
+    set kept {}
+    foreach line $body {
+        if {[string tolower [string trim $line]] eq ".end"} continue
+        lappend kept $line
+    }
+    return [join [concat $head $kept [list .end]] \n]
+}
+
+proc dashpair::sim::run {deck folder} {
+    global env
+    if {[auto_execok ngspice] eq ""} {
+        error "sim: ngspice is not on the PATH"
+    }
+    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file exists $init]} {
+        error "sim: the kit's .spiceinit is missing ($init)"
+    }
+    file mkdir $folder
+    file copy -force $init [file join $folder .spiceinit]
+    set handle [open [file join $folder deck.spice] w]
+    puts $handle $deck
+    close $handle
+
+    set saved [array get env]
+    set env(PDK) ihp-sg13g2
+    set env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.spice 2>@1} output options]
+    cd $here
+    array unset env
+    array set env $saved
+    set handle [open [file join $folder run.log] w]
+    puts $handle $output
+    close $handle
+    if {$failed && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
+        error "sim: ngspice failed in $folder: [lindex [split $output \n] end]"
+    }
+    return $output
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+# A figure must be printed exactly once, as "name = number".
+proc dashpair::sim::figure {output name} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(.*?)\\s*$" $line -> value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] == 0} {
+        error "sim: figure $name was not printed"
+    }
+    if {[llength $found] > 1} {
+        error "sim: figure $name was printed [llength $found] times"
+    }
+    set value [lindex $found 0]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "sim: figure $name is not a number: '$value'"
+    }
+    return $value
+}
