@@ -152,10 +152,10 @@ The CI time of R6 was measured with ``.ci/run`` on a fresh clone under
    * - stage
      - time on 2 cores
    * - install
-     - STAGE_INSTALL
+     - 0 s
    * - build
-     - STAGE_BUILD
+     - 1 s
    * - tests
-     - STAGE_TESTS
+     - 2 s
    * - ``signoff run signoff/prims.toml``
-     - STAGE_SIGNOFF
+     - 11 s

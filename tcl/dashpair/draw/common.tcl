@@ -110,6 +110,24 @@ proc dashpair::draw::centred {layer cx cy width height} {
     return [rect $layer [expr {$cx - $hw}] [expr {$cy - $hh}] [expr {$cx + $width - $hw}] [expr {$cy + $height - $hh}]]
 }
 
+# Wires are given by their centre line and width.
+proc dashpair::draw::hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2}]
+    return [rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $width - $half}]]
+}
+
+proc dashpair::draw::vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2}]
+    return [rect $layer [expr {$x - $half}] $y1 [expr {$x + $width - $half}] $y2]
+}
+
+proc dashpair::draw::label {text layer x y} {
+    if {$layer ni {metal1 metal2 metal3 metal4 metal5}} {
+        error "label $text: ports are labelled on metal, not on $layer"
+    }
+    return [list $text $layer $x $y]
+}
+
 proc dashpair::draw::bbox {shapes {layers {}}} {
     set box {}
     foreach shape $shapes {

@@ -57,7 +57,7 @@ proc dashpair::draw::ring_label {box width} {
     variable rule
     lassign $box x1 y1 x2 y2
     set clear [expr {($width - $rule(cont)) / 4}]
-    return [list B metal1 [expr {($x1 + $x2) / 2}] [expr {$y1 - $width + $clear}]]
+    return [label B metal1 [expr {($x1 + $x2) / 2}] [expr {$y1 - $width + $clear}]]
 }
 
 proc dashpair::draw::ring_check {primitive kind box width pitch} {

@@ -129,7 +129,6 @@ proc dashpair::draw::pair_row {spec units first} {
     set bar_hi [expr {-$size(bar_gap)}]
     set bar_lo [expr {$bar_hi - $size(bar)}]
     set pc_y [expr {($bar_hi + $bar_lo) / 2}]
-    set half_strip [expr {$size(m1_strip) / 2}]
 
     set shapes [list [rect $diffusion $left 0 $right $w]]
 
@@ -172,12 +171,11 @@ proc dashpair::draw::pair_row {spec units first} {
             set gx2 [expr {$cx + $size(strip) / 2 + $l}]
             lappend shapes [rect poly $gx1 $bar_lo $gx2 $bar_hi]
             lappend shapes {*}[poly_contact $cx $pc_y]
-            lappend shapes [rect metal1 [expr {$cx - $half_strip}] $gate_bottom [expr {$cx + $half_strip}] \
-                [expr {$pc_y + $rule(cont) / 2 + $rule(m1_end)}]]
+            lappend shapes [vwire metal1 $cx $gate_bottom [expr {$pc_y + $rule(cont) / 2 + $rule(m1_end)}] $size(m1_strip)]
             lappend shapes [via via1 $cx $gy]
             dict lappend tracks [expr {$joined ? "G" : "G$device"}] $gy $cx
         }
-        lappend shapes [rect metal1 [expr {$cx - $half_strip}] $bottom [expr {$cx + $half_strip}] $top]
+        lappend shapes [vwire metal1 $cx $bottom $top $size(m1_strip)]
         incr n
     }
 
@@ -235,8 +233,7 @@ proc dashpair::draw::pair {params} {
             set x1 [expr {$left - $reach}]
             set x2 [expr {$right + $reach}]
             foreach sx [list [expr {$left - $reach + $half_track}] [expr {$right + $reach - $half_track}]] {
-                lappend shapes [rect metal3 [expr {$sx - $half_track}] [expr {[lindex $ys 0] - $half_track}] \
-                    [expr {$sx + $half_track}] [expr {[lindex $ys end] + $half_track}]]
+                lappend shapes [vwire metal3 $sx [expr {[lindex $ys 0] - $half_track}] [expr {[lindex $ys end] + $half_track}] $size(track)]
                 foreach y $ys {
                     lappend shapes [via via2 $sx $y]
                 }
@@ -248,16 +245,16 @@ proc dashpair::draw::pair {params} {
         }
         if {$net ne "S"} {
             foreach y $ys {
-                lappend shapes [rect metal2 $x1 [expr {$y - $half_track}] $x2 [expr {$y + $half_track}]]
+                lappend shapes [hwire metal2 $x1 $x2 $y $size(track)]
             }
         } elseif {[llength $rows] == 2} {
             foreach y $ys {
-                lappend shapes [rect metal2 $x1 [expr {$y - $half_track}] $left [expr {$y + $half_track}]]
-                lappend shapes [rect metal2 $right [expr {$y - $half_track}] $x2 [expr {$y + $half_track}]]
+                lappend shapes [hwire metal2 $x1 $left $y $size(track)]
+                lappend shapes [hwire metal2 $right $x2 $y $size(track)]
             }
         }
         set ly [expr {$net eq "S" ? [dict get $row label_y] : [lindex $ys 0]}]
-        lappend labels [list $net metal2 0 $ly]
+        lappend labels [label $net metal2 0 $ly]
     }
     return [dict merge [pair_finish $spec $shapes $labels] [dict create fingers $fingers]]
 }
