@@ -144,7 +144,9 @@ still open.
 ======
 
 The CI time of R6 was measured with ``.ci/run`` on a fresh clone under
-``taskset -c 0,1``. The stage times are given in the table below.
+``taskset -c 0,1``, twice, at the commits that add the wire helpers and
+the one before. The stage times of both runs are given in the table below;
+the whole run took 9 s to 14 s.
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +156,8 @@ The CI time of R6 was measured with ``.ci/run`` on a fresh clone under
    * - install
      - 0 s
    * - build
-     - 1 s
+     - 0 s to 1 s
    * - tests
-     - 2 s
+     - 1 s to 2 s
    * - ``signoff run signoff/prims.toml``
-     - 11 s
+     - 7 s to 11 s
