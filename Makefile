@@ -13,21 +13,22 @@ XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xsche
 KLAYOUT := klayout -zz
 
 CELLS   := cells/prims.tcl
-PRIMS   := pair_ref pair_min pair_max
+PRIMS   := pair_ref pair_min pair_max mirror2_ref mirror2_min mirror2_max mirror3_ref mirror3_min mirror3_max
 PACKAGE := $(wildcard tcl/dashpair/*.tcl tcl/dashpair/draw/*.tcl)
-BENCHES := pair
+REFS    := pair_ref mirror2_ref mirror3_ref
+BENCHES := pair mirror2 mirror3
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png test tests signoff clean study-pair-source
+.PHONY: all layouts netlists benches png test tests signoff clean study-wiring
 
 all: layouts netlists benches
 
 layouts: build/layouts.stamp
 netlists: $(PRIMS:%=build/netlist/%.spice)
 benches: $(BENCHES:%=build/benches/%.spice)
-png: build/png/pair_ref.png
+png: $(REFS:%=build/png/%.png)
 
 build/layouts.stamp: $(CELLS) $(PACKAGE) scripts/layout.tcl
 	@mkdir -p build
@@ -70,6 +71,9 @@ clean:
 # ------------------------------------------------------------------------------
 # Studies outside CI
 # ------------------------------------------------------------------------------
-# pair_ref's offset at tt, 1.2 V, with and without its source wiring resistance
-study-pair-source: signoff
-	tclsh scripts/pair_source.tcl
+# Each reference cell's bench figure at tt, 1.2 V, as extracted and with the
+# wiring of chosen ports set to 1 mOhm
+study-wiring: signoff
+	tclsh scripts/wiring_study.tcl pair_ref pair vos_uv S
+	tclsh scripts/wiring_study.tcl mirror2_ref mirror2 ratio_err_pct S G D1,D2 S,G,D1,D2
+	tclsh scripts/wiring_study.tcl mirror3_ref mirror3 ratio_err_pct S G D2,D3 S,G,D2,D3

@@ -35,3 +35,72 @@ cell pair_max pair {
     dummies   2
     gates     joined
 }
+
+# ------------------------------------------------------------------------------
+# Two-device mirror
+# ------------------------------------------------------------------------------
+cell mirror2_ref mirror2 {
+    type      pmos
+    w         2
+    l         1
+    units     {4 4}
+    rows      1
+    dummies   2
+    diode     0
+}
+
+cell mirror2_min mirror2 {
+    type      nmos
+    w         1
+    l         0.13
+    units     {1 2}
+    rows      1
+    dummies   1
+    diode     1
+}
+
+cell mirror2_max mirror2 {
+    type      pmos
+    w         4
+    l         10
+    units     {4 4}
+    rows      2
+    dummies   2
+    diode     1
+}
+
+# ------------------------------------------------------------------------------
+# Three-device mirror
+# ------------------------------------------------------------------------------
+cell mirror3_ref mirror3 {
+    type      nmos
+    w         2
+    l         4
+    units     {2 3 3}
+    rows      3
+    dummies   2
+    diode     1
+    gates     common
+}
+
+cell mirror3_min mirror3 {
+    type      pmos
+    w         1
+    l         0.13
+    units     {4 2 2}
+    rows      1
+    dummies   1
+    diode     0
+    gates     separate
+}
+
+cell mirror3_max mirror3 {
+    type      nmos
+    w         4
+    l         6
+    units     {4 6 6}
+    rows      2
+    dummies   2
+    diode     1
+    gates     common
+}

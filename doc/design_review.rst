@@ -63,8 +63,12 @@ still open.
        is enlarged to 2:3:3 units of 2 µm × 4 µm.
      - a test comparing the printed Pelgrom σ with a 40-sample ngspice run
        within 30 %; the ``input_offset`` and ``ocm_error_mismatch`` rows at
-       40 samples and both supplies
-     - not built yet
+       40 samples and both supplies. The enlarged mirror3_ref (2:3:3 units
+       of 2 µm × 4 µm, 32 µm² of gate for M7 and 48 µm² for each M2) is
+       drawn and passes drc, lvs, pex and ``mirror3_ratio_error`` in
+       ``signoff run signoff/prims.toml``.
+     - mirror sizing built and signed off; Pelgrom budget and 40-sample
+       test not built yet
    * - R4
      - the phase-margin row passes the rc_shorted and cc_halved faults: with
        p2 ≥ 2.5 × UGF, RC = 0 leaves about 60° to 63° and CC halved 56° to
@@ -110,10 +114,12 @@ still open.
      - Primitives draw fingers of 1, 2 or 4 µm only and the tables are
        indexed by finger width. Every device in the plan has VSB = 0, so the
        tables hold that value only.
-     - the pair refuses any other finger width (``pair-input-1`` in
-       ``tests/cases/pair_layout.test``); the device-level test against an
-       ngspice operating point for each finger width
-     - pair built; device tables not built yet
+     - the pair and both mirrors refuse any other finger width
+       (``pair-input-1`` in ``tests/cases/pair_layout.test``,
+       ``mirror-input-1`` in ``tests/cases/mirror_layout.test``); the
+       device-level test against an ngspice operating point for each finger
+       width
+     - pair and mirrors built; device tables not built yet
    * - R8
      - the guard_ring_deleted fault has no check that can fail: ptap is a
        wire in LVS, the substrate stays one net through the other rings,

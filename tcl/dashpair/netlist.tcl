@@ -37,6 +37,37 @@ proc dashpair::netlist::pair {params} {
     return [join $lines \n]
 }
 
+# A unit is two fingers, and the dummy units that the placement leaves join
+# the end dummies on the source.
+proc dashpair::netlist::mirror {primitive params} {
+    variable model
+    set spec [dashpair::draw::mirror_spec $primitive $params]
+    set device $model([dict get $spec type])
+    set w [dict get $spec w]
+    set l [um [dict get $spec l]]
+    set grid [dashpair::draw::centroid_grid $primitive [dict get $spec devices] [dict get $spec units] [dict get $spec rows]]
+    set spare [llength [lsearch -all -exact [concat {*}$grid] dummy]]
+    set dummies [expr {2 * [dict get $spec dummies] * [dict get $spec rows] + 2 * $spare}]
+    set lines [list ".subckt [dict get $spec name] [dict get $spec ports]"]
+    foreach name [dict get $spec devices] units [dict get $spec units] {
+        set fingers [expr {2 * $units}]
+        set drain [dict get $spec drain_net $name]
+        set gate [dict get $spec gate_net $name]
+        lappend lines "X$name $drain $gate S B $device w=[um [expr {$fingers * $w}]] l=$l ng=$fingers"
+    }
+    lappend lines "XDUMMY S S S B $device w=[um [expr {$dummies * $w}]] l=$l ng=$dummies"
+    lappend lines ".ends [dict get $spec name]"
+    return [join $lines \n]
+}
+
+proc dashpair::netlist::mirror2 {params} {
+    return [mirror mirror2 $params]
+}
+
+proc dashpair::netlist::mirror3 {params} {
+    return [mirror mirror3 $params]
+}
+
 proc dashpair::netlist::guard {params} {
     dashpair::draw::guard $params
     set name [dict get $params name]

@@ -83,3 +83,28 @@ proc dashpair::sim::figure {output name} {
     }
     return $value
 }
+
+# ------------------------------------------------------------------------------
+# Wiring studies
+# ------------------------------------------------------------------------------
+# Sets every extracted wiring resistor (Rw) with an end on one of the ports'
+# nets to 1 mOhm. A net is on port P when it is P or an extracted node P__...
+# Returns the new lines and the number of resistors changed.
+proc dashpair::sim::short_wiring {lines ports} {
+    set count 0
+    set result {}
+    foreach line $lines {
+        if {[regexp {^(Rw\d+) (\S+) (\S+) \S+$} $line -> name a b]} {
+            foreach net [list $a $b] {
+                regsub {__.*$} $net {} port
+                if {[lsearch -exact $ports $port] >= 0} {
+                    set line "$name $a $b 1e-3"
+                    incr count
+                    break
+                }
+            }
+        }
+        lappend result $line
+    }
+    return [list $result $count]
+}

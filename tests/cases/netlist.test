@@ -28,6 +28,42 @@ test netlist-pair-3 {the layout and the netlist refuse the same bad input} -body
     list [catch {dashpair::netlist::pair $bad}] [catch {dashpair::draw::pair $bad}]
 } -result {1 1}
 
+test netlist-mirror-1 {mirror2_ref: two devices of 8 fingers on one gate, and the end dummies} -body {
+    dashpair::netlist::mirror2 [dict get $cells mirror2_ref params]
+} -result {.subckt mirror2_ref D1 D2 G S B
+X1 D1 G S B sg13_lv_pmos w=16u l=1u ng=8
+X2 D2 G S B sg13_lv_pmos w=16u l=1u ng=8
+XDUMMY S S S B sg13_lv_pmos w=8u l=1u ng=4
+.ends mirror2_ref}
+
+test netlist-mirror-2 {mirror3_ref: the diode drains on G, and the spare centre unit joins the dummies} -body {
+    dashpair::netlist::mirror3 [dict get $cells mirror3_ref params]
+} -result {.subckt mirror3_ref D2 D3 G S B
+X1 G G S B sg13_lv_nmos w=8u l=4u ng=4
+X2 D2 G S B sg13_lv_nmos w=12u l=4u ng=6
+X3 D3 G S B sg13_lv_nmos w=12u l=4u ng=6
+XDUMMY S S S B sg13_lv_nmos w=28u l=4u ng=14
+.ends mirror3_ref}
+
+test netlist-mirror-3 {a separate gate gives the first device its own port G1} -body {
+    dashpair::netlist::mirror3 [dict get $cells mirror3_min params]
+} -result {.subckt mirror3_min D1 D2 D3 G G1 S B
+X1 D1 G1 S B sg13_lv_pmos w=8u l=0.13u ng=8
+X2 D2 G S B sg13_lv_pmos w=4u l=0.13u ng=4
+X3 D3 G S B sg13_lv_pmos w=4u l=0.13u ng=4
+XDUMMY S S S B sg13_lv_pmos w=2u l=0.13u ng=2
+.ends mirror3_min}
+
+test netlist-mirror-4 {the netlist's dummy fingers are the ones drawn} -body {
+    lmap name {mirror2_ref mirror2_min mirror2_max mirror3_ref mirror3_min mirror3_max} {
+        set cell [dict get $cells $name]
+        set text [dashpair::netlist::[dict get $cell primitive] [dict get $cell params]]
+        regexp -line {^XDUMMY .* ng=(\d+)$} $text -> listed
+        set drawn [llength [lsearch -all -index 0 -exact [dict get [dashpair::cells::layout $cell] fingers] dummy]]
+        expr {$listed == $drawn}
+    }
+} -result {1 1 1 1 1 1}
+
 test netlist-cells-1 {a cell file naming an unknown primitive fails} -body {
     set path [makeFile {cell odd spiral {turns 3}} odd_cells.tcl]
     catch {dashpair::cells::load $path} message

@@ -36,4 +36,14 @@ test sim-run-1 {a failing ngspice run is reported} -body {
     string match "sim: ngspice failed*" $message
 } -result 1
 
+test sim-wiring-1 {wiring on a port and its extracted nodes is set to 1 mOhm, other wiring kept} -body {
+    set lines {"Rw0 S S__label1xn2 12.5" "Rw1 SX G 3.0" "Rw2 G__label3xn1 S 7" "Rw3 D1 D1__a 2" "M1 D1 G S B x"}
+    dashpair::sim::short_wiring $lines S
+} -result {{{Rw0 S S__label1xn2 1e-3} {Rw1 SX G 3.0} {Rw2 G__label3xn1 S 1e-3} {Rw3 D1 D1__a 2} {M1 D1 G S B x}} 2}
+
+test sim-wiring-2 {a group of ports changes each once, and a port with no wiring counts none} -body {
+    set lines {"Rw0 D2 D3__n 5" "Rw1 D2__n D2 5" "Rw2 G G__n 5"}
+    list [lindex [dashpair::sim::short_wiring $lines {D2 D3}] 1] [lindex [dashpair::sim::short_wiring $lines B] 1]
+} -result {2 0}
+
 cleanupTests

@@ -2,7 +2,7 @@
 
 dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It will also size and draw `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied.
 
-The common-centroid pair and its guard ring are built so far. The mirrors, the resistor and capacitor pairs, the sizing levels and the amplifier are listed in `signoff/pending` until they exist.
+The common-centroid pair, the two- and three-device mirrors and their guard rings are built so far. The resistor and capacitor pairs, the sizing levels and the amplifier are listed in `signoff/pending` until they exist.
 
 ## 1 Commands
 
@@ -13,7 +13,7 @@ Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `i
 | `make` | draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
 | `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`) and `signoff run signoff/prims.toml` |
 
-`make png` draws `build/png/pair_ref.png` with `klayout -zz`. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
+`make png` draws a picture of each reference cell (`pair_ref`, `mirror2_ref`, `mirror3_ref`) into `build/png` with `klayout -zz`. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
 
 ## 2 Tools
 
@@ -54,18 +54,80 @@ The cells signed off in `signoff/prims.toml` are these three.
 | `pair_min` | nmos, 4 fingers a side of 1 µm × 0.13 µm, one row, 1 dummy a row end |
 | `pair_max` | nmos, 8 fingers a side of 4 µm × 2 µm, two rows, joined gates |
 
-The pair bench (`xschem/tb_pair.sch`) holds both drains at VDD/2 and the source at VDD, sweeps the common gate, and prints `vos_uv`, the gate voltage difference at which each side carries 10 µA. In `signoff run signoff/prims.toml` on the extracted `pair_ref`, `vos_uv` lies between 11.4 µV and 11.6 µV over the five corners at 1.08 V and 1.2 V, against a limit of ±100 µV. The residue comes from the source strips. The outer A fingers share their strips with dummies that carry no current, so A sees less source resistance than B. `make study-pair-source` runs the bench at tt and 1.2 V on the extracted netlist as it is (11.5 µV) and with every resistor on the source net set to 1 mΩ (0 µV).
+The pair bench (`xschem/tb_pair.sch`) holds both drains at VDD/2 and the source at VDD, sweeps the common gate, and prints `vos_uv`, the gate voltage difference at which each side carries 10 µA. In `signoff run signoff/prims.toml` on the extracted `pair_ref`, `vos_uv` lies between 11.4 µV and 11.6 µV over the five corners at 1.08 V and 1.2 V, against a limit of ±100 µV. The residue comes from the source strips. The outer A fingers share their strips with dummies that carry no current, so A sees less source resistance than B. Section 5 gives the wiring study that shows it.
 
-## 4 Repository
+## 4 Mirror primitives
+
+`mirror2` holds two devices and `mirror3` three, all sg13_lv_nmos or all sg13_lv_pmos with a common source. Each device is a number of units, a unit being two fingers round one drain, as in the pair. The units are placed on a grid of rows by columns so that every device's units sum to zero about the grid's centre, which is an exact common centroid in both directions. Cells pair off with their images through the centre. A device of even count fills whole pairs, one odd device may take the centre cell, and two odd devices share three pairs, one taking three cells whose positions sum to zero and the other their images. Cells left over become dummy units tied to the source and are placed outermost. Counts with no exact placement are refused with the reason: an odd count in an even number of rows, or two devices of a single unit, since only one unit can take the centre. The ratio 2:1:1 of the (M6C, M6A, M6B) group is therefore drawn as 4:2:2 units or a multiple, as in `mirror3_min`. Every row also ends in dummy fingers. Rows are drawn as in the pair, every second row flipped, and from three rows on the rows sit on an even pitch so that a device's centroid follows from its row indices alone. The drain and gate track orders turn by one place a row, so that over the rows each device's track takes each slot in turn. Metal3 straps at both ends join the rows of each net. The guard ring is the pair's.
+
+The parameters are given in the table below.
+
+| parameter | values | default |
+|---|---|---|
+| `type` | `nmos`, `pmos` | |
+| `w` | finger width, 1, 2 or 4 µm | |
+| `l` | gate length, 0.13 µm to 10 µm on the 5 nm grid | |
+| `units` | units of each device, first device first: two counts for `mirror2`, three for `mirror3` | |
+| `rows` | 1 to 6 | 1 |
+| `dummies` | dummy fingers at each row end, 1 or more | 2 |
+| `diode` | 1 ties the first device's drain to its gate | 0 |
+| `gates` | `mirror3` only: `common`, or `separate` for a gate of the first device of its own | `common` |
+| `ring_width`, `ring_pitch` | guard ring width and contact pitch, µm | 0.36, 0.34 |
+
+The ports are listed below. Every port is labelled on metal in the top cell.
+
+| port | net |
+|---|---|
+| `D1`, `D2`, `D3` | drains of the devices (Metal2); `D1` is left out with `diode` 1 |
+| `G` | common gate (Metal2) |
+| `G1` | gate of the first device with `gates separate` (Metal2); with `diode` 1 the first drain joins it |
+| `S` | common source (Metal2 bus) |
+| `B` | guard ring, which is the substrate or the n-well (Metal1) |
+
+The cells signed off in `signoff/prims.toml` are these six. The grid gives the device of each unit, one list a row, with 0 for a dummy unit.
+
+| cell | size | grid |
+|---|---|---|
+| `mirror2_ref` | pmos, 4:4 units of 2 µm × 1 µm, one row, 2 dummies a row end | 1 2 1 2 2 1 2 1 |
+| `mirror2_min` | nmos, 1:2 units of 1 µm × 0.13 µm, diode, 1 dummy a row end | 2 1 2 |
+| `mirror2_max` | pmos, 4:4 units of 4 µm × 10 µm, two rows, diode | 1 2 1 2 / 2 1 2 1 |
+| `mirror3_ref` | nmos, 2:3:3 units of 2 µm × 4 µm, three rows, diode, common gate | 2 3 1 / 3 0 2 / 1 2 3 |
+| `mirror3_min` | pmos, 4:2:2 units of 1 µm × 0.13 µm, one row, separate gate, 1 dummy a row end | 1 2 3 1 1 3 2 1 |
+| `mirror3_max` | nmos, 4:6:6 units of 4 µm × 6 µm, two rows, diode, common gate | 1 2 3 2 3 1 2 3 / 3 2 1 3 2 3 2 1 |
+
+The mirror2 bench (`xschem/tb_mirror2.sch`) holds source and ring at VDD and both drains at VDD/2, finds the gate voltage at which D1 carries 20 µA, and prints `ratio_err_pct`, the error of I(D2)/I(D1) against the drawn unit ratio. The mirror3 bench (`xschem/tb_mirror3.sch`) feeds 10 µA into the diode, moves D2 and D3 to the diode's voltage, and prints the error of each output against the drawn ratio 3:2; `ratio_err_pct` is the one of larger magnitude, with its sign. The benches' measurement code is tested in `tests/cases/mirror_bench.test` on copies of the benches: planted errors of both signs are read back, unequal errors on the two outputs in both orders give the worse one, a second simulation (a plain operating point at the gate the mirror2 bench finds, and the mirror3 drains slaved to the diode by controlled sources) gives the same figure, and an open output or a missing bench fails.
+
+The figures below are from `signoff run signoff/prims.toml -v` on the extracted reference cells at the five corners and at 1.08 V and 1.2 V, against limits of ±0.5 %.
+
+| row | worst | at | range of the 10 values |
+|---|---|---|---|
+| `mirror2_ratio_error` | −0.0056 % | ff_cold, 1.2 V | −0.0056 % to −0.0043 % |
+| `mirror3_ratio_error` | −0.056 % | ff_cold, 1.08 V | −0.056 % to −0.037 % |
+
+Mismatch is not simulated in these rows, so the figures are the systematic error of the drawn and extracted cell only. The random part for the amplifier's (M7, M2A, M2B) group comes with the sizing plan's Pelgrom budget, which is not built yet.
+
+## 5 Wiring study
+
+`make study-wiring` runs each reference cell's bench at tt and 1.2 V on the extracted netlist as it is, and on copies in which every wiring resistor with an end on the named ports' nets is set to 1 mΩ. It prints the table below; the figures are those of its run on this commit.
+
+| cell | figure | as extracted | S wiring | G wiring | drain wiring | all four |
+|---|---|---|---|---|---|---|
+| `pair_ref` | `vos_uv` | 11.5 | 0 | | | |
+| `mirror2_ref` | `ratio_err_pct` | −0.0049 | 0.00005 | −0.0049 | −0.0049 | 0.00001 |
+| `mirror3_ref` | `ratio_err_pct` | −0.045 | −0.013 | −0.037 | −0.040 | −0.0008 |
+
+In the pair and in `mirror2_ref` the residue is the source wiring's. In `mirror3_ref` the source wiring gives most of it and the gate wiring the rest; the reference current reaches the diode's drains through the gate net, so that net carries current there. With every net's wiring shorted the error falls to the schematic's −0.0008 %.
+
+## 6 Repository
 
 The folders follow the flow.
 
 | folder | contents |
 |---|---|
-| `tcl/dashpair/` | the Tcl package: netlist writer, cell list, ngspice runner |
-| `tcl/dashpair/draw/` | drawing procedures, one file a primitive, and the Magic painter |
+| `tcl/dashpair/` | the Tcl package: netlist writer, cell list, ngspice runner and wiring-study helper |
+| `tcl/dashpair/draw/` | drawing procedures, one file a primitive, the rows, straps and common-centroid placement they share (`array.tcl`), and the Magic painter |
 | `cells/` | the parameter dictionaries of the signed-off cells |
-| `scripts/` | the Magic, netlist and picture scripts that `make` calls |
+| `scripts/` | the Magic, netlist, picture and wiring-study scripts that `make` calls |
 | `xschem/` | symbols and testbenches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | the design review table |
