@@ -150,20 +150,27 @@ still open.
 ======
 
 The CI time of R6 was measured with ``.ci/run`` on a fresh clone under
-``taskset -c 0,1``, twice, at the commits that add the wire helpers and
-the one before. The stage times of both runs are given in the table below;
-the whole run took 9 s to 14 s.
+``taskset -c 0,1`` at the commit that adds the mirrors, with nine cells and
+three benches in ``signoff/prims.toml``, and once more on all eight cores of
+this machine. The stage times are given in the table below; the whole run
+took 28 s on two cores and 14 s on eight. The earlier runs at the pair's
+commits took 9 s to 14 s on two cores.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - time on 2 cores
+     - two cores
+     - eight cores
    * - install
      - 0 s
+     - 0 s
    * - build
-     - 0 s to 1 s
+     - 1 s
+     - 0 s
    * - tests
-     - 1 s to 2 s
+     - 10 s
+     - 8 s
    * - ``signoff run signoff/prims.toml``
-     - 7 s to 11 s
+     - 17 s
+     - 6 s
