@@ -13,10 +13,11 @@ XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xsche
 KLAYOUT := klayout -zz
 
 CELLS   := cells/prims.tcl
-PRIMS   := pair_ref pair_min pair_max mirror2_ref mirror2_min mirror2_max mirror3_ref mirror3_min mirror3_max
+PRIMS   := pair_ref pair_min pair_max mirror2_ref mirror2_min mirror2_max mirror3_ref mirror3_min mirror3_max \
+           rpair_ref rpair_min rpair_max
 PACKAGE := $(wildcard tcl/dashpair/*.tcl tcl/dashpair/draw/*.tcl)
-REFS    := pair_ref mirror2_ref mirror3_ref
-BENCHES := pair mirror2 mirror3
+REFS    := pair_ref mirror2_ref mirror3_ref rpair_ref
+BENCHES := pair mirror2 mirror3 rpair
 
 # ------------------------------------------------------------------------------
 # Build
@@ -30,11 +31,13 @@ netlists: $(PRIMS:%=build/netlist/%.spice)
 benches: $(BENCHES:%=build/benches/%.spice)
 png: $(REFS:%=build/png/%.png)
 
-build/layouts.stamp: $(CELLS) $(PACKAGE) scripts/layout.tcl
+# Magic leaves EXTBlock out of an rppd's GDS, so KLayout adds it.
+build/layouts.stamp: $(CELLS) $(PACKAGE) scripts/layout.tcl scripts/extblock.py
 	@mkdir -p build
 	DASHPAIR_CELLS=$(CELLS) DASHPAIR_BUILD=build $(MAGIC) scripts/layout.tcl > build/layout.log 2>&1 \
 		|| { tail -n 20 build/layout.log; exit 1; }
 	@for cell in $(PRIMS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+	$(KLAYOUT) -r scripts/extblock.py -rd gds="$(PRIMS:%=build/gds/%.gds)"
 	touch $@
 
 $(PRIMS:%=build/netlist/%.spice) &: $(CELLS) $(PACKAGE) scripts/netlist.tcl
@@ -77,3 +80,4 @@ study-wiring: signoff
 	tclsh scripts/wiring_study.tcl pair_ref pair vos_uv S
 	tclsh scripts/wiring_study.tcl mirror2_ref mirror2 ratio_err_pct S G D1,D2 S,G,D1,D2
 	tclsh scripts/wiring_study.tcl mirror3_ref mirror3 ratio_err_pct S G D2,D3 S,G,D2,D3
+	tclsh scripts/wiring_study.tcl rpair_ref rpair ratio_err_pct A1,A2 B1,B2 '*'

@@ -104,3 +104,28 @@ cell mirror3_max mirror3 {
     diode     1
     gates     common
 }
+
+# ------------------------------------------------------------------------------
+# Resistor pair
+# ------------------------------------------------------------------------------
+cell rpair_ref rpair {
+    w         0.5
+    l         5
+    segments  {8 8}
+    dummies   1
+}
+
+cell rpair_min rpair {
+    w         0.5
+    l         0.5
+    segments  {2 2}
+    parallel  {1 2}
+    dummies   1
+}
+
+cell rpair_max rpair {
+    w         1
+    l         20
+    segments  {24 24}
+    dummies   2
+}

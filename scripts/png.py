@@ -10,7 +10,9 @@ gds = globals().get("gds")
 png = globals().get("png")
 lyp = globals().get("lyp")
 if not gds or not png:
-    sys.exit("png.py: give -rd gds=FILE -rd png=FILE")
+    # KLayout turns sys.exit("text") into status 0
+    sys.stderr.write("png.py: give -rd gds=FILE -rd png=FILE\n")
+    sys.exit(1)
 
 view = pya.LayoutView()
 view.load_layout(gds, False)

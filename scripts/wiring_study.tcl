@@ -2,9 +2,10 @@
 # wiring_study.tcl : bench figure with chosen nets' wiring set near zero
 # ==============================================================================
 # Usage: tclsh scripts/wiring_study.tcl CELL BENCH FIGURE GROUP...
-# Each GROUP is a comma-separated list of ports, such as S or D2,D3. For each
-# group, every extracted wiring resistor with an end on one of its ports' nets
-# is set to 1 mOhm, and the bench runs at tt and 1.2 V on that copy.
+# Each GROUP is a comma-separated list of ports, such as S or D2,D3, or * for
+# every net. For each group, every extracted wiring resistor with an end on
+# one of its ports' nets is set to 1 mOhm, and the bench runs at tt and 1.2 V
+# on that copy.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require dashpair

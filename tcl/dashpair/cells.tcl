@@ -10,7 +10,7 @@ proc dashpair::cells::cell {name primitive params} {
     if {[dict exists $known $name]} {
         error "cell $name is defined twice"
     }
-    if {$primitive ni {pair mirror2 mirror3 guard}} {
+    if {$primitive ni {pair mirror2 mirror3 rpair cpair guard}} {
         error "cell $name: unknown primitive '$primitive'"
     }
     dict set known $name [dict create primitive $primitive params [dict merge $params [dict create name $name]]]

@@ -68,6 +68,29 @@ proc dashpair::netlist::mirror3 {params} {
     return [mirror mirror3 $params]
 }
 
+# One rppd a segment, in the order of the drawing, with the dummies on the ring.
+proc dashpair::netlist::rpair {params} {
+    set layout [dashpair::draw::rpair $params]
+    set spec [dict get $layout spec]
+    set size "w=[um [dict get $spec w]] l=[um [dict get $spec l]]"
+    set ends [dict create \
+        A [dashpair::draw::rpair_nets A {*}[lmap key {segments parallel} {lindex [dict get $spec $key] 0}]] \
+        B [dashpair::draw::rpair_nets B {*}[lmap key {segments parallel} {lindex [dict get $spec $key] 1}]]]
+    set taken [dict create A 0 B 0 dummy 0]
+    set lines [list ".subckt [dict get $spec name] [dict get $spec ports]"]
+    foreach role [dict get $layout grid] {
+        set n [dict get $taken $role]
+        dict incr taken $role
+        if {$role eq "dummy"} {
+            lappend lines "XDUMMY$n B B B rppd $size"
+        } else {
+            lappend lines "X$role$n [join [lindex [dict get $ends $role] $n]] B rppd $size"
+        }
+    }
+    lappend lines ".ends [dict get $spec name]"
+    return [join $lines \n]
+}
+
 proc dashpair::netlist::guard {params} {
     dashpair::draw::guard $params
     set name [dict get $params name]

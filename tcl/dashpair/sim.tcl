@@ -88,8 +88,9 @@ proc dashpair::sim::figure {output name} {
 # Wiring studies
 # ------------------------------------------------------------------------------
 # Sets every extracted wiring resistor (Rw) with an end on one of the ports'
-# nets to 1 mOhm. A net is on port P when it is P or an extracted node P__...
-# Returns the new lines and the number of resistors changed.
+# nets to 1 mOhm. A net is on port P when it is P or an extracted node P__...,
+# and the port * takes every net. Returns the new lines and the number of
+# resistors changed.
 proc dashpair::sim::short_wiring {lines ports} {
     set count 0
     set result {}
@@ -97,7 +98,7 @@ proc dashpair::sim::short_wiring {lines ports} {
         if {[regexp {^(Rw\d+) (\S+) (\S+) \S+$} $line -> name a b]} {
             foreach net [list $a $b] {
                 regsub {__.*$} $net {} port
-                if {[lsearch -exact $ports $port] >= 0} {
+                if {"*" in $ports || [lsearch -exact $ports $port] >= 0} {
                     set line "$name $a $b 1e-3"
                     incr count
                     break

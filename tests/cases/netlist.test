@@ -64,6 +64,27 @@ test netlist-mirror-4 {the netlist's dummy fingers are the ones drawn} -body {
     }
 } -result {1 1 1 1 1 1}
 
+test netlist-rpair-1 {rpair_min: A of two segments in series, B of two in parallel, and a dummy at each end on the ring} -body {
+    dashpair::netlist::rpair [dict get $cells rpair_min params]
+} -result {.subckt rpair_min A1 A2 B1 B2 B
+XDUMMY0 B B B rppd w=0.5u l=0.5u
+XA0 A1 A_0_0 B rppd w=0.5u l=0.5u
+XB0 B1 B2 B rppd w=0.5u l=0.5u
+XB1 B1 B2 B rppd w=0.5u l=0.5u
+XA1 A2 A_0_0 B rppd w=0.5u l=0.5u
+XDUMMY1 B B B rppd w=0.5u l=0.5u
+.ends rpair_min}
+
+test netlist-rpair-2 {the netlist's segments are the ones drawn, in the same order} -body {
+    lmap name {rpair_ref rpair_min rpair_max} {
+        set params [dict get $cells $name params]
+        set roles [lmap line [split [dashpair::netlist::rpair $params] \n] {
+            expr {[regexp {^X(A|B|DUMMY)\d+ } $line -> role] ? [string map {DUMMY dummy} $role] : [continue]}
+        }]
+        expr {$roles eq [dict get [dashpair::draw::rpair $params] grid]}
+    }
+} -result {1 1 1}
+
 test netlist-cells-1 {a cell file naming an unknown primitive fails} -body {
     set path [makeFile {cell odd spiral {turns 3}} odd_cells.tcl]
     catch {dashpair::cells::load $path} message

@@ -43,7 +43,8 @@ test sim-wiring-1 {wiring on a port and its extracted nodes is set to 1 mOhm, ot
 
 test sim-wiring-2 {a group of ports changes each once, and a port with no wiring counts none} -body {
     set lines {"Rw0 D2 D3__n 5" "Rw1 D2__n D2 5" "Rw2 G G__n 5"}
-    list [lindex [dashpair::sim::short_wiring $lines {D2 D3}] 1] [lindex [dashpair::sim::short_wiring $lines B] 1]
-} -result {2 0}
+    list [lindex [dashpair::sim::short_wiring $lines {D2 D3}] 1] [lindex [dashpair::sim::short_wiring $lines B] 1] \
+        [lindex [dashpair::sim::short_wiring [concat $lines {"Rw3 net_0_3 net_0_3__a 5"}] *] 1]
+} -result {2 0 4}
 
 cleanupTests

@@ -257,16 +257,22 @@ proc dashpair::draw::shift_y {shapes offset} {
     }]
 }
 
-# The ring is drawn round everything on a 10 nm grid, and every label must
-# lie on metal of its own layer.
-proc dashpair::draw::block_finish {primitive spec shapes labels} {
-    variable size
-    set box [bbox $shapes]
-    set margin $size(ring_margin)
+# The ring's inner edge lies the margin outside the shapes, on a 10 nm grid.
+proc dashpair::draw::ring_inner {shapes margin} {
     set inner {}
-    foreach value $box sign {-1 -1 1 1} {
+    foreach value [bbox $shapes] sign {-1 -1 1 1} {
         set value [expr {$value + $sign * $margin}]
         lappend inner [expr {$sign < 0 ? ($value - ($value % 10 + 10) % 10) : ($value + (10 - $value % 10) % 10)}]
+    }
+    return $inner
+}
+
+# The ring is drawn round everything, or on the given inner edge, and every
+# label must lie on metal of its own layer.
+proc dashpair::draw::block_finish {primitive spec shapes labels {inner {}}} {
+    variable size
+    if {$inner eq {}} {
+        set inner [ring_inner $shapes $size(ring_margin)]
     }
     set kind [expr {[dict get $spec type] eq "pmos" ? "n" : "p"}]
     ring_check $primitive $kind $inner [dict get $spec ring_width] [dict get $spec ring_pitch]

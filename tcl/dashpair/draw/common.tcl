@@ -122,7 +122,7 @@ proc dashpair::draw::vwire {layer x y1 y2 width} {
 }
 
 proc dashpair::draw::label {text layer x y} {
-    if {$layer ni {metal1 metal2 metal3 metal4 metal5}} {
+    if {$layer ni {metal1 metal2 metal3 metal4 metal5 metal6 metal7}} {
         error "label $text: ports are labelled on metal, not on $layer"
     }
     return [list $text $layer $x $y]

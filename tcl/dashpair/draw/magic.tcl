@@ -2,7 +2,7 @@
 # magic.tcl : paint a drawn cell in Magic and write its views
 # ==============================================================================
 namespace eval dashpair::magic {
-    variable contacts {pdc ndc psc nsc pc via1 via2 via3}
+    variable contacts {pdc ndc psc nsc pc via1 via2 via3 via4 via5 via6 mimcc}
 }
 
 proc dashpair::magic::um {nm} {
