@@ -14,15 +14,15 @@ KLAYOUT := klayout -zz
 
 CELLS   := cells/prims.tcl
 PRIMS   := pair_ref pair_min pair_max mirror2_ref mirror2_min mirror2_max mirror3_ref mirror3_min mirror3_max \
-           rpair_ref rpair_min rpair_max
+           rpair_ref rpair_min rpair_max cpair_ref cpair_min cpair_max
 PACKAGE := $(wildcard tcl/dashpair/*.tcl tcl/dashpair/draw/*.tcl)
-REFS    := pair_ref mirror2_ref mirror3_ref rpair_ref
-BENCHES := pair mirror2 mirror3 rpair
+REFS    := pair_ref mirror2_ref mirror3_ref rpair_ref cpair_ref
+BENCHES := pair mirror2 mirror3 rpair cpair
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png test tests signoff clean study-wiring
+.PHONY: all layouts netlists benches png test tests signoff clean study-wiring area-table
 
 all: layouts netlists benches
 
@@ -81,3 +81,7 @@ study-wiring: signoff
 	tclsh scripts/wiring_study.tcl mirror2_ref mirror2 ratio_err_pct S G D1,D2 S,G,D1,D2
 	tclsh scripts/wiring_study.tcl mirror3_ref mirror3 ratio_err_pct S G D2,D3 S,G,D2,D3
 	tclsh scripts/wiring_study.tcl rpair_ref rpair ratio_err_pct A1,A2 B1,B2 '*'
+
+# Area per kOhm and per pF of the passive pairs, for the amplifier's budget
+area-table: signoff
+	tclsh scripts/area_table.tcl $(CELLS) build/signoff/prims/report.json doc/area_table.md

@@ -129,3 +129,27 @@ cell rpair_max rpair {
     segments  {24 24}
     dummies   2
 }
+
+# ------------------------------------------------------------------------------
+# MIM capacitor pair
+# ------------------------------------------------------------------------------
+cell cpair_ref cpair {
+    unit      10
+    units     4
+    rows      2
+    dummies   1
+}
+
+cell cpair_min cpair {
+    unit      2
+    units     2
+    rows      2
+    dummies   1
+}
+
+cell cpair_max cpair {
+    unit      10
+    units     8
+    rows      4
+    dummies   1
+}

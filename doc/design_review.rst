@@ -143,8 +143,14 @@ still open.
        110 µm × 110 µm (12,000 µm² or less), with resistors under the MIM
        array where the rules allow.
      - a ``[[goal]]`` on ``fdamp.area_um2``; the area table of the resistor
-       and capacitor pairs
-     - not built yet
+       and capacitor pairs, ``doc/area_table.md``, written by ``make
+       area-table`` from ``signoff run signoff/prims.toml``. It gives
+       6.56 µm² per kΩ for rpair_ref (0.5 µm × 5 µm segments) and
+       3,219 µm² per pF for cpair_max, whose 1.21 pF a side of 10 µm units
+       takes 7,809 µm², 1.66 times the 4,700 µm² estimated above. Each row
+       of units carries its own 4.7 µm wiring channel.
+     - area table built; the MIM pair is larger than the plan's estimate,
+       and the goal on the block's area is not built yet
 
 3 Runs
 ======

@@ -91,6 +91,23 @@ proc dashpair::netlist::rpair {params} {
     return [join $lines \n]
 }
 
+# Every unit is its own cap_cmim, top plate first, and the dummy units have
+# both plates on the ring.
+proc dashpair::netlist::cpair {params} {
+    set spec [dashpair::draw::cpair_spec $params]
+    set cells [concat {*}[dashpair::draw::cpair_grid $spec]]
+    set side [um [dict get $spec unit]]
+    set lines [list ".subckt [dict get $spec name] [dict get $spec ports]"]
+    foreach {role prefix plates} {A XA {TA BA} B XB {TB BB} dummy XD {B B}} {
+        set count [llength [lsearch -all -exact $cells $role]]
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines "$prefix$index $plates cap_cmim w=$side l=$side"
+        }
+    }
+    lappend lines ".ends [dict get $spec name]"
+    return [join $lines \n]
+}
+
 proc dashpair::netlist::guard {params} {
     dashpair::draw::guard $params
     set name [dict get $params name]

@@ -2,7 +2,7 @@
 
 dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It will also size and draw `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied.
 
-The common-centroid pair, the two- and three-device mirrors and their guard rings are built so far. The resistor and capacitor pairs, the sizing levels and the amplifier are listed in `signoff/pending` until they exist.
+The common-centroid pair, the two- and three-device mirrors, the resistor pair and the MIM capacitor pair are built so far, each in its guard ring. The sizing levels and the amplifier are listed in `signoff/pending` until they exist.
 
 ## 1 Commands
 
@@ -10,14 +10,14 @@ Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `i
 
 | command | what it does |
 |---|---|
-| `make` | draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
+| `make` | draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd to its GDS with KLayout, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
 | `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`) and `signoff run signoff/prims.toml` |
 
-`make png` draws a picture of each reference cell (`pair_ref`, `mirror2_ref`, `mirror3_ref`) into `build/png` with `klayout -zz`. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
+`make png` draws a picture of each reference cell (`pair_ref`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
 
 ## 2 Tools
 
-The project needs Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout, Tcl 8.6 with tcltest, and `signoff`, the sign-off command of the machine. `signoff` runs the kit's KLayout DRC deck, extracts each layout with Magic, compares it with its netlist, extracts its parasitics and simulates the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list, which is the state of the library today.
+The project needs Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout, Tcl 8.6 with tcltest, and `signoff`, the sign-off command of the machine. `signoff` runs the kit's KLayout DRC deck, extracts each layout with Magic, compares it with its netlist, extracts its parasitics and simulates the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list. The primitives of `signoff/prims.toml` end in `SIGNOFF PASS`; the amplifier has no configuration yet and its rows stay in `signoff/pending`.
 
 ## 3 Pair primitive
 
@@ -54,7 +54,7 @@ The cells signed off in `signoff/prims.toml` are these three.
 | `pair_min` | nmos, 4 fingers a side of 1 µm × 0.13 µm, one row, 1 dummy a row end |
 | `pair_max` | nmos, 8 fingers a side of 4 µm × 2 µm, two rows, joined gates |
 
-The pair bench (`xschem/tb_pair.sch`) holds both drains at VDD/2 and the source at VDD, sweeps the common gate, and prints `vos_uv`, the gate voltage difference at which each side carries 10 µA. In `signoff run signoff/prims.toml` on the extracted `pair_ref`, `vos_uv` lies between 11.4 µV and 11.6 µV over the five corners at 1.08 V and 1.2 V, against a limit of ±100 µV. The residue comes from the source strips. The outer A fingers share their strips with dummies that carry no current, so A sees less source resistance than B. Section 5 gives the wiring study that shows it.
+The pair bench (`xschem/tb_pair.sch`) holds both drains at VDD/2 and the source at VDD, sweeps the common gate, and prints `vos_uv`, the gate voltage difference at which each side carries 10 µA. In `signoff run signoff/prims.toml` on the extracted `pair_ref`, `vos_uv` lies between 11.4 µV and 11.6 µV over the five corners at 1.08 V and 1.2 V, against a limit of ±100 µV. The residue comes from the source strips. The outer A fingers share their strips with dummies that carry no current, so A sees less source resistance than B. Section 7 gives the wiring study that shows it.
 
 ## 4 Mirror primitives
 
@@ -106,7 +106,74 @@ The figures below are from `signoff run signoff/prims.toml -v` on the extracted 
 
 Mismatch is not simulated in these rows, so the figures are the systematic error of the drawn and extracted cell only. The random part for the amplifier's (M7, M2A, M2B) group comes with the sizing plan's Pelgrom budget, which is not built yet.
 
-## 5 Wiring study
+## 5 Resistor pair
+
+`rpair` holds two rppd resistors built from equal unit segments of width `w` and length `l`. The segments stand side by side in one row, A and B in common-centroid order with dummy segments at both ends. Each side's segments are taken in x order and cut into `parallel` strings of equal length, and each string runs in series from port 1 at the bottom of its first segment to port 2, linked alternately at the top and the bottom. A half of a different value is therefore built from the same unit, in series or in parallel, as the divider's half-value leg needs. The heads hold single contacts at 0.2 µm from the salicide block (Rppd.c) and leave on Metal1 stubs to Metal2 tracks, one track of links for each side on each face and one track for each port. A's links lie nearer the heads at the top and B's at the bottom, and the ports are stacked in the order A1, B1, B2, A2, so that both halves reach their tracks through nearly the same length of stub. The dummy heads run on to the P+ guard ring. Magic leaves EXTBlock out of the GDS of an rppd, so `make` adds it with KLayout (`scripts/extblock.py`), covering each resistor's poly by 0.18 µm and closing gaps under 0.31 µm.
+
+The parameters are given in the table below.
+
+| parameter | values | default |
+|---|---|---|
+| `w` | segment width, 0.5 µm or more on the 10 nm grid | |
+| `l` | segment length, 0.5 µm to 50 µm | |
+| `segments` | segments of A and of B | |
+| `parallel` | strings of A and of B, each dividing its side's segments | `1 1` |
+| `dummies` | dummy segments at each end | 1 |
+| `ring_width`, `ring_pitch` | guard ring width and contact pitch, µm | 0.36, 0.34 |
+
+The ports are listed below. Every port is labelled on metal in the top cell.
+
+| port | net |
+|---|---|
+| `A1`, `A2` | ends of resistor A (Metal2) |
+| `B1`, `B2` | ends of resistor B (Metal2) |
+| `B` | guard ring, the substrate and the resistors' bulk (Metal1) |
+
+The cells signed off in `signoff/prims.toml` are these three.
+
+| cell | size |
+|---|---|
+| `rpair_ref` | 8 segments a side of 0.5 µm × 5 µm in series, one dummy at each end |
+| `rpair_min` | 2 segments a side of 0.5 µm × 0.5 µm, A in series and B in parallel at a quarter of A's value, one dummy at each end |
+| `rpair_max` | 24 segments a side of 1 µm × 20 µm in series, two dummies at each end |
+
+The rpair bench (`xschem/tb_rpair.sch`) holds 100 mV across each half about VDD/2 with the ring at ground, and takes each half's current as the mean of its two end currents, so that current to the ring is left out. It prints `ratio_err_pct`, the error of R(A)/R(B) against 1. In `signoff run signoff/prims.toml -v` on the extracted `rpair_ref`, `ratio_err_pct` lies between −0.0031 % (ff_cold, 1.08 V) and −0.0025 % over the five corners at 1.08 V and 1.2 V, against a limit of ±0.1 %. With A's and B's links on the same track order at both faces, a first drawing read −0.028 %, because B's 14 link stubs were each 0.6 µm longer. The measurement is tested in `tests/cases/rpair_bench.test`: A's resistance from the bench is the hand figure of 21.67 kΩ within 5 %, planted errors of +0.5 % and −0.3 % on B and +0.5 % on A read back with their signs, and a bench with an end left open fails.
+
+## 6 MIM capacitor pair
+
+`cpair` holds two cap_cmim capacitors, A and B, each made of `units` equal square units of side `unit`. The units stand on a grid of rows in exact common-centroid order, placed as in the mirrors, and a ring of dummy units surrounds them. Each unit's bottom plate is Metal5 and its top plate is the MIM's TopVia1 area under TopMetal1, which leaves through a TopMetal1 tongue and a TopVia1 down to Metal5. Both plates run down on Metal5 stubs into a channel under the row, and every stub crosses all five Metal4 trunks of the channel (TA, TB, BA, BB and the dummies' net), so every unit carries the same wiring and only its two Via4 cuts differ. The trunk order swaps A and B from row to row, and the Metal3 straps at the two ends of the rows are stacked in mirrored orders, so that the trunks and straps of A and B have the same length. The dummy units have both plates on the ring. No pblock is drawn, which keeps the units cap_cmim rather than cap_rfcmim.
+
+The parameters are given in the table below.
+
+| parameter | values | default |
+|---|---|---|
+| `unit` | side of a square unit, 2 µm to 75 µm on the 10 nm grid (MIM.g limits a MIM to 5625 µm²) | |
+| `units` | units a side, 2 or more | |
+| `rows` | rows of active units, 1 to 8 | 2, or 1 for an odd count |
+| `dummies` | 1 for a ring of dummy units, 0 for none | 1 |
+| `ring_width`, `ring_pitch` | guard ring width and contact pitch, µm | 0.36, 0.34 |
+
+The ports are listed below. Every port is labelled on metal in the top cell.
+
+| port | net |
+|---|---|
+| `TA`, `TB` | top plates of A and B (Metal3 strap) |
+| `BA`, `BB` | bottom plates of A and B (Metal3 strap) |
+| `B` | guard ring, the substrate, and both plates of the dummy units (Metal1) |
+
+The cells signed off in `signoff/prims.toml` are these three.
+
+| cell | size |
+|---|---|
+| `cpair_ref` | 4 units a side of 10 µm × 10 µm in two rows, a ring of dummy units |
+| `cpair_min` | 2 units a side of 2 µm × 2 µm in two rows, a ring of dummy units |
+| `cpair_max` | 8 units a side of 10 µm × 10 µm in four rows, a ring of dummy units |
+
+The cpair bench (`xschem/tb_cpair.sch`) drives each half's top plate in turn at 1 MHz with every other terminal at AC ground and reads the current in that half's bottom-plate source. Wiring between a half's two terminals therefore counts, and capacitance to anything else does not. The bench prints `ca_ff`, `cb_ff` and `ratio_err_pct`, the error of C(A)/C(B) against 1. In `signoff run signoff/prims.toml -v` on the extracted `cpair_ref`, `ratio_err_pct` lies between +0.00036 % and +0.00044 % (ff_cold, 1.08 V) over the five corners at 1.08 V and 1.2 V, against a limit of ±0.2 %. The measurement is tested in `tests/cases/cpair_bench.test`: each half of the schematic reads the hand figure from the kit's area and perimeter terms within 0.1 %, planted errors of +0.5 % on A and −0.3 % on B read back, capacitance to ground or between the halves leaves the figure unchanged, and a missing source, an unconnected half or a missing bench fails.
+
+The area of each pair per kΩ or per pF, dummies and ring included, is in `doc/area_table.md`, which `make area-table` writes from the sign-off run.
+
+## 7 Wiring study
 
 `make study-wiring` runs each reference cell's bench at tt and 1.2 V on the extracted netlist as it is, and on copies in which every wiring resistor with an end on the named ports' nets is set to 1 mΩ. It prints the table below; the figures are those of its run on this commit.
 
@@ -118,7 +185,18 @@ Mismatch is not simulated in these rows, so the figures are the systematic error
 
 In the pair and in `mirror2_ref` the residue is the source wiring's. In `mirror3_ref` the source wiring gives most of it and the gate wiring the rest; the reference current reaches the diode's drains through the gate net, so that net carries current there. With every net's wiring shorted the error falls to the schematic's −0.0008 %.
 
-## 6 Repository
+For `rpair_ref` the same run shorts each half's port leads and then every net. The table below gives `ratio_err_pct` for each copy.
+
+| copy | `ratio_err_pct` |
+|---|---|
+| as extracted | −0.0028 |
+| A1 and A2 leads at 1 mΩ | −0.24 |
+| B1 and B2 leads at 1 mΩ | +0.24 |
+| every net at 1 mΩ | 0.000001 |
+
+Each port lead holds about 25 Ω of head and contact, the same on both halves, so the residue is the small difference in link stubs that the track order leaves.
+
+## 8 Repository
 
 The folders follow the flow.
 
@@ -130,5 +208,5 @@ The folders follow the flow.
 | `scripts/` | the Magic, netlist, picture and wiring-study scripts that `make` calls |
 | `xschem/` | symbols and testbenches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the generated area table of the passive pairs |
 | `tests/` | `all.tcl`, cases in `cases/` |
