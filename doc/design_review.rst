@@ -156,11 +156,12 @@ still open.
 ======
 
 The CI time of R6 was measured with ``.ci/run`` on a fresh clone under
-``taskset -c 0,1`` at the commit that adds the mirrors, with nine cells and
-three benches in ``signoff/prims.toml``, and once more on all eight cores of
-this machine. The stage times are given in the table below; the whole run
-took 28 s on two cores and 14 s on eight. The earlier runs at the pair's
-commits took 9 s to 14 s on two cores.
+``taskset -c 0,1`` at the commit that adds the MIM pair, with fifteen cells
+and five benches in ``signoff/prims.toml``, and once more on all eight cores
+of this machine. The stage times are given in the table below; the whole run
+took 69 s on two cores and 51 s on eight. The tests stage is mostly KLayout
+start-up in ``tests/cases/extblock.test`` and ngspice runs, one at a time.
+At the mirrors' commit the whole run took 28 s on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -172,11 +173,11 @@ commits took 9 s to 14 s on two cores.
      - 0 s
      - 0 s
    * - build
-     - 1 s
-     - 0 s
+     - 3 s
+     - 3 s
    * - tests
-     - 10 s
-     - 8 s
+     - 47 s
+     - 41 s
    * - ``signoff run signoff/prims.toml``
-     - 17 s
-     - 6 s
+     - 19 s
+     - 7 s
