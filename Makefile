@@ -22,9 +22,9 @@ BENCHES := pair mirror2 mirror3 rpair cpair
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png test tests signoff clean study-wiring area-table
+.PHONY: all layouts netlists benches png lut test tests signoff clean study-wiring area-table
 
-all: layouts netlists benches
+all: layouts netlists benches lut
 
 layouts: build/layouts.stamp
 netlists: $(PRIMS:%=build/netlist/%.spice)
@@ -53,6 +53,24 @@ build/png/%.png: build/layouts.stamp scripts/png.py
 	@mkdir -p build/png
 	$(KLAYOUT) -r scripts/png.py -rd gds=build/gds/$*.gds -rd png=$@ \
 		-rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+LUT_TYPES   := nmos pmos
+LUT_LENGTHS := 0.13 0.3 0.5 1 2 4
+LUT_FINGERS := 1 2 4
+LUT_TABLES  := $(foreach type,$(LUT_TYPES),$(foreach l,$(LUT_LENGTHS),$(foreach w,$(LUT_FINGERS),build/lut/$(type)_l$(l)_w$(w).tsv)))
+# nproc obeys OMP_NUM_THREADS, which is 1 here, so the count is taken without it.
+LUT_JOBS    ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
+# One ngspice run a table, LUT_JOBS of them side by side
+lut:
+	@$(MAKE) --no-print-directory -j$(LUT_JOBS) $(LUT_TABLES)
+
+build/lut/%.tsv: sweeps/op_sweep.tcl sweeps/op_sweep.spice tcl/dashpair/lut.tcl
+	@mkdir -p build/lut
+	tclsh sweeps/op_sweep.tcl $@
 
 # ------------------------------------------------------------------------------
 # Test and sign-off

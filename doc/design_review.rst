@@ -117,9 +117,13 @@ still open.
      - the pair and both mirrors refuse any other finger width
        (``pair-input-1`` in ``tests/cases/pair_layout.test``,
        ``mirror-input-1`` in ``tests/cases/mirror_layout.test``); the
-       device-level test against an ngspice operating point for each finger
-       width
-     - pair and mirrors built; device tables not built yet
+       tables of ``make lut`` are indexed by finger width, and the device
+       level refuses any other (``device-edge-1`` in
+       ``tests/cases/device.test``). ``device-sim-1`` in
+       ``tests/cases/device_sim.test`` compares W(IDS,VEG) answers at 1, 2
+       and 4 µm fingers, both types, with fresh ngspice operating points of
+       the drawn width and finger count, within 2 % and 5 mV.
+     - built
    * - R8
      - the guard_ring_deleted fault has no check that can fail: ptap is a
        wire in LVS, the substrate stays one net through the other rings,

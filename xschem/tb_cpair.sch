@@ -26,6 +26,7 @@ C {lab_pin.sym} 680 0 0 0 {name=l13 lab=0}
 C {code_shown.sym} 0 150 0 0 {name=measure only_toplevel=false value="
 .lib cornerCAP.lib cap_typ
 .control
+set num_threads=1
 * Each half's capacitance is the bottom plate's current over the top plate's
 * drive, with every other terminal at AC ground, so wiring between the two
 * terminals counts and capacitance to anything else does not.

@@ -28,6 +28,7 @@ C {code_shown.sym} 0 150 0 0 {name=measure only_toplevel=false value="
 .csparam vdd=\{vdd\}
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control
+set num_threads=1
 * gate for 20 uA in D1 from a 1 mV sweep, then one operating point there
 let top = vdd
 dc vg 0 $&top 1m

@@ -27,6 +27,7 @@ C {code_shown.sym} 0 150 0 0 {name=measure only_toplevel=false value="
 .lib cornerMOSlv.lib mos_tt
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control
+set num_threads=1
 * outputs moved to the diode voltage of a first operating point
 op
 let vdiode = v(g)

@@ -29,6 +29,7 @@ C {code_shown.sym} 0 150 0 0 {name=measure only_toplevel=false value="
 .csparam vdd=\{vdd\}
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control
+set num_threads=1
 * coarse sweep, then 10 uV steps round both crossings
 let top = vdd
 dc vg 0 $&top 1m

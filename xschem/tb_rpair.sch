@@ -27,6 +27,7 @@ C {code_shown.sym} 0 150 0 0 {name=measure only_toplevel=false value="
 .lib cornerRES.lib res_typ
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control
+set num_threads=1
 op
 * each half's current as the mean of its two end currents, so that current
 * to the ring is left out; drawn ratio 1

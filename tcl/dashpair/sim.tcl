@@ -36,8 +36,13 @@ proc dashpair::sim::run {deck folder} {
     if {![file exists $init]} {
         error "sim: the kit's .spiceinit is missing ($init)"
     }
+    # ngspice starts OpenMP threads whatever OMP_NUM_THREADS says, so one
+    # thread a run is set in the .spiceinit beside the deck
     file mkdir $folder
     file copy -force $init [file join $folder .spiceinit]
+    set handle [open [file join $folder .spiceinit] a]
+    puts $handle "set num_threads=1"
+    close $handle
     set handle [open [file join $folder deck.spice] w]
     puts $handle $deck
     close $handle

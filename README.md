@@ -2,7 +2,7 @@
 
 dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It will also size and draw `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied.
 
-The common-centroid pair, the two- and three-device mirrors, the resistor pair and the MIM capacitor pair are built so far, each in its guard ring. The sizing levels and the amplifier are listed in `signoff/pending` until they exist.
+The common-centroid pair, the two- and three-device mirrors, the resistor pair and the MIM capacitor pair are built so far, each in its guard ring, with the device tables, the device level and the primitive sizing procedures. The amplifier's sizing plan, model and layout are listed in `signoff/pending` until they exist.
 
 ## 1 Commands
 
@@ -10,7 +10,7 @@ Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `i
 
 | command | what it does |
 |---|---|
-| `make` | draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd to its GDS with KLayout, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
+| `make` | builds the device tables into `build/lut`, draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd to its GDS with KLayout, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
 | `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`) and `signoff run signoff/prims.toml` |
 
 `make png` draws a picture of each reference cell (`pair_ref`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
@@ -196,16 +196,38 @@ For `rpair_ref` the same run shorts each half's port leads and then every net. T
 
 Each port lead holds about 25 Ω of head and contact, the same on both halves, so the residue is the small difference in link stubs that the track order leaves.
 
-## 8 Repository
+## 8 Device tables and sizing
+
+`make lut` (part of `make`) runs one ngspice operating-point sweep for each device type, gate length and finger width into `build/lut`: sg13_lv_nmos and sg13_lv_pmos at tt and 27 °C, L of 0.13, 0.3, 0.5, 1, 2 and 4 µm, and fingers of 1, 2 and 4 µm. Each table describes one unit of two fingers round one drain, as every primitive draws it, with VGS from 0 to 1.2 V in 10 mV steps, VDS from 0.05 to 1.2 V in 50 mV steps and VSB at 0. Every point holds id, vth, gm, gds, cgg, cgs, cgd, cdb and csb from PSP's operating-point variables, divided by the unit's width; a pmos table holds magnitudes. The sweep deck and its runner are in `sweeps/`, and each table's header names the kit, the corner and the generator.
+
+The device level (`tcl/dashpair/device.tcl`) answers the three questions below, after its parameters are set with `dashpair::device::set_param` and before they are read back with `dashpair::device::get_param`. Values are interpolated linearly in VDS and by a monotone cubic in VGS. Widths come back on whole units of two fingers, and VGS is then found again for the current asked at that width. Every search is a bisection of a fixed count of steps. A question outside a table (VGS, VDS, a length or finger width not tabulated, VBS other than 0, or a current or overdrive that needs a VGS past the table) stops with an error that names the parameter and its range.
+
+| question | given | returns |
+|---|---|---|
+| `w_ids_veg` | type, l, finger_w, vds, ids, veg | w, fingers, vgs, veg, vth, ids, gm, gds, cgg, cgs, cgd, cdb, csb |
+| `w_ids_vgs` | type, l, finger_w, vds, ids, vgs | the same set |
+| `op_w_vgs` | type, l, finger_w, vds, w, vgs | the same set for the width given |
+
+The sizing procedures (`tcl/dashpair/sizing.tcl`) return the dictionary that each drawing procedure takes, so a sized primitive is drawn and signed off as it is. They are listed below.
+
+| procedure | given | sizes |
+|---|---|---|
+| `dashpair::sizing::pair` | current a side, veg or vgs, vds, finger width, l | fingers a side, up to a multiple of 4 |
+| `dashpair::sizing::mirror2`, `mirror3` | current of one ratio unit, veg or vgs, vds, finger width, l, ratio | drawn units for each ratio unit, and the rows that place them |
+| `dashpair::sizing::rpair` | segment w and l, resistance of A, ratio 1, 2 or 1/2 | segments a side, from one segment simulated in ngspice |
+| `dashpair::sizing::cpair` | unit side, capacitance a side | an even count of units, from the kit's area and perimeter capacitance |
+
+## 9 Repository
 
 The folders follow the flow.
 
 | folder | contents |
 |---|---|
-| `tcl/dashpair/` | the Tcl package: netlist writer, cell list, ngspice runner and wiring-study helper |
+| `tcl/dashpair/` | the Tcl package: netlist writer, cell list, ngspice runner, table reader, device level and primitive sizing |
 | `tcl/dashpair/draw/` | drawing procedures, one file a primitive, the rows, straps and common-centroid placement they share (`array.tcl`), and the Magic painter |
 | `cells/` | the parameter dictionaries of the signed-off cells |
-| `scripts/` | the Magic, netlist, picture and wiring-study scripts that `make` calls |
+| `scripts/` | the Magic, netlist, picture, EXTBlock, wiring-study and area-table scripts that `make` calls |
+| `sweeps/` | the operating-point sweep deck and its runner for `make lut` |
 | `xschem/` | symbols and testbenches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | the design review table and the generated area table of the passive pairs |
