@@ -22,7 +22,7 @@ BENCHES := pair mirror2 mirror3 rpair cpair
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png lut test tests signoff clean study-wiring area-table
+.PHONY: all layouts netlists benches png lut test tests check-structure signoff clean study-wiring area-table
 
 all: layouts netlists benches lut
 
@@ -75,12 +75,20 @@ build/lut/%.tsv: sweeps/op_sweep.tcl sweeps/op_sweep.spice tcl/dashpair/lut.tcl
 # ------------------------------------------------------------------------------
 # Test and sign-off
 # ------------------------------------------------------------------------------
-test: tests signoff
+test: tests check-structure signoff
 
 # Each stage prints its own time for .ci/run.
 tests: all
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 		echo "stage time tests: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Rings, rows and dummies of every primitive, which DRC and LVS do not judge
+check-structure: layouts
+	@mkdir -p build/check
+	@start=$$(date +%s); tclsh checks/cells_json.tcl $(CELLS) build/check/cells.json \
+		&& $(KLAYOUT) -r checks/structure.py -rd cells=build/check/cells.json \
+			-rd gds="$(PRIMS:%=build/gds/%.gds)"; status=$$?; \
+		echo "stage time check-structure: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: all
 	@start=$$(date +%s); signoff run signoff/prims.toml; status=$$?; \

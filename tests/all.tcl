@@ -12,12 +12,16 @@ configure -verbose e {*}$argv
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
-set passed 0
-set failed 0
+# The totals live in their own namespace, because test bodies run at the
+# global level and may use any variable name there.
+namespace eval ::totals {
+    variable passed 0
+    variable failed 0
+}
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
-    incr ::passed $numTests(Passed)
-    incr ::failed $numTests(Failed)
+    incr ::totals::passed $numTests(Passed)
+    incr ::totals::failed $numTests(Failed)
 }
 
 # A file that stops with an error counts as one failure.
@@ -25,8 +29,8 @@ foreach path [lsort [glob -directory [file join $root tests cases] *.test]] {
     puts "== [file tail $path]"
     if {[catch {uplevel #0 [list source $path]} message]} {
         puts "error in [file tail $path]: $message"
-        incr failed
+        incr ::totals::failed
     }
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+puts "$::totals::passed passed, $::totals::failed failed"
+exit [expr {$::totals::failed > 0}]

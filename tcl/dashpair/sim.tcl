@@ -47,15 +47,10 @@ proc dashpair::sim::run {deck folder} {
     puts $handle $deck
     close $handle
 
-    set saved [array get env]
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b deck.spice 2>@1} output options]
+    set failed [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.spice 2>@1} output options]
     cd $here
-    array unset env
-    array set env $saved
     set handle [open [file join $folder run.log] w]
     puts $handle $output
     close $handle

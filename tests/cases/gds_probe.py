@@ -7,6 +7,8 @@
 # klayout -zz -r gds_probe.py -rd mode=facts -rd gds=FILE
 #   prints the EXTBlock shape count and whether it covers the rppd poly by
 #   0.18 um; with -rd bare=OUT, writes a copy without EXTBlock to OUT
+# klayout -zz -r gds_probe.py -rd mode=stray -rd gds=FILE -rd out=FILE
+#   a copy with one box on layer 99/0, which no primitive draws
 import sys
 
 import pya
@@ -48,5 +50,11 @@ elif mode == "facts":
         if index is not None:
             layout.clear_layer(index)
         layout.write(globals()["bare"])
+elif mode == "stray":
+    layout = pya.Layout()
+    layout.read(globals()["gds"])
+    top = layout.top_cells()[0]
+    top.shapes(layout.layer(99, 0)).insert(pya.Box(0, 0, 1000, 1000))
+    layout.write(globals()["out"])
 else:
-    fail("give -rd mode=make or -rd mode=facts")
+    fail("give -rd mode=make, facts or stray")

@@ -1,0 +1,266 @@
+# ==============================================================================
+# structure.py : guard rings, rows and dummies of drawn primitives
+# ==============================================================================
+# klayout -zz -r checks/structure.py -rd cells=CELLS.json -rd gds="A.gds B.gds"
+# CELLS.json maps each cell name to its primitive and parameters, as
+# checks/cells_json.tcl writes them from the cell file. Each GDS is named
+# after its cell. Every failure is printed as "CELL: RULE at (x, y) um: ...",
+# and any failure, or a GDS or cell that cannot be read, exits with 1.
+import json
+import os
+import sys
+
+import pya
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+POLYRES = (128, 0)
+MIM = (36, 0)
+
+# Every layer the library draws, with Magic's text layers; any other fails.
+KNOWN = {
+    (1, 0), (5, 0), (6, 0), (8, 0), (8, 25), (10, 0), (10, 25), (14, 0),
+    (19, 0), (28, 0), (29, 0), (30, 0), (30, 25), (31, 0), (36, 0), (49, 0),
+    (50, 0), (50, 25), (66, 0), (67, 0), (67, 25), (111, 0), (125, 0),
+    (126, 0), (126, 25), (128, 0), (129, 0), (52, 0),
+}
+
+DEFAULTS = {
+    "pair": {"rows": 1, "dummies": 2},
+    "mirror2": {"rows": 1, "dummies": 2},
+    "mirror3": {"rows": 1, "dummies": 2},
+    "rpair": {"dummies": 1},
+    "cpair": {"dummies": 1},
+}
+
+
+class Cell:
+    def __init__(self, name, layout, top):
+        self.name = name
+        self.layout = layout
+        self.top = top
+        self.failures = []
+
+    def region(self, pair):
+        index = self.layout.find_layer(*pair)
+        if index is None:
+            return pya.Region()
+        return pya.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def fail(self, rule, box, message):
+        x = (box.left + box.right) / 2 * self.layout.dbu
+        y = (box.bottom + box.top) / 2 * self.layout.dbu
+        self.failures.append(f"{self.name}: {rule} at ({x:.2f}, {y:.2f}) um: {message}")
+
+
+def number(params, key, primitive):
+    value = params.get(key, DEFAULTS[primitive].get(key))
+    if value is None:
+        raise ValueError(f"parameter {key} is missing")
+    return int(value)
+
+
+# ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+# The ring is the active polygon with a hole that holds every device; its
+# kind is P+ (pSD, no n-well) or N+ (no pSD, in the n-well).
+def check_ring(cell, devices, candidates, kind):
+    psd = cell.region(PSD)
+    nwell = cell.region(NWELL)
+    label = "P+" if kind == "p" else "N+"
+    whole = devices.bbox()
+    closed = []
+    for polygon in candidates.each():
+        if polygon.holes() == 0:
+            continue
+        inside = pya.Region(pya.Polygon(list(polygon.each_point_hull()))) - pya.Region(polygon)
+        if (devices - inside).is_empty():
+            closed.append(polygon)
+    if not closed:
+        around = [p for p in candidates.each() if whole.inside(p.bbox())]
+        if around:
+            cell.fail("guard ring", around[0].bbox(), f"the {label} ring round the devices is open")
+        else:
+            cell.fail("guard ring", whole, f"no {label} ring encloses the devices")
+        return None
+    ring = pya.Region(closed[0])
+    is_p = (ring - psd).is_empty() and (ring & nwell).is_empty()
+    is_n = (ring & psd).is_empty() and (ring - nwell).is_empty()
+    if (kind == "p" and not is_p) or (kind == "n" and not is_n):
+        found = "P+" if is_p else "N+" if is_n else "of no single kind"
+        cell.fail("guard ring", closed[0].bbox(), f"the ring is {found}, the devices need {label}")
+    return ring
+
+
+# ------------------------------------------------------------------------------
+# MOS rows
+# ------------------------------------------------------------------------------
+# A finger is tied when its gate poly reaches, through a poly contact and
+# Metal1, a diffusion contact of the rows: the dummies and the tied units.
+def check_mos(cell, primitive, params):
+    activ = cell.region(ACTIV)
+    poly = cell.region(GATPOLY)
+    cont = cell.region(CONT)
+    metal1 = cell.region(METAL1)
+    rows = activ.interacting(poly)
+    others = activ - rows
+    kind = "n" if params["type"] == "pmos" else "p"
+    if rows.is_empty():
+        cell.fail("rows", cell.top.bbox(), "no MOS active region")
+        return
+    ring = check_ring(cell, rows, others, kind)
+    stray = others - ring if ring is not None else pya.Region()
+    for polygon in stray.each():
+        cell.fail("unclassified", polygon.bbox(), "an active region that is neither a row nor the ring")
+
+    row_contacts = cont & rows
+    tied_poly = pya.Region()
+    for polygon in poly.each():
+        piece = pya.Region(polygon)
+        contacts = (cont & piece) - activ
+        straps = metal1.interacting(contacts)
+        if not straps.interacting(row_contacts).is_empty():
+            tied_poly.insert(polygon)
+
+    expected_rows = number(params, "rows", primitive)
+    dummies = number(params, "dummies", primitive)
+    row_list = sorted(rows.each(), key=lambda p: p.bbox().bottom)
+    if len(row_list) != expected_rows:
+        cell.fail("rows", rows.bbox(), f"{len(row_list)} device rows, {expected_rows} drawn")
+
+    if primitive == "pair":
+        active = 2 * int(params["fingers"])
+        per_row = active // expected_rows + 2 * dummies
+    else:
+        active = 2 * sum(int(count) for count in params["units"])
+        per_row = None
+    untied_total = 0
+    counts = []
+    for index, row in enumerate(row_list, start=1):
+        gates = sorted((pya.Region(row) & poly).each(), key=lambda p: p.bbox().left)
+        tied = [(pya.Region(gate) - tied_poly).is_empty() for gate in gates]
+        untied_total += tied.count(False)
+        counts.append(len(gates))
+        if per_row is not None and len(gates) != per_row:
+            cell.fail("fingers", row.bbox(), f"row {index} holds {len(gates)} gate fingers, {per_row} drawn")
+        for end, ordered in (("left", tied), ("right", tied[::-1])):
+            leading = 0
+            while leading < len(ordered) and ordered[leading]:
+                leading += 1
+            if leading < dummies:
+                place = gates[0].bbox() if end == "left" else gates[-1].bbox()
+                cell.fail("dummy fingers", place,
+                          f"row {index} {end} end holds {leading} dummy fingers, {dummies} declared")
+    if per_row is None and len(set(counts)) > 1:
+        cell.fail("fingers", rows.bbox(), f"rows hold {counts} gate fingers, not one count")
+    if untied_total != active:
+        cell.fail("fingers", rows.bbox(), f"{untied_total} active gate fingers, {active} drawn")
+
+
+# ------------------------------------------------------------------------------
+# Passive pairs
+# ------------------------------------------------------------------------------
+def check_passive(cell, primitive, params):
+    activ = cell.region(ACTIV)
+    dummies = number(params, "dummies", primitive)
+    if primitive == "rpair":
+        devices = cell.region(POLYRES)
+        what = "rppd segments"
+    else:
+        devices = cell.region(MIM)
+        what = "MIM units"
+    if devices.is_empty():
+        cell.fail("units", cell.top.bbox(), f"no {what}")
+        return
+    found = devices.count()
+    if primitive == "rpair":
+        expected = sum(int(count) for count in params["segments"]) + 2 * dummies
+        if found != expected:
+            cell.fail("units", devices.bbox(), f"{found} {what}, {expected} drawn")
+    else:
+        # a full grid of units, whose dummy ring leaves the rows asked
+        xs = {polygon.bbox().center().x for polygon in devices.each()}
+        ys = {polygon.bbox().center().y for polygon in devices.each()}
+        rows = int(params.get("rows", 1 if int(params["units"]) % 2 else 2))
+        inner = (len(xs) - 2 * dummies) * (len(ys) - 2 * dummies)
+        if found != len(xs) * len(ys) or len(ys) - 2 * dummies != rows or inner < 2 * int(params["units"]):
+            cell.fail("units", devices.bbox(),
+                      f"{found} {what} in {len(ys)} rows of {len(xs)}, not a full grid of {rows} rows "
+                      f"and {2 * int(params['units'])} units inside {dummies} ring of dummies")
+    ring = check_ring(cell, devices, activ, "p")
+    stray = activ - ring if ring is not None else pya.Region()
+    for polygon in stray.each():
+        cell.fail("unclassified", polygon.bbox(), "an active region that is not the ring")
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+def check(path, cells):
+    name = os.path.splitext(os.path.basename(path))[0]
+    if name not in cells:
+        return [f"{name}: cells: no parameters for {name} in the cell file"]
+    if not os.path.isfile(path):
+        return [f"{name}: gds: no GDS at {path}"]
+    layout = pya.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        return [f"{name}: gds: {path} is not a readable GDS ({error})"]
+    tops = layout.top_cells()
+    if len(tops) != 1 or tops[0].name != name:
+        return [f"{name}: gds: {path} holds top cells {[top.name for top in tops]}, not {name}"]
+    cell = Cell(name, layout, tops[0])
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in KNOWN and not cell.top.bbox_per_layer(index).empty():
+            cell.fail("unclassified", cell.top.bbox_per_layer(index), f"shapes on layer {info.layer}/{info.datatype}")
+
+    primitive = cells[name]["primitive"]
+    params = cells[name]["params"]
+    try:
+        if primitive in ("pair", "mirror2", "mirror3"):
+            check_mos(cell, primitive, params)
+        elif primitive in ("rpair", "cpair"):
+            check_passive(cell, primitive, params)
+        else:
+            return [f"{name}: cells: no structure rules for primitive {primitive}"]
+    except Exception as error:
+        return [f"{name}: cells: the cell cannot be judged ({type(error).__name__}: {error})"]
+    return cell.failures
+
+
+def main():
+    cells_path = globals().get("cells")
+    paths = (globals().get("gds") or "").split()
+    if not cells_path or not paths:
+        sys.stderr.write("structure.py: give -rd cells=FILE -rd gds='FILE ...'\n")
+        sys.exit(1)
+    try:
+        with open(cells_path) as handle:
+            cells = json.load(handle)
+    except (OSError, ValueError) as error:
+        sys.stderr.write(f"structure.py: cannot read {cells_path}: {error}\n")
+        sys.exit(1)
+    failures = []
+    for path in paths:
+        found = check(path, cells)
+        failures.extend(found)
+        status = "FAIL" if found else "pass"
+        print(f"{status}  {os.path.splitext(os.path.basename(path))[0]}")
+    for failure in failures:
+        print(failure)
+    print(f"structure: {len(paths)} cells, {len(failures)} failures")
+    # KLayout turns sys.exit("text") into status 0
+    sys.exit(1 if failures else 0)
+
+
+main()
