@@ -7,7 +7,8 @@ Design review findings
 
 The first plan of dashpair-cells was reviewed before any design work for
 ordinary operation, limits and mode changes, and budgets. The nine findings
-are carried here in the project's terms, each with the case that fails, its
+of that review, and one found later by a random layout fault draw, are
+carried here in the project's terms, each with the case that fails, its
 severity, the change made to the plan, and the test or run that covers it.
 Figures in the failing cases are the review's estimates from single-device
 probes and hand evaluation, not the project's own runs, and are replaced by
@@ -134,10 +135,12 @@ still open.
        of the right type round every primitive, and the fault is a command
        fault on that check.
      - ring-check tests (clean passes, deleted ring fails, 1 µm gap fails,
-       missing GDS fails). The closure tests of the drawn ring
-       (``guard-ring-1`` to ``guard-ring-4``) read the shape list, not the
-       GDS, and do not stand in for that check.
-     - not built yet
+       missing GDS fails) in ``tests/cases/structure.test``, run on GDS
+       drawn from patched copies of the drawing code; the
+       ``guard_ring_deleted`` fault of ``signoff run
+       signoff/prims.toml``, caught by ``make check-structure``
+     - built for the primitives; the amplifier's copy comes with its
+       layout
    * - R9
      - the block does not close at 80 µm × 80 µm: 1.2 pF a side of 10 µm
        MIM units with a dummy ring takes about 4,700 µm², and the rppd pairs
@@ -155,6 +158,20 @@ still open.
        of units carries its own 4.7 µm wiring channel.
      - area table built; the MIM pair is larger than the plan's estimate,
        and the goal on the block's area is not built yet
+   * - R10
+     - a dummy gate finger left out at a row end of pair_ref passes DRC
+       and LVS, because LVS drops shorted dummies; the random layout fault
+       draw at review (seed 1225, six single-shape edits of pair_ref's GDS)
+       found it, so no check judged the dummies
+     - moderate
+     - The structure check counts the gate fingers of every row and
+       requires the declared dummies, tied to the rows' diffusion through
+       Metal1, at both row ends.
+     - ``structure-fault-3`` and ``structure-fault-4`` in
+       ``tests/cases/structure.test`` (left and right end); the
+       ``dummy_finger_deleted`` fault of ``signoff run
+       signoff/prims.toml``, caught by ``make check-structure``
+     - built
 
 3 Runs
 ======

@@ -11,7 +11,7 @@ Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `i
 | command | what it does |
 |---|---|
 | `make` | builds the device tables into `build/lut`, draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd to its GDS with KLayout, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
-| `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`) and `signoff run signoff/prims.toml` |
+| `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`), the structure check and `signoff run signoff/prims.toml` |
 
 `make png` draws a picture of each reference cell (`pair_ref`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
 
@@ -196,7 +196,24 @@ For `rpair_ref` the same run shorts each half's port leads and then every net. T
 
 Each port lead holds about 25 Ω of head and contact, the same on both halves, so the residue is the small difference in link stubs that the track order leaves.
 
-## 8 Device tables and sizing
+## 8 Structure check
+
+DRC and LVS do not judge the guard rings or the dummies: a ring tap is a wire in LVS, and a dummy gate finger left out at a row end passes both. `make check-structure` (part of `make test`) runs the project's own check, `checks/structure.py` in KLayout, on every primitive in `build/gds` against its parameters from `cells/prims.tcl`, which `checks/cells_json.tcl` writes out as JSON. The check requires the rules below, and prints each failure with the cell, the rule and the place in µm.
+
+| rule | requirement |
+|---|---|
+| guard ring | one closed active ring encloses every MOS row, rppd segment or MIM unit; P+ (pSD, outside any n-well) round nmos and passive cells, N+ (no pSD, in the n-well) round pmos |
+| rows | the drawn number of MOS rows |
+| fingers | each pair row holds 2·fingers/rows + 2·dummies gate fingers; a mirror's rows hold one count; the untied fingers are exactly the drawn active ones |
+| dummy fingers | the first and last `dummies` fingers of each row are tied, their gate poly reaching a diffusion contact of the rows through a poly contact and Metal1 |
+| units | an rpair holds segments of A and B and the end dummies; a cpair holds a full grid of MIM units inside its dummy ring |
+| unclassified | no active region that is neither a row nor the ring, and no layer that the library does not draw |
+
+A missing or unreadable GDS, a cell missing from the cell file, or parameters the check cannot read fail. The tests in `tests/cases/structure.test` draw the three pairs with deliberate-test-bug patches applied to a copy of the drawing code, and require the check to fail each: the ring left out, a 1 µm gap in one side of the ring, one dummy finger left out at the left end and at the right end, and an nmos pair with an N+ ring.
+
+`signoff run signoff/prims.toml` plants three faults on a copy of the project: `pair_spacing_cut` draws the gate-to-gate spacing across a contacted strip 10 nm below the kit's 0.38 µm and must fail DRC, and `guard_ring_deleted` and `dummy_finger_deleted` draw pair_ref without its ring tie and without one dummy finger, and must fail `make check-structure`.
+
+## 9 Device tables and sizing
 
 `make lut` (part of `make`) runs one ngspice operating-point sweep for each device type, gate length and finger width into `build/lut`: sg13_lv_nmos and sg13_lv_pmos at tt and 27 °C, L of 0.13, 0.3, 0.5, 1, 2 and 4 µm, and fingers of 1, 2 and 4 µm. Each table describes one unit of two fingers round one drain, as every primitive draws it, with VGS from 0 to 1.2 V in 10 mV steps, VDS from 0.05 to 1.2 V in 50 mV steps and VSB at 0. Every point holds id, vth, gm, gds, cgg, cgs, cgd, cdb and csb from PSP's operating-point variables, divided by the unit's width; a pmos table holds magnitudes. The sweep deck and its runner are in `sweeps/`, and each table's header names the kit, the corner and the generator.
 
@@ -217,7 +234,7 @@ The sizing procedures (`tcl/dashpair/sizing.tcl`) return the dictionary that eac
 | `dashpair::sizing::rpair` | segment w and l, resistance of A, ratio 1, 2 or 1/2 | segments a side, from one segment simulated in ngspice |
 | `dashpair::sizing::cpair` | unit side, capacitance a side | an even count of units, from the kit's area and perimeter capacitance |
 
-## 9 Repository
+## 10 Repository
 
 The folders follow the flow.
 
@@ -229,6 +246,7 @@ The folders follow the flow.
 | `scripts/` | the Magic, netlist, picture, EXTBlock, wiring-study and area-table scripts that `make` calls |
 | `sweeps/` | the operating-point sweep deck and its runner for `make lut` |
 | `xschem/` | symbols and testbenches |
+| `checks/` | the project's own structure check |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | the design review table and the generated area table of the passive pairs |
-| `tests/` | `all.tcl`, cases in `cases/` |
+| `tests/` | `all.tcl`, cases in `cases/`, planted faults in `faults/` |
