@@ -22,7 +22,7 @@ BENCHES := pair mirror2 mirror3 rpair cpair
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png lut test tests check-structure signoff clean study-wiring area-table
+.PHONY: all layouts netlists benches png lut test tests check-structure check-model signoff clean study-wiring area-table
 
 all: layouts netlists benches lut
 
@@ -75,7 +75,7 @@ build/lut/%.tsv: sweeps/op_sweep.tcl sweeps/op_sweep.spice tcl/dashpair/lut.tcl
 # ------------------------------------------------------------------------------
 # Test and sign-off
 # ------------------------------------------------------------------------------
-test: tests check-structure signoff
+test: tests check-structure check-model signoff
 
 # Each stage prints its own time for .ci/run.
 tests: all
@@ -89,6 +89,13 @@ check-structure: layouts
 		&& $(KLAYOUT) -r checks/structure.py -rd cells=build/check/cells.json \
 			-rd gds="$(PRIMS:%=build/gds/%.gds)"; status=$$?; \
 		echo "stage time check-structure: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# The model against ngspice AC, on the sized netlist once the plan writes it
+MODEL_NETLIST := $(firstword $(wildcard build/netlist/fdamp.spice) tests/cases/fdamp_trial.spice)
+
+check-model:
+	@start=$$(date +%s); tclsh scripts/check_model.tcl $(MODEL_NETLIST); status=$$?; \
+		echo "stage time check-model: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: all
 	@start=$$(date +%s); signoff run signoff/prims.toml; status=$$?; \

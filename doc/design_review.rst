@@ -93,9 +93,13 @@ still open.
        poles, three zeros) and fitted roots are compared with the model's,
        one quantity a line. The model_pole_x2 fault expects the pole line.
      - fit tests on synthetic transfer functions with known roots at RC = 0,
-       1/gm3 and 1.5/gm3; ``make check-model`` passing on the design and
-       failing with C03 doubled
-     - not built yet
+       1/gm3 and 1.5/gm3 (``model-fit-1`` in ``tests/cases/model.test``);
+       ``make check-model`` passing on the trial sizing
+       ``tests/cases/fdamp_trial.spice`` (poles within 10.8 %, phase
+       margins 4.86° apart) and failing on the pole lines with C03 doubled,
+       the ``model_pole_x2`` fault of ``signoff run signoff/prims.toml``
+     - built on the trial sizing; the sized netlist of the plan is not
+       built yet
    * - R6
      - CI does not fit 60 minutes on a 2-core machine: 27 minutes on 8 cores
        becomes 75 to 99 minutes on 2

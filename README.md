@@ -2,7 +2,7 @@
 
 dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It will also size and draw `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied.
 
-The common-centroid pair, the two- and three-device mirrors, the resistor pair and the MIM capacitor pair are built so far, each in its guard ring, with the device tables, the device level and the primitive sizing procedures. The amplifier's sizing plan, model and layout are listed in `signoff/pending` until they exist.
+The common-centroid pair, the two- and three-device mirrors, the resistor pair and the MIM capacitor pair are built so far, each in its guard ring, with the device tables, the device level and the primitive sizing procedures. The transfer-function model and its check against ngspice are built too. The amplifier's sizing plan, benches and layout are listed in `signoff/pending` until they exist.
 
 ## 1 Commands
 
@@ -11,7 +11,7 @@ Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `i
 | command | what it does |
 |---|---|
 | `make` | builds the device tables into `build/lut`, draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd to its GDS with KLayout, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
-| `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`), the structure check and `signoff run signoff/prims.toml` |
+| `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`), the structure check, the model check and `signoff run signoff/prims.toml` |
 
 `make png` draws a picture of each reference cell (`pair_ref`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
 
@@ -234,19 +234,36 @@ The sizing procedures (`tcl/dashpair/sizing.tcl`) return the dictionary that eac
 | `dashpair::sizing::rpair` | segment w and l, resistance of A, ratio 1, 2 or 1/2 | segments a side, from one segment simulated in ngspice |
 | `dashpair::sizing::cpair` | unit side, capacitance a side | an even count of units, from the kit's area and perimeter capacitance |
 
-## 10 Repository
+## 10 Transfer-function model
+
+`tcl/dashpair/model.tcl` codes equations (1) to (17) of "Design Space Exploration for Analog IPs using CAIRO+" (section III.A) for the differential half-circuit, with GM = 1/RM. The terms where the English and French texts differ, and the reading of the operating point, are settled in `doc/model_terms.md`. The model returns the DC gain, the zero gm1B/Cdg1B, the two zeros of A2·s² + A1·s − gm3B, the three poles of B3·s³ + B2·s² + B1·s + D, the unity-gain frequency by bisection and the phase margin. A missing or non-numeric input stops it with an error that names the input.
+
+`make check-model` (part of `make test`) runs one ngspice operating point and one AC sweep of the amplifier at tt, 27 °C and 1.2 V with 2 pF on each output, feeds the model from the operating point, fits the AC response with the model's own form of three poles and three zeros by reweighted linearised least squares (`tcl/dashpair/acfit.tcl`), and prints one line a compared figure. It fails past 2 dB of DC gain, 5° of phase margin, or 30 % on a pole or zero below ten times the unity-gain frequency; roots above that and the unity-gain frequency are printed only. Until the sizing plan writes `build/netlist/fdamp.spice`, it runs on the trial sizing `tests/cases/fdamp_trial.spice`, sized without the plan, with its AC bench `tests/cases/fdamp_trial_ac.spice`. The run of `make check-model` on this commit prints the figures below.
+
+| figure | model | AC | difference | limit |
+|---|---|---|---|---|
+| DC gain | 60.33 dB | 60.33 dB | 0.00 dB | 2 dB |
+| pole 1 | −25.06 kHz | −25.06 kHz | 0.0 % | 30 % |
+| poles 2 and 3 | −74.0 ± 25.6j MHz | −70.4 ± 33.2j MHz | 10.8 % | 30 % |
+| zero 1 | −67.1 MHz | −65.0 MHz | 3.1 % | 30 % |
+| unity-gain frequency | 25.67 MHz | 26.22 MHz | 2.1 % | printed |
+| phase margin | 75.08° | 70.22° | 4.86° | 5° |
+
+The phase margin lies within 0.14° of its limit. The tests in `tests/cases/model.test` compare the coded Ad(jω) with a numerical solution of the half-circuit's nodal matrix at three frequencies within 0.1 %, show that each text's doubtful term misses it, check the DC gain against gm1B·gm3B/(G01·G03), fit synthetic responses of the model at RC = 0, 1/gm3 and 1.5/gm3 within 1 %, and make a missing device, a garbled value and a response without a unity-gain crossing fail. The `model_pole_x2` fault of `signoff run signoff/prims.toml` doubles C03 in a copy of the model and is caught on the pole lines.
+
+## 11 Repository
 
 The folders follow the flow.
 
 | folder | contents |
 |---|---|
-| `tcl/dashpair/` | the Tcl package: netlist writer, cell list, ngspice runner, table reader, device level and primitive sizing |
+| `tcl/dashpair/` | the Tcl package: netlist writer, cell list, ngspice runner, table reader, device level, primitive sizing, transfer-function model and AC fit |
 | `tcl/dashpair/draw/` | drawing procedures, one file a primitive, the rows, straps and common-centroid placement they share (`array.tcl`), and the Magic painter |
 | `cells/` | the parameter dictionaries of the signed-off cells |
-| `scripts/` | the Magic, netlist, picture, EXTBlock, wiring-study and area-table scripts that `make` calls |
+| `scripts/` | the Magic, netlist, picture, EXTBlock, model-check, wiring-study and area-table scripts that `make` calls |
 | `sweeps/` | the operating-point sweep deck and its runner for `make lut` |
 | `xschem/` | symbols and testbenches |
 | `checks/` | the project's own structure check |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | the design review table and the generated area table of the passive pairs |
+| `doc/` | the design review table, the model's settled terms and the generated area table of the passive pairs |
 | `tests/` | `all.tcl`, cases in `cases/`, planted faults in `faults/` |
