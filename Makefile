@@ -22,9 +22,9 @@ BENCHES := pair mirror2 mirror3 rpair cpair
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png lut test tests check-structure check-model signoff clean study-wiring area-table
+.PHONY: all layouts netlists benches png lut size test tests check-structure check-model signoff clean study-wiring area-table
 
-all: layouts netlists benches lut
+all: layouts netlists benches lut size
 
 layouts: build/layouts.stamp
 netlists: $(PRIMS:%=build/netlist/%.spice)
@@ -71,6 +71,16 @@ lut:
 build/lut/%.tsv: sweeps/op_sweep.tcl sweeps/op_sweep.spice tcl/dashpair/lut.tcl
 	@mkdir -p build/lut
 	tclsh sweeps/op_sweep.tcl $@
+
+# ------------------------------------------------------------------------------
+# Amplifier sizing
+# ------------------------------------------------------------------------------
+SIZE_JOBS ?= $(LUT_JOBS)
+
+# The plan, its netlist and doc/fdamp_sizes.md, from the corner runs
+size: lut
+	@start=$$(date +%s); tclsh scripts/size.tcl fdamp/params.tcl $(SIZE_JOBS); status=$$?; \
+		echo "stage time size: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # ------------------------------------------------------------------------------
 # Test and sign-off

@@ -6,10 +6,10 @@ Design review findings
 =======
 
 The first plan of dashpair-cells was reviewed before any design work for
-ordinary operation, limits and mode changes, and budgets. The nine findings
-of that review, and one found later by a random layout fault draw, are
-carried here in the project's terms, each with the case that fails, its
-severity, the change made to the plan, and the test or run that covers it.
+ordinary operation, limits and mode changes, and budgets. Its thirteen
+findings, one of them from a random layout fault draw, are carried here in
+the project's terms, each with the case that fails, its severity, the
+change made to the plan, and the test or run that covers it.
 Figures in the failing cases are the review's estimates from single-device
 probes and hand evaluation, not the project's own runs, and are replaced by
 the runs named in the last column as these are built.
@@ -41,8 +41,12 @@ still open.
        A cascoded load needs a new review.
      - stage gains printed by the sizing plan at every corner; the
        ``fdamp:spec:dc_gain`` row on the extracted amplifier at every CI
-       corner and both supplies; the crossing run at ff 85 °C, 1.08 V
-     - not built yet
+       corner and both supplies; the crossing run at ff 85 °C, 1.08 V.
+       ``make size`` holds 57 dB at every corner and supply of
+       ``doc/fdamp_sizes.md``: the worst is 59.3 dB at ff 85 °C, 1.08 V,
+       with M2 and M7 at L = 4 µm, M3 and M4 at 2 µm, gm1/ID ≥ 19.1 and
+       RM of 309 kΩ.
+     - sizing plan built; the spec row is not built yet
    * - R2
      - unity-gain frequency of 20 MHz at tt falls to 14.9 MHz at ss 85 °C,
        wcs, 1.08 V (gm1 12 % lower, CC 10 % higher, second pole)
@@ -51,8 +55,10 @@ still open.
        23.5 MHz at tt) from an ngspice operating point of the sized netlist
        at each corner, not from tt tables alone.
      - sizing-plan test predicting 18 MHz or more at ss_hot; the
-       ``fdamp:spec:unity_gain_freq`` row at every corner, extracted
-     - not built yet
+       ``fdamp:spec:unity_gain_freq`` row at every corner, extracted.
+       ``make size`` holds 18 MHz at ss 85 °C, 1.08 V on the AC of the
+       sized netlist: 21.2 MHz, with the model's 20.8 MHz beside it.
+     - sizing plan built; the spec row is not built yet
    * - R3
      - the offset and output common-mode budgets leave out the (M7, M2A,
        M2B) mirror: M2 of 1 µm² to 4 µm² gives a 3σ offset of 10 mV to
@@ -68,8 +74,12 @@ still open.
        of 2 µm × 4 µm, 32 µm² of gate for M7 and 48 µm² for each M2) is
        drawn and passes drc, lvs, pex and ``mirror3_ratio_error`` in
        ``signoff run signoff/prims.toml``.
-     - mirror sizing built and signed off; Pelgrom budget and 40-sample
-       test not built yet
+     - mirror sizing built and signed off. ``make size`` prints the
+       Pelgrom sums at every corner (σ of offset 0.70 mV, σ of output
+       common mode 3.30 mV at tt, 1.2 V); ``plan-mismatch-1`` in
+       ``tests/cases/plan.test`` compares them with 40 ngspice samples of
+       the sized netlist (0.61 mV and 3.46 mV). The spec rows at 40
+       samples are not built yet.
    * - R4
      - the phase-margin row passes the rc_shorted and cc_halved faults: with
        p2 ≥ 2.5 × UGF, RC = 0 leaves about 60° to 63° and CC halved 56° to
@@ -81,8 +91,11 @@ still open.
        RC = 0. A fault that a design meeting its budgets does not catch
        stays as a listed miss; the design is not weakened to catch it.
      - the ``cc_halved`` and ``rc_shorted`` fault entries of
-       ``signoff/fdamp.toml``; the three margins printed at every corner
-     - not built yet
+       ``signoff/fdamp.toml``; the three margins printed at every corner.
+       ``doc/fdamp_sizes.md`` gives them from AC with the model's beside:
+       nominal at least 61.2°, with CC halved at most 44.2° and with
+       RC = 0 at most 48.3°, so both faults would fail a 55° row.
+     - margins printed by the plan; the fault entries are not built yet
    * - R5
      - the model and ngspice compare unlike quantities: the 135° phase
        frequency is 0.57 × p2 at RC = 0 and 11 × p2 at RC = 1.5/gm3, so a
@@ -94,12 +107,12 @@ still open.
        one quantity a line. The model_pole_x2 fault expects the pole line.
      - fit tests on synthetic transfer functions with known roots at RC = 0,
        1/gm3 and 1.5/gm3 (``model-fit-1`` in ``tests/cases/model.test``);
-       ``make check-model`` passing on the trial sizing
-       ``tests/cases/fdamp_trial.spice`` (poles within 10.8 %, phase
-       margins 4.86° apart) and failing on the pole lines with C03 doubled,
-       the ``model_pole_x2`` fault of ``signoff run signoff/prims.toml``
-     - built on the trial sizing; the sized netlist of the plan is not
-       built yet
+       ``make check-model`` passing on the sized netlist of ``make size``
+       (poles within 9.8 %, phase margins 1.32° apart, after the three
+       readings of the operating point recorded in ``doc/model_terms.md``)
+       and failing on the pole lines with C03 doubled, the
+       ``model_pole_x2`` fault of ``signoff run signoff/prims.toml``
+     - built
    * - R6
      - CI does not fit 60 minutes on a 2-core machine: 27 minutes on 8 cores
        becomes 75 to 99 minutes on 2
@@ -175,6 +188,46 @@ still open.
        ``tests/cases/structure.test`` (left and right end); the
        ``dummy_finger_deleted`` fault of ``signoff run
        signoff/prims.toml``, caught by ``make check-structure``
+     - built
+   * - R11
+     - gain and phase margin trade against each other at 85 °C and
+       1.08 V: a probe sizing reached 55.8 dB to 56.1 dB and 54.8° to
+       55.4°, and a narrow M2 sat in triode at ff 85 °C, because its VDS
+       is VGS3
+     - serious
+     - The I2 window is 45 µA to 110 µA with at most 280 µA in all, and
+       the budgets are held on AC at every corner.
+     - ``make size``: at every corner and supply of ``doc/fdamp_sizes.md``
+       the gain is at least 59.3 dB and the margin at least 61.2° with
+       I2 = 100 µA, and every device keeps VDS − VDSsat of 89 mV or more
+       (the line ``saturation``); the dc_gain and phase_margin rows on
+       the schematic are not built yet
+     - sizing plan built
+   * - R12
+     - the common-mode loop of a probe sizing had about 28° of phase
+       margin, because the M7 gate node put a pole below the crossover
+     - serious
+     - The plan holds the loop's margin at 55° or more from a return ratio
+       broken at the M6C drain, with the M7-node pole at least 3 × the
+       crossover. The break at the drain leaves the path through M6A and
+       M6B closed, so its return ratio is the M7 path's alone (9.3 dB at
+       DC); the plan also holds the whole loop, broken at the M6C gate,
+       at 55°.
+     - ``make size``: at the drain break at least 80.3°, the M7-node pole
+       at least 3.74 × the crossover; at the gate break at least 62.4°
+       (ff 85 °C, 1.2 V). ``corners-loop-3`` in ``tests/cases/corners.test``
+       compares the gate break's margin with the overshoot of a VOCM step
+       on the trial sizing; ``corners-loop-4`` shows the drain break's
+       15° gap and is a listed miss. No remedy was needed, so none that
+       costs gain or common-mode error was taken.
+     - sizing plan built; the cm_phase_margin row is not built yet
+   * - R13
+     - the M5 and M8 headroom line sat below their own saturation voltage
+     - moderate
+     - The line is VDS − VDSsat ≥ 50 mV at ss −40 °C, 1.08 V.
+     - ``make size``: 179 mV for M5 and 123 mV for M8 at ss −40 °C,
+       1.08 V; ``plan-budget-1`` in ``tests/cases/plan.test`` tests a line
+       just inside and just past its limit
      - built
 
 3 Runs

@@ -48,7 +48,10 @@ if {![regexp -line {^\*\s*vbp diode:\s*(sg13_lv_pmos\s.*)$} $text -> diode]} {
 # ------------------------------------------------------------------------------
 # Operating point and AC in one run
 # ------------------------------------------------------------------------------
-set control [concat {"set num_threads=1" "op"} [dashpair::model::op_lines xdut] \
+if {[catch {dashpair::model::passive_counts $text} counts]} {
+    stop $counts
+}
+set control [concat {"set num_threads=1" "op"} [dashpair::model::op_lines xdut $counts] \
     {"ac dec 50 1 10g" "let h = v(outp) - v(outn)" "wrdata ac.txt h"}]
 
 set deck [join [list "* fdamp model check at tt, 27 C and 1.2 V" \

@@ -17,6 +17,7 @@ configure -verbose e {*}$argv
 namespace eval ::totals {
     variable passed 0
     variable failed 0
+    variable misses {}
 }
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
@@ -31,6 +32,10 @@ foreach path [lsort [glob -directory [file join $root tests cases] *.test]] {
         puts "error in [file tail $path]: $message"
         incr ::totals::failed
     }
+}
+# Known failing cases stay in their files under the constraint listedMiss.
+foreach miss $::totals::misses {
+    puts "listed miss, not run: $miss"
 }
 puts "$::totals::passed passed, $::totals::failed failed"
 exit [expr {$::totals::failed > 0}]

@@ -31,7 +31,8 @@ proc dashpair::model::check {values} {
         if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
             fail $name "must be a finite number, got '$value'"
         }
-        if {$value < 0} {
+        # Cdb1B is an effective value, which PSP's charges can make negative
+        if {$value < 0 && $name ne "Cdb1B"} {
             fail $name "must not be negative, got $value"
         }
     }
@@ -240,21 +241,41 @@ proc dashpair::model::figures {values} {
 # ------------------------------------------------------------------------------
 # Inputs from an ngspice operating point
 # ------------------------------------------------------------------------------
-# PSP's intrinsic charges are not reciprocal, so the model's reciprocal
-# capacitances are taken as the gate and drain nodes see them with the other
-# terminals at AC ground, overlaps and junctions included: Cdg is cgd plus
-# the overlap cgdol, Cdb is cdd plus the junction cjd less cgd, and Cgs3B is
-# cgg plus the overlap cgsol less cgd. The passives are the r3_cmc
-# resistance and the MIM capacitance.
+# PSP's intrinsic charges are not reciprocal, so each reciprocal capacitance
+# of the model is taken as the node that needs it sees it. The gate of M1B
+# is driven, so only its drain side counts: Cdg1B is the feed-forward cdg
+# plus the overlap cgdol, and Cdb1B the rest of the drain node's cdd plus the
+# junction cjd, less cdg, which can be negative. For the other devices Cdg is
+# cgd plus cgdol as the gate sees it, Cdb is cdd plus cjd less cgd, and Cgs3B
+# is cgg plus the overlap cgsol less cgd. The passives are the r3_cmc
+# resistance and the MIM capacitance, summed over unit instances in series
+# (resistors) or in parallel (capacitors).
 namespace eval dashpair::model {
     variable devices   {xm1b pmos xm2b nmos xm6a pmos xm3b nmos xm4b pmos}
-    variable variables {gm gds cdd cgd cgdol cjd cgg cgsol}
+    variable variables {gm gds cdd cgd cdg cgdol cjd cgg cgsol}
     variable passives  {RCB {n xrcb.nr1 r_dc} RM {n xrmb.nr1 r_dc} CCB {c xccb.c1 capacitance} CM {c xcmb.c1 capacitance}}
 }
 
+# Instances of each passive in a netlist's text: 0 for one instance named
+# as in the table above, or the count of unit instances XRCB_1 ... XRCB_n.
+proc dashpair::model::passive_counts {text} {
+    variable passives
+    set counts [dict create]
+    dict for {name where} $passives {
+        set base [lindex [split [lindex $where 1] .] 0]
+        set units [llength [regexp -all -inline -line -nocase "^${base}_\\d+\\s" $text]]
+        set single [llength [regexp -all -inline -line -nocase "^${base}\\s" $text]]
+        if {$units && $single || !$units && $single != 1} {
+            fail $name "must be one instance $base or unit instances ${base}_1 and on, found $single and $units"
+        }
+        dict set counts $name $units
+    }
+    return $counts
+}
+
 # ngspice lines that print every value the model reads, for the instance
-# path given (such as xdut).
-proc dashpair::model::op_lines {path} {
+# path given (such as xdut) and the passives' unit counts.
+proc dashpair::model::op_lines {path {counts {}}} {
     variable devices
     variable variables
     variable passives
@@ -266,7 +287,18 @@ proc dashpair::model::op_lines {path} {
     }
     dict for {name where} $passives {
         lassign $where kind element variable
-        lappend lines "let value = @$kind.$path.$element\[$variable\]" "echo op $name = \$&value"
+        set count [expr {[dict exists $counts $name] ? [dict get $counts $name] : 0}]
+        if {$count == 0} {
+            lappend lines "let value = @$kind.$path.$element\[$variable\]"
+        } else {
+            lassign [split $element .] base inner
+            set terms {}
+            for {set n 1} {$n <= $count} {incr n} {
+                lappend terms "@$kind.$path.${base}_$n.$inner\[$variable\]"
+            }
+            lappend lines "let value = [join $terms { + }]"
+        }
+        lappend lines "echo op $name = \$&value"
     }
     return $lines
 }
@@ -295,7 +327,8 @@ proc dashpair::model::from_op {output load} {
     return [dict create CL $load GL 0.0 \
         RCB [dict get $read RCB] RM [dict get $read RM] CCB [dict get $read CCB] CM [dict get $read CM] \
         gm1B [{*}$at xm1b gm] gds1B [{*}$at xm1b gds] \
-        Cdg1B [{*}$gate_drain xm1b] Cdb1B [{*}$drain_ground xm1b] \
+        Cdg1B [expr {[{*}$at xm1b cdg] + [{*}$at xm1b cgdol]}] \
+        Cdb1B [expr {[{*}$at xm1b cdd] + [{*}$at xm1b cjd] - [{*}$at xm1b cdg]}] \
         gds2B [{*}$at xm2b gds] Cdg2B [{*}$gate_drain xm2b] Cdb2B [{*}$drain_ground xm2b] \
         gds6A [{*}$at xm6a gds] Cdg6A [{*}$gate_drain xm6a] Cdb6A [{*}$drain_ground xm6a] \
         gm3B [{*}$at xm3b gm] gds3B [{*}$at xm3b gds] \

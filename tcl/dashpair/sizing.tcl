@@ -87,7 +87,7 @@ proc dashpair::sizing::pair {params {answer_var {}}} {
 # or vgs, vds, ratio (2 or 3 counts); optional diode, gates, dummies. Each
 # ratio unit becomes the whole number of drawn units that carries its
 # current, and the rows are the fewest that place the counts within the
-# widest row.
+# widest row; vgs is found again at the drawn width.
 proc dashpair::sizing::mirror {params {answer_var {}}} {
     variable widest_row
     need $params {name type l finger_w ids vds ratio}
@@ -101,27 +101,33 @@ proc dashpair::sizing::mirror {params {answer_var {}}} {
         }
     }
     set found [device $params]
-    set per_unit [expr {[dict get $found fingers] / 2}]
+    set primitive [expr {$length == 2 ? "mirror2" : "mirror3"}]
+    set names [lrange {1 2 3} 0 $length-1]
+
+    # Drawn units a ratio unit: the count that carries the current, or the
+    # next ones up where that count has no placement, such as 2:1:1 in
+    # single units.
+    set first [expr {[dict get $found fingers] / 2}]
+    set placed {}
+    for {set per_unit $first} {$per_unit <= $first + 3 && $placed eq {}} {incr per_unit} {
+        set units [lmap count $ratio {expr {$count * $per_unit}}]
+        set total [tcl::mathop::+ {*}$units]
+        for {set rows [expr {max(1, ($total + $widest_row - 1) / $widest_row)}]} {$rows <= 6} {incr rows} {
+            if {![catch {dashpair::draw::centroid_grid $primitive $names $units $rows} grid]
+                && [llength [lindex $grid 0]] <= $widest_row} {
+                set placed $rows
+                break
+            }
+        }
+    }
+    if {$placed eq {}} {
+        fail ratio "gives units [join [lmap count $ratio {expr {$count * $first}}] :] and up, which no row count up to 6 places within $widest_row units a row"
+    }
+    incr per_unit -1
     set found [refit $params [expr {2 * $per_unit}]]
     if {$answer_var ne {}} {
         upvar 1 $answer_var answer
         set answer $found
-    }
-
-    set primitive [expr {$length == 2 ? "mirror2" : "mirror3"}]
-    set units [lmap count $ratio {expr {$count * $per_unit}}]
-    set names [lrange {1 2 3} 0 $length-1]
-    set total [tcl::mathop::+ {*}$units]
-    set placed {}
-    for {set rows [expr {max(1, ($total + $widest_row - 1) / $widest_row)}]} {$rows <= 6} {incr rows} {
-        if {![catch {dashpair::draw::centroid_grid $primitive $names $units $rows} grid]
-            && [llength [lindex $grid 0]] <= $widest_row} {
-            set placed $rows
-            break
-        }
-    }
-    if {$placed eq {}} {
-        fail ratio "gives units [join $units :], which no row count up to 6 places within $widest_row units a row"
     }
     set result [dict create name [dict get $params name] type [dict get $params type] \
         w [dict get $params finger_w] l [dict get $params l] units $units rows $placed]

@@ -203,6 +203,11 @@ test model-input-1 {a missing, garbled, undefined or negative input stops naming
     }
 } -result {gm1B gds2B Cdg3B CL RM CCB}
 
+test model-input-2 {only the effective Cdb1B may be negative} -body {
+    list [catch {dashpair::model::figures [dict replace $values Cdb1B -1e-15]}] \
+        [catch {dashpair::model::figures [dict replace $values Cdb2B -1e-15]} message] $message
+} -result {0 1 {model: Cdb2B must not be negative, got -1e-15}}
+
 # ------------------------------------------------------------------------------
 # Rational fit on synthetic responses
 # ------------------------------------------------------------------------------
@@ -305,10 +310,10 @@ proc op_text {skip change} {
 
 test model-op-1 {the reader builds each capacitance from PSP's charges as the nodes see them} -body {
     set values [dashpair::model::from_op [op_text {} {}] 2e-12]
-    # xm1b holds values 1 to 8 fF in the order gm gds cdd cgd cgdol cjd cgg cgsol
+    # xm1b holds values 1 to 9 fF in the order gm gds cdd cgd cdg cgdol cjd cgg cgsol
     list [format %.3g [dict get $values Cdg1B]] [format %.3g [dict get $values Cdb1B]] \
         [format %.3g [dict get $values Cgs3B]] [dict get $values RCB] [dict get $values CL]
-} -result {9e-15 5e-15 3.5e-14 3000 2e-12}
+} -result {1.1e-14 5e-15 4e-14 3000 2e-12}
 
 test model-op-2 {a device missing from the operating point, or a garbled value, fails naming it} -body {
     list [catch {dashpair::model::from_op [op_text xm6a {}] 2e-12} message] [lindex $::errorCode 2] \

@@ -1,0 +1,310 @@
+# ==============================================================================
+# plan.tcl : fixed-point sizing of the fdamp amplifier
+# ==============================================================================
+namespace eval dashpair::plan {
+    variable passes    50
+    variable tolerance 1e-4
+
+    # name, unit and allowed values (a range, or a list of table values)
+    variable schema {
+        vdd     V    {range 1.0 1.3}      vdd_low V    {range 1.0 1.3}
+        vicm    V    {range 0.0 0.6}      vocm    V    {range 0.3 0.9}
+        cload   F    {range 1e-13 1e-11}  iref    A    {range 1e-6 1e-4}
+        i1      A    {range 1e-6 1e-4}    i2      A    {range 1e-6 1e-3}
+        veg1    V    {range -0.1 0.4}     l1      um   {list 0.13 0.3 0.5 1 2 4}
+        fw1     um   {list 1 2 4}         veg3    V    {range -0.1 0.4}
+        l3      um   {list 0.13 0.3 0.5 1 2 4}     fw3 um {list 1 2 4}
+        veg5    V    {range -0.1 0.4}     l5      um   {list 0.13 0.3 0.5 1 2 4}
+        fw5     um   {list 1 2 4}         l4      um   {list 0.13 0.3 0.5 1 2 4}
+        fw4     um   {list 1 2 4}         l2      um   {list 0.13 0.3 0.5 1 2 4}
+        fw2     um   {list 1 2 4}         l6      um   {list 0.13 0.3 0.5 1 2 4}
+        fw6     um   {list 1 2 4}         veg6    V    {range -0.1 0.4}
+        rc      Ohm  {range 0 1e5}        rc_w    um   {range 0.5 10}
+        rc_l    um   {range 0.5 50}       cc      F    {range 1e-14 1e-11}
+        cc_unit um   {range 2 75}         cc_ring 1    {list 0 1}
+        rm      Ohm  {range 1e3 1e7}
+        rm_w    um   {range 0.5 10}       rm_l    um   {range 0.5 50}
+        cm      F    {range 1e-15 1e-11}  cm_unit um   {range 2 75}
+        cm_ring 1    {list 0 1}
+        k       1    {range 0.05 0.95}
+    }
+}
+
+proc dashpair::plan::fail {name message} {
+    return -code error -errorcode [list DASHPAIR PLAN $name] "plan: $name $message"
+}
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+# The file is Tcl with one "param NAME VALUE UNIT" a line.
+proc dashpair::plan::read_params {path} {
+    variable schema
+    if {![file exists $path]} {
+        fail parameters "file $path is missing"
+    }
+    variable collected [dict create]
+    set interpreter [interp create -safe]
+    interp alias $interpreter param {} dashpair::plan::collect
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set failed [catch {$interpreter eval $text} message options]
+    interp delete $interpreter
+    if {$failed} {
+        if {[lindex [dict get $options -errorcode] 0] eq "DASHPAIR"} {
+            return -options $options $message
+        }
+        fail parameters "file $path cannot be read: $message"
+    }
+    set found $collected
+    foreach {name unit allowed} $schema {
+        if {![dict exists $found $name]} {
+            fail $name "is missing from $path"
+        }
+        lassign [dict get $found $name] value given
+        if {$given ne $unit} {
+            fail $name "must be given in $unit, got '$given'"
+        }
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            fail $name "must be a number, got '$value'"
+        }
+        lassign $allowed kind
+        if {$kind eq "range"} {
+            lassign $allowed kind low high
+            if {$value < $low || $value > $high} {
+                fail $name "must lie within $low to $high $unit, got $value"
+            }
+        } elseif {[lsearch -real [lrange $allowed 1 end] $value] < 0} {
+            fail $name "must be one of the tabulated values [join [lrange $allowed 1 end] {, }] $unit, got $value"
+        }
+    }
+    set names [lmap {name unit allowed} $schema {set name}]
+    foreach name [dict keys $found] {
+        if {$name ni $names} {
+            fail $name "is not a parameter of the plan"
+        }
+    }
+    return [dict map {name entry} $found {lindex $entry 0}]
+}
+
+proc dashpair::plan::collect {args} {
+    variable collected
+    if {[llength $args] != 3} {
+        fail [lindex $args 0] "must be given as 'param NAME VALUE UNIT'"
+    }
+    lassign $args name value unit
+    if {[dict exists $collected $name]} {
+        fail $name "is given twice"
+    }
+    dict set collected $name [list $value $unit]
+}
+
+# ------------------------------------------------------------------------------
+# Fixed point on VGS of the input pair
+# ------------------------------------------------------------------------------
+# Devices are asked in magnitudes. Each pass sizes M5 and M8 with the source
+# of M1 at VICM + VGS1, M4 at the VGS of M5, M3 at VEG3 and M1 at VEG1 with
+# its drain at VGS3, and updates VGS1.
+proc dashpair::plan::loop {params {start {}}} {
+    variable passes
+    variable tolerance
+    dict with params {}
+    set table [dashpair::device::table pmos $l1 $fw1]
+    set vgs1 [expr {$start eq {} ? [dict get [dashpair::device::point $table 0.6 0.3] vth] + $veg1 : $start}]
+    set history [list $vgs1]
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set source [expr {$vicm + $vgs1}]
+        set tail [dashpair::sizing::mirror2 [list name fdamp_m5m8 type pmos l $l5 finger_w $fw5 \
+            ids $i1 veg $veg5 vds [expr {$vdd - $source}] ratio {1 1}] m5]
+        set load [dashpair::sizing::pair [list name fdamp_m4 type pmos l $l4 finger_w $fw4 \
+            ids $i2 vgs [dict get $m5 vgs] vds [expr {$vdd - $vocm}] gates joined] m4]
+        set second [dashpair::sizing::pair [list name fdamp_m3 type nmos l $l3 finger_w $fw3 \
+            ids $i2 veg $veg3 vds $vocm] m3]
+        set vds1 [expr {$source - [dict get $m3 vgs]}]
+        set input [dashpair::sizing::pair [list name fdamp_m1 type pmos l $l1 finger_w $fw1 \
+            ids [expr {$i1 / 2}] veg $veg1 vds $vds1] m1]
+        set moved [expr {abs([dict get $m1 vgs] - $vgs1)}]
+        set vgs1 [dict get $m1 vgs]
+        lappend history $vgs1
+        if {$moved < $tolerance} {
+            return [dict create passes $pass history $history \
+                groups [dict create m5m8 $tail m4 $load m3 $second m1 $input] \
+                answers [dict create m5 $m5 m4 $m4 m3 $m3 m1 $m1]]
+        }
+    }
+    fail vgs1 "did not settle in $passes passes; its last two values are [format %.5f [lindex $history end-1]] V and [format %.5f [lindex $history end]] V"
+}
+
+# ------------------------------------------------------------------------------
+# Whole amplifier
+# ------------------------------------------------------------------------------
+# After the loop: the M6 group at 2:1:1 at its own overdrive, M7 and M2 at
+# 2:3:3 for I1/2 at the M3 gate voltage, the passives, and the VBP diode.
+proc dashpair::plan::size {params {start {}}} {
+    set result [loop $params $start]
+    dict with params {}
+    set answers [dict get $result answers]
+    set groups [dict get $result groups]
+    set m1 [dict get $answers m1]
+    set m3 [dict get $answers m3]
+
+    # The M6 group at its own overdrive, I1/4 a ratio unit; its gates sit
+    # at k times the output common mode.
+    set m6_probe [dashpair::sizing::mirror3 [list name fdamp_m6 type pmos l $l6 finger_w $fw6 \
+        ids [expr {$i1 / 4}] veg $veg6 vds 0.3 ratio {2 1 1} gates separate] m6]
+    set source6 [expr {$k * $vocm + [dict get $m6 vgs]}]
+    dict set groups m6 [dashpair::sizing::mirror3 [list name fdamp_m6 type pmos l $l6 finger_w $fw6 \
+        ids [expr {$i1 / 4}] veg $veg6 vds [expr {$source6 - [dict get $m3 vgs]}] \
+        ratio {2 1 1} gates separate] m6]
+    dict set groups m7m2 [dashpair::sizing::mirror3 [list name fdamp_m7m2 type nmos l $l2 finger_w $fw2 \
+        ids [expr {$i1 / 4}] vgs [dict get $m3 vgs] vds [dict get $m3 vgs] ratio {2 3 3} diode 1] m7]
+    dict set answers m6 $m6
+    dict set answers m7 $m7
+
+    # passives
+    dict set groups rc [dashpair::sizing::rpair [list name fdamp_rc w $rc_w l $rc_l r $rc]]
+    # RM in an even count of segments, so that RDH is half of it
+    set rm_pair [dashpair::sizing::rpair [list name fdamp_rm w $rm_w l $rm_l r $rm]]
+    set half [expr {([lindex [dict get $rm_pair segments] 0] + 1) / 2}]
+    dict set rm_pair segments [list [expr {2 * $half}] [expr {2 * $half}]]
+    dict set groups rm $rm_pair
+    set rds [expr {$k / (1 - $k) * $rm / 2}]
+    dict set groups rd [dashpair::sizing::rpair [list name fdamp_rd w $rm_w l $rm_l r $rds]]
+    dict set groups cc [dashpair::sizing::cpair [list name fdamp_cc unit $cc_unit c $cc dummies $cc_ring]]
+    dict set groups cm [dashpair::sizing::cpair [list name fdamp_cm unit $cm_unit c $cm dummies $cm_ring]]
+
+    # VBP diode: M5's length and finger width, scaled by iref / i1
+    set tail_units [lindex [dict get $groups m5m8 units] 0]
+    set diode_units [expr {max(1, round($tail_units * $iref / $i1))}]
+    dict set result diode [list w [expr {2 * $diode_units * $fw5}] l $l5 ng [expr {2 * $diode_units}]]
+    dict set result groups $groups
+    dict set result answers $answers
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+# A resistor of unit segments in series, named NAME_1 and on.
+proc dashpair::plan::chain {name from to count w l} {
+    set lines {}
+    set node $from
+    for {set n 1} {$n <= $count} {incr n} {
+        set next [expr {$n == $count ? $to : "[string tolower $name]_$n"}]
+        lappend lines [format "%-8s %-6s %-6s VSS  rppd w=%gu l=%gu" ${name}_$n $node $next $w $l]
+        set node $next
+    }
+    return $lines
+}
+
+# A capacitor of unit capacitors in parallel, top plate first.
+proc dashpair::plan::bank {name top bottom count unit} {
+    set lines {}
+    for {set n 1} {$n <= $count} {incr n} {
+        lappend lines [format "%-8s %-6s %-6s cap_cmim w=%gu l=%gu" ${name}_$n $top $bottom $unit $unit]
+    }
+    return $lines
+}
+
+proc dashpair::plan::mos {name drain gate source type fingers finger_w l} {
+    return [format "%-8s %-6s %-6s %-6s %-6s sg13_lv_%s w=%gu l=%gu ng=%d" $name $drain $gate $source $source \
+        $type [expr {$fingers * $finger_w}] $l $fingers]
+}
+
+# The schematic netlist of every device of the amplifier from the sizes.
+proc dashpair::plan::netlist {result source} {
+    set groups [dict get $result groups]
+    set diode [dict get $result diode]
+    set pair [list apply {{groups name} {
+        set group [dict get $groups $name]
+        list [dict get $group fingers] [dict get $group w] [dict get $group l]
+    }} $groups]
+    set mirror [list apply {{groups name index} {
+        set group [dict get $groups $name]
+        list [expr {2 * [lindex [dict get $group units] $index]}] [dict get $group w] [dict get $group l]
+    }} $groups]
+
+    set lines [list "* fdamp : written by make size (tcl/dashpair/plan.tcl) from $source" \
+        "* vbp diode: sg13_lv_pmos w=[dict get $diode w]u l=[dict get $diode l]u ng=[dict get $diode ng]" \
+        ".subckt fdamp VDD VSS INP INN OUTP OUTN VOCM VBP" "* first stage"]
+    lappend lines [mos XM5 t1 VBP VDD pmos {*}[{*}$mirror m5m8 0]]
+    lappend lines [mos XM1A n1a INP t1 pmos {*}[{*}$pair m1]] [mos XM1B n1b INN t1 pmos {*}[{*}$pair m1]]
+    lappend lines [mos XM2A n1a d7 VSS nmos {*}[{*}$mirror m7m2 1]] [mos XM2B n1b d7 VSS nmos {*}[{*}$mirror m7m2 2]]
+    lappend lines "* second stage"
+    lappend lines [mos XM3A OUTP n1a VSS nmos {*}[{*}$pair m3]] [mos XM3B OUTN n1b VSS nmos {*}[{*}$pair m3]]
+    lappend lines [mos XM4A OUTP VBP VDD pmos {*}[{*}$pair m4]] [mos XM4B OUTN VBP VDD pmos {*}[{*}$pair m4]]
+
+    lappend lines "* compensation: output, RC, node c, CC, first-stage output"
+    set rc [dict get $groups rc]
+    set cc [dict get $groups cc]
+    foreach side {A B} out {OUTP OUTN} middle {ca cb} first {n1a n1b} {
+        lappend lines {*}[chain XRC$side $out $middle [lindex [dict get $rc segments] 0] [dict get $rc w] [dict get $rc l]]
+        lappend lines {*}[bank XCC$side $first $middle [dict get $cc units] [dict get $cc unit]]
+    }
+
+    lappend lines "* common-mode sense, divider and reference"
+    set rm [dict get $groups rm]
+    set rd [dict get $groups rd]
+    set cm [dict get $groups cm]
+    set count [lindex [dict get $rm segments] 0]
+    foreach side {A B} out {OUTP OUTN} {
+        lappend lines {*}[chain XRM$side $out cms $count [dict get $rm w] [dict get $rm l]]
+        lappend lines {*}[bank XCM$side cms $out [dict get $cm units] [dict get $cm unit]]
+    }
+    lappend lines {*}[chain XRDS cms VSS [lindex [dict get $rd segments] 0] [dict get $rd w] [dict get $rd l]]
+    lappend lines {*}[chain XRDH VOCM cmr [expr {$count / 2}] [dict get $rm w] [dict get $rm l]]
+    lappend lines {*}[chain XRDR cmr VSS [lindex [dict get $rd segments] 1] [dict get $rd w] [dict get $rd l]]
+
+    lappend lines "* common-mode loop"
+    lappend lines [mos XM8 t6 VBP VDD pmos {*}[{*}$mirror m5m8 1]]
+    lappend lines [mos XM6C d7 cms t6 pmos {*}[{*}$mirror m6 0]]
+    lappend lines [mos XM6A n1a cmr t6 pmos {*}[{*}$mirror m6 1]] [mos XM6B n1b cmr t6 pmos {*}[{*}$mirror m6 2]]
+    lappend lines [mos XM7 d7 d7 VSS nmos {*}[{*}$mirror m7m2 0]]
+    lappend lines ".ends fdamp"
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------------------
+# A line holds a figure at its worst over the corners named (all when the
+# list is empty): the least for a "min" line, the greatest for a "max" one.
+# Figures are a dict from "corner/vdd" to a dict of figures.
+proc dashpair::plan::worst {figures key kind corners} {
+    set found {}
+    dict for {corner values} $figures {
+        if {[llength $corners] && $corner ni $corners} continue
+        if {![dict exists $values $key]} {
+            fail $key "is missing at $corner"
+        }
+        set value [dict get $values $key]
+        if {![string is double -strict $value] || $value != $value} {
+            fail $key "is not a number at $corner: '$value'"
+        }
+        if {$found eq {} || ($kind eq "min" ? $value < [lindex $found 1] : $value > [lindex $found 1])} {
+            set found [list $corner $value]
+        }
+    }
+    if {$found eq {}} {
+        fail $key "has no corner among [join $corners {, }]"
+    }
+    return $found
+}
+
+# Each line is {name key min|max limit corners}; returns the lines with
+# their worst corner and figure, and stops at the first line past its limit.
+proc dashpair::plan::hold {lines figures} {
+    set held {}
+    foreach line $lines {
+        lassign $line name key kind limit corners
+        lassign [worst $figures $key $kind $corners] corner value
+        set past [expr {$kind eq "min" ? $value < $limit : $value > $limit}]
+        if {$past} {
+            return -code error -errorcode [list DASHPAIR BUDGET $name] \
+                "plan: budget line $name fails at $corner: $key is [format %.4g $value], [expr {$kind eq "min" ? "at least" : "at most"}] $limit"
+        }
+        lappend held [list $name $key $kind $limit $corner $value]
+    }
+    return $held
+}

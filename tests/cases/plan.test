@@ -1,0 +1,187 @@
+# ==============================================================================
+# plan.test : fixed-point sizing of the amplifier
+# ==============================================================================
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require dashpair
+
+set dashpair::device::folder build/lut
+dashpair::device::forget
+set folder build/tests/plan
+file mkdir $folder
+set params [dashpair::plan::read_params fdamp/params.tcl]
+
+proc write_params {name changes {drop {}}} {
+    set handle [open fdamp/params.tcl]
+    set lines [split [read $handle] \n]
+    close $handle
+    set kept {}
+    foreach line $lines {
+        if {[regexp {^param\s+(\S+)} $line -> key]} {
+            if {$key in $drop} continue
+            if {[dict exists $changes $key]} {
+                set line "param $key [dict get $changes $key]"
+            }
+        }
+        lappend kept $line
+    }
+    set path $::folder/$name.tcl
+    set handle [open $path w]
+    puts $handle [join $kept \n]
+    close $handle
+    return $path
+}
+
+proc plan_error {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    return [list [lindex [dict get $options -errorcode] 2] $message]
+}
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+test plan-params-1 {a missing, garbled, out-of-table or misnamed parameter stops naming it} -body {
+    lmap {name changes drop} {
+        missing    {}                      {veg1}
+        garbled    {i2 {1.0.0e-4 A}}       {}
+        table      {l1 {0.7 um}}           {}
+        finger     {fw3 {3 um}}            {}
+        range      {k {0.96 1}}            {}
+        unit       {rc {3 kOhm}}           {}
+    } {
+        lindex [plan_error [list dashpair::plan::read_params [write_params $name $changes $drop]]] 0
+    }
+} -result {veg1 i2 l1 fw3 k rc}
+
+test plan-params-2 {a missing file, an unknown parameter and a parameter given twice stop} -body {
+    set path [write_params extra {}]
+    set handle [open $path a]
+    puts $handle "param colour 3 um"
+    close $handle
+    set twice [write_params twice {}]
+    set handle [open $twice a]
+    puts $handle "param k 0.4 1"
+    close $handle
+    list [lindex [plan_error {dashpair::plan::read_params $folder/none.tcl}] 0] \
+        [lindex [plan_error [list dashpair::plan::read_params $path]] 0] \
+        [lindex [plan_error [list dashpair::plan::read_params $twice]] 0]
+} -result {parameters colour k}
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+test plan-loop-1 {the loop settles to one VGS1 from the typical start and from starts 0.2 V away} -body {
+    set typical [dashpair::plan::loop $params]
+    set vgs [lindex [dict get $typical history] end]
+    set found {}
+    foreach shift {-0.2 0.2} {
+        set other [dashpair::plan::loop $params [expr {$vgs + $shift}]]
+        lappend found [expr {abs([lindex [dict get $other history] end] - $vgs) < 2e-4}]
+    }
+    list [expr {[dict get $typical passes] <= 50}] {*}$found
+} -result {1 1 1}
+
+test plan-loop-2 {a loop that runs out of passes stops naming VGS(M1A) and its last two values} -body {
+    set saved $dashpair::plan::passes
+    set dashpair::plan::passes 1
+    catch {dashpair::plan::loop $params 0.8} message options
+    set dashpair::plan::passes $saved
+    list [lindex [dict get $options -errorcode] 2] [regexp {last two values are 0\.8\d* V and 0\.\d+ V} $message]
+} -result {vgs1 1}
+
+# ------------------------------------------------------------------------------
+# Budget lines
+# ------------------------------------------------------------------------------
+set figures {
+    tt/1.2      {gain_db 60.0 idd_ua 250.0}
+    ss_hot/1.08 {gain_db 58.0 idd_ua 249.0}
+    ff_cold/1.2 {gain_db 61.0 idd_ua 252.0}
+}
+
+test plan-budget-1 {a line just inside its limit holds at its worst corner, one just past stops naming line, corner and figure} -body {
+    set inside [dashpair::plan::hold {{dc_gain gain_db min 57.99 {}} {supply_current idd_ua max 252.01 {}}} $figures]
+    list [lmap line $inside {lrange $line 4 5}] \
+        [lindex [plan_error {dashpair::plan::hold {{dc_gain gain_db min 58.01 {}}} $figures}] 1] \
+        [lindex [plan_error {dashpair::plan::hold {{supply_current idd_ua max 251.99 {}}} $figures}] 1]
+} -result {{{ss_hot/1.08 58.0} {ff_cold/1.2 252.0}} {plan: budget line dc_gain fails at ss_hot/1.08: gain_db is 58, at least 58.01} {plan: budget line supply_current fails at ff_cold/1.2: idd_ua is 252, at most 251.99}}
+
+test plan-budget-2 {the worst of two corners with unequal figures is found in both orders} -body {
+    set forward {a/1.2 {x 1.0} b/1.2 {x 2.0}}
+    set backward {b/1.2 {x 2.0} a/1.2 {x 1.0}}
+    list [dashpair::plan::worst $forward x min {}] [dashpair::plan::worst $backward x min {}] \
+        [dashpair::plan::worst $forward x max {}] [dashpair::plan::worst $backward x max {}]
+} -result {{a/1.2 1.0} {a/1.2 1.0} {b/1.2 2.0} {b/1.2 2.0}}
+
+test plan-budget-3 {a figure missing at a corner, a garbled one, or no corner named stops} -body {
+    list [lindex [plan_error {dashpair::plan::worst {a/1.2 {y 1}} x min {}}] 0] \
+        [lindex [plan_error {dashpair::plan::worst {a/1.2 {x abc}} x min {}}] 0] \
+        [lindex [plan_error {dashpair::plan::worst {a/1.2 {x 1}} x min {z/1.2}}] 0]
+} -result {x x x}
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+set sized [dashpair::plan::size $params]
+set text [dashpair::plan::netlist $sized fdamp/params.tcl]
+
+test plan-netlist-1 {every device of the amplifier is drawn from kit devices, with no ideal element} -body {
+    set body [lrange [split $text \n] [lsearch -glob [split $text \n] .subckt*]+1 end-1]
+    set names [lsort -unique [lmap line $body {
+        expr {[regexp {^(X[A-Z0-9]+?)(_\d+)?\s} $line -> name] ? $name : [continue]}
+    }]]
+    set ideal [lsearch -all -inline -regexp $body {^[RCLEGFHVI]}]
+    set models [lsort -unique [lmap line $body {expr {[regexp {\s(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\s} $line -> model] ? $model : [continue]}}]]
+    list $names $ideal $models
+} -result {{XCCA XCCB XCMA XCMB XM1A XM1B XM2A XM2B XM3A XM3B XM4A XM4B XM5 XM6A XM6B XM6C XM7 XM8 XRCA XRCB XRDH XRDR XRDS XRMA XRMB} {} {cap_cmim rppd sg13_lv_nmos sg13_lv_pmos}}
+
+# The converged VGS of M1A against a fresh operating point of the netlist.
+test plan-netlist-2 {the converged VGS(M1A) lies within 5 mV of ngspice's on the written netlist} -body {
+    set path $folder/fdamp.spice
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    regexp -line {^\* vbp diode: (.*)$} $text -> diode
+    set deck [join [list "* plan check" ".lib cornerMOSlv.lib mos_tt" ".lib cornerRES.lib res_typ" \
+        ".lib cornerCAP.lib cap_typ" ".temp 27" ".include [file normalize $path]" \
+        "Vdd vdd 0 1.2" "Iref vbp 0 10u" "XVBP vbp vbp vdd vdd $diode" "Vocm vocm 0 0.6" \
+        "Vinp inp 0 0.3" "Vinn inn 0 0.3" "CLP outp 0 2p" "CLN outn 0 2p" \
+        "xdut vdd 0 inp inn outp outn vocm vbp fdamp" \
+        ".control" "set num_threads=1" "op" "let vgs = abs(@n.xdut.xm1a.nsg13_lv_pmos\[vgs\])" \
+        "echo vgs1 = \$&vgs" ".endc" ".end"] \n]
+    set simulated [dashpair::sim::figure [dashpair::sim::run $deck $folder/op] vgs1]
+    set planned [lindex [dict get $sized history] end]
+    expr {abs($simulated - $planned) < 0.005 ? "ok" : [list $planned $simulated]}
+} -result ok
+
+# ------------------------------------------------------------------------------
+# Printed spread against a mismatch run
+# ------------------------------------------------------------------------------
+# The sigmas that make size printed in doc/fdamp_sizes.md for tt and 1.2 V,
+# against 40 ngspice samples of the netlist it wrote (finding R3).
+test plan-mismatch-1 {the printed sigmas of offset and output common mode lie within 30 % of 40 samples} -body {
+    foreach path {doc/fdamp_sizes.md build/netlist/fdamp.spice} {
+        if {![file exists $path]} {
+            error "$path is missing; run make size first"
+        }
+    }
+    set handle [open doc/fdamp_sizes.md]
+    set report [read $handle]
+    close $handle
+    if {![regexp -line {^\| offset \| total \| ([0-9.]+) \|$} $report -> offset]
+        || ![regexp -line {^\| output common mode \| total \| ([0-9.]+) \|$} $report -> ocm]} {
+        error "doc/fdamp_sizes.md holds no total sigma of offset or of output common mode"
+    }
+    set seeds {}
+    for {set seed 1} {$seed <= 40} {incr seed} {
+        lappend seeds $seed
+    }
+    set run [dashpair::pelgrom::monte_carlo build/netlist/fdamp.spice $seeds $folder/mc]
+    lmap {name printed} [list offset $offset ocm $ocm] {
+        set ratio [expr {1e3 * [dict get $run $name sigma] / $printed}]
+        expr {abs($ratio - 1) <= 0.3 ? "ok" : "$name ratio $ratio"}
+    }
+} -result {ok ok}
+
+cleanupTests

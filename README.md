@@ -2,7 +2,7 @@
 
 dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It will also size and draw `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied.
 
-The common-centroid pair, the two- and three-device mirrors, the resistor pair and the MIM capacitor pair are built so far, each in its guard ring, with the device tables, the device level and the primitive sizing procedures. The transfer-function model and its check against ngspice are built too. The amplifier's sizing plan, benches and layout are listed in `signoff/pending` until they exist.
+The common-centroid pair, the two- and three-device mirrors, the resistor pair and the MIM capacitor pair are built so far, each in its guard ring, with the device tables, the device level and the primitive sizing procedures. The transfer-function model, its check against ngspice and the amplifier's sizing plan are built too. The amplifier's benches, sign-off and layout are listed in `signoff/pending` until they exist.
 
 ## 1 Commands
 
@@ -10,7 +10,7 @@ Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `i
 
 | command | what it does |
 |---|---|
-| `make` | builds the device tables into `build/lut`, draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd to its GDS with KLayout, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
+| `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd to its GDS with KLayout, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
 | `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`), the structure check, the model check and `signoff run signoff/prims.toml` |
 
 `make png` draws a picture of each reference cell (`pair_ref`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
@@ -238,20 +238,27 @@ The sizing procedures (`tcl/dashpair/sizing.tcl`) return the dictionary that eac
 
 `tcl/dashpair/model.tcl` codes equations (1) to (17) of "Design Space Exploration for Analog IPs using CAIRO+" (section III.A) for the differential half-circuit, with GM = 1/RM. The terms where the English and French texts differ, and the reading of the operating point, are settled in `doc/model_terms.md`. The model returns the DC gain, the zero gm1B/Cdg1B, the two zeros of A2·s² + A1·s − gm3B, the three poles of B3·s³ + B2·s² + B1·s + D, the unity-gain frequency by bisection and the phase margin. A missing or non-numeric input stops it with an error that names the input.
 
-`make check-model` (part of `make test`) runs one ngspice operating point and one AC sweep of the amplifier at tt, 27 °C and 1.2 V with 2 pF on each output, feeds the model from the operating point, fits the AC response with the model's own form of three poles and three zeros by reweighted linearised least squares (`tcl/dashpair/acfit.tcl`), and prints one line a compared figure. It fails past 2 dB of DC gain, 5° of phase margin, or 30 % on a pole or zero below ten times the unity-gain frequency; roots above that and the unity-gain frequency are printed only. Until the sizing plan writes `build/netlist/fdamp.spice`, it runs on the trial sizing `tests/cases/fdamp_trial.spice`, sized without the plan, with its AC bench `tests/cases/fdamp_trial_ac.spice`. The run of `make check-model` on this commit prints the figures below.
+`make check-model` (part of `make test`) runs one ngspice operating point and one AC sweep of the amplifier at tt, 27 °C and 1.2 V with 2 pF on each output, feeds the model from the operating point, fits the AC response with the model's own form of three poles and three zeros by reweighted linearised least squares (`tcl/dashpair/acfit.tcl`), and prints one line a compared figure. It fails past 2 dB of DC gain, 5° of phase margin, or 30 % on a pole or zero below ten times the unity-gain frequency; roots above that and the unity-gain frequency are printed only. It runs on `build/netlist/fdamp.spice`, which `make size` writes, and on the trial sizing `tests/cases/fdamp_trial.spice` where that netlist is absent. The run of `make check-model` on this commit prints the figures below.
 
 | figure | model | AC | difference | limit |
 |---|---|---|---|---|
-| DC gain | 60.33 dB | 60.33 dB | 0.00 dB | 2 dB |
-| pole 1 | −25.06 kHz | −25.06 kHz | 0.0 % | 30 % |
-| poles 2 and 3 | −74.0 ± 25.6j MHz | −70.4 ± 33.2j MHz | 10.8 % | 30 % |
-| zero 1 | −67.1 MHz | −65.0 MHz | 3.1 % | 30 % |
-| unity-gain frequency | 25.67 MHz | 26.22 MHz | 2.1 % | printed |
-| phase margin | 75.08° | 70.22° | 4.86° | 5° |
+| DC gain | 61.59 dB | 61.59 dB | 0.00 dB | 2 dB |
+| pole 1 | −22.54 kHz | −22.54 kHz | 0.0 % | 30 % |
+| poles 2 and 3 | −74.1 ± 28.8j MHz | −70.9 ± 35.8j MHz | 9.8 % | 30 % |
+| zero 1 | −64.7 MHz | −62.7 MHz | 3.2 % | 30 % |
+| zero 2, gm1B/Cdg1B | 272.0 MHz | 271.9 MHz | 0.0 % | 30 % |
+| unity-gain frequency | 27.09 MHz | 27.66 MHz | 2.1 % | printed |
+| phase margin | 71.11° | 69.79° | 1.32° | 5° |
 
-The phase margin lies within 0.14° of its limit. The tests in `tests/cases/model.test` compare the coded Ad(jω) with a numerical solution of the half-circuit's nodal matrix at three frequencies within 0.1 %, show that each text's doubtful term misses it, check the DC gain against gm1B·gm3B/(G01·G03), fit synthetic responses of the model at RC = 0, 1/gm3 and 1.5/gm3 within 1 %, and make a missing device, a garbled value and a response without a unity-gain crossing fail. The `model_pole_x2` fault of `signoff run signoff/prims.toml` doubles C03 in a copy of the model and is caught on the pole lines.
+How the operating point feeds the model, and the three readings tried before this one passed, are recorded in `doc/model_terms.md`. The tests in `tests/cases/model.test` compare the coded Ad(jω) with a numerical solution of the half-circuit's nodal matrix at three frequencies within 0.1 %, show that each text's doubtful term misses it, check the DC gain against gm1B·gm3B/(G01·G03), fit synthetic responses of the model at RC = 0, 1/gm3 and 1.5/gm3 within 1 %, and make a missing device, a garbled value and a response without a unity-gain crossing fail. The `model_pole_x2` fault of `signoff run signoff/prims.toml` doubles C03 in a copy of the model and is caught on the pole lines.
 
-## 11 Repository
+## 11 Sizing plan
+
+`make size` (part of `make`) sizes the amplifier from `fdamp/params.tcl` as the reference does. The branch currents are fixed first, and a fixed-point loop on VGS of the input pair sizes M5 and M8, M4 at the gate voltage of M5, M3 at its overdrive and M1 at its own with its drain at VGS of M3, until VGS(M1A) moves by less than 0.1 mV, for at most 50 passes. The M6 group is then sized at 2:1:1 at its own overdrive, M7 and M2 at 2:3:3 for I1/2 at the M3 gate voltage, and RC, CC, RM, CM and the divider from their unit segments and capacitors, with RM in an even count so that the reference's half-value leg RDH is half of it. Every device is answered by the device level and every matched group by its primitive's sizing procedure (`tcl/dashpair/plan.tcl`). The plan writes `build/sizes/fdamp.tcl`, one primitive dictionary a matched group in the cell file's form, and `build/netlist/fdamp.spice`, the schematic netlist of every device with the common-mode loop, from kit devices only.
+
+It then runs one operating point and one AC analysis of that netlist at each CI corner and each crossing corner at 1.08 V and 1.2 V, with the variants of CC halved and RC = 0, and the common-mode loop's return ratio by double injection at the M6C drain and at the M6C gate (`tcl/dashpair/corners.tcl`), and the Pelgrom sums of offset and output common mode from the kit's mismatch coefficients (`tcl/dashpair/pelgrom.tcl`). Every budget line of the plan is held at its worst corner and a line past its limit stops `make size`. The generated report `doc/fdamp_sizes.md` gives the sizes, every corner's figures beside the model's, and every budget line with its worst corner. On this commit every line holds; the closest are the phase margin, 61.2° against 60° at ff 85 °C and 1.2 V, and the common-mode loop broken at the M6C gate, 62.4° against 55°. A 40-sample mismatch run of the sized netlist gives σ of offset 0.61 mV and of output common mode 3.46 mV against the printed 0.70 mV and 3.30 mV (`plan-mismatch-1` in `tests/cases/plan.test`).
+
+## 12 Repository
 
 The folders follow the flow.
 
@@ -260,10 +267,11 @@ The folders follow the flow.
 | `tcl/dashpair/` | the Tcl package: netlist writer, cell list, ngspice runner, table reader, device level, primitive sizing, transfer-function model and AC fit |
 | `tcl/dashpair/draw/` | drawing procedures, one file a primitive, the rows, straps and common-centroid placement they share (`array.tcl`), and the Magic painter |
 | `cells/` | the parameter dictionaries of the signed-off cells |
+| `fdamp/` | the amplifier's parameter file |
 | `scripts/` | the Magic, netlist, picture, EXTBlock, model-check, wiring-study and area-table scripts that `make` calls |
 | `sweeps/` | the operating-point sweep deck and its runner for `make lut` |
 | `xschem/` | symbols and testbenches |
 | `checks/` | the project's own structure check |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | the design review table, the model's settled terms and the generated area table of the passive pairs |
+| `doc/` | the design review table, the model's settled terms, and the generated sizes report and area table |
 | `tests/` | `all.tcl`, cases in `cases/`, planted faults in `faults/` |

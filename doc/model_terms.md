@@ -20,15 +20,26 @@ With these choices, the run of `scripts/model_terms.py` finds that the numerator
 
 ## 3 Inputs from an operating point
 
-`dashpair::model::from_op` reads the model's inputs from an ngspice operating point of the amplifier, so that the comparison with AC tests the equations and not the device tables. PSP's intrinsic charges are not reciprocal (for M3B at tt, cdg is about 220 fF where cgd is 0.5 fF), while the reference's Figure 3 model has one capacitance between each pair of terminals. Each reciprocal capacitance is therefore taken as the node it loads sees it, with the other terminals at AC ground, as the table below gives.
+`dashpair::model::from_op` reads the model's inputs from an ngspice operating point of the amplifier, so that the comparison with AC tests the equations and not the device tables. PSP's intrinsic charges are not reciprocal (for M3B at tt, cdg is about 220 fF where cgd is 0.5 fF), while the reference's Figure 3 model has one capacitance between each pair of terminals. Each reciprocal capacitance is therefore taken as the node that needs it sees it, as the table below gives.
 
 | model input | from PSP's variables |
 |---|---|
 | gm, gds | gm, gds |
-| Cdg (M1B, M2B, M6A, M3B, M4B) | cgd + cgdol, the gate side's intrinsic and overlap capacitance to the drain |
-| Cdb (M1B, M2B, M6A, M3B, M4B) | cdd + cjd − cgd, the rest of the drain node's capacitance, junction included |
+| Cdg1B | cdg + cgdol, the current that the driven gate of M1B feeds into its drain node |
+| Cdb1B | cdd + cjd − cdg, the rest of that node's capacitance, an effective value that can be negative |
+| Cdg (M2B, M6A, M3B, M4B) | cgd + cgdol, the gate side's intrinsic and overlap capacitance to the drain |
+| Cdb (M2B, M6A, M3B, M4B) | cdd + cjd − cgd, the rest of the drain node's capacitance, junction included |
 | Cgs3B | cgg + cgsol − cgd, the gate's capacitance to source and bulk, overlap included |
-| RCB, RM | r_dc of the r3_cmc resistor |
-| CCB, CM | the capacitance of the cap_cmim core |
+| RCB, RM | r_dc of the r3_cmc resistors, summed over series units |
+| CCB, CM | the capacitance of the cap_cmim cores, summed over parallel units |
 
-The capacitive feed-forward that the non-reciprocal part of M3B's charge adds is left out, as the reference's model leaves it out. In `make check-model` on the trial sizing, the fitted AC response has right-half-plane zeros near 0.3 GHz to 0.5 GHz, which the model puts at 1.6 GHz and 6 GHz, above ten times the unity-gain frequency where they are not judged. That feed-forward is the likely cause of most of the 4.9° between the two phase margins; no run has separated it.
+The gate of M1B is driven by the source, so its drain-side view is exact. M3B's gate and drain are both free nodes, and its feed-forward cdg is left out, as the reference's model leaves it out. The record of the three readings on `make check-model` is below; the tolerance was not changed.
+
+| reading | netlist | phase margin, model against AC | zero gm1B/Cdg1B against the fit |
+|---|---|---|---|
+| PSP's cgd and cdb taken as they are | trial sizing | 77.33° against 70.22°, 7.11° apart (fails) | not judged, above ten times the unity-gain frequency |
+| every Cdg and Cdb from the gate side | trial sizing | 75.08° against 70.22°, 4.86° apart | not judged |
+| every Cdg and Cdb from the gate side | sized netlist of `make size` | 75.49° against 69.79°, 5.69° apart (fails) | not judged |
+| Cdg1B and Cdb1B from the drain side, as in the table | sized netlist of `make size` | 71.11° against 69.79°, 1.32° apart | 272.0 MHz against 271.9 MHz |
+
+With the drain-side reading of M1B, the right-half-plane zero gm1B/Cdg1B comes down from 1.1 GHz to 272 MHz and meets the fitted AC zero, and the remaining zero above 500 MHz in the fit is not judged.
