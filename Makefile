@@ -17,12 +17,12 @@ PRIMS   := pair_ref pair_min pair_max mirror2_ref mirror2_min mirror2_max mirror
            rpair_ref rpair_min rpair_max cpair_ref cpair_min cpair_max
 PACKAGE := $(wildcard tcl/dashpair/*.tcl tcl/dashpair/draw/*.tcl)
 REFS    := pair_ref mirror2_ref mirror3_ref rpair_ref cpair_ref
-BENCHES := pair mirror2 mirror3 rpair cpair
+BENCHES := pair mirror2 mirror3 rpair cpair ac dc offset cmloop
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png lut size test tests check-structure check-model signoff clean study-wiring area-table
+.PHONY: all layouts netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table
 
 all: layouts netlists benches lut size
 
@@ -78,9 +78,17 @@ build/lut/%.tsv: sweeps/op_sweep.tcl sweeps/op_sweep.spice tcl/dashpair/lut.tcl
 SIZE_JOBS ?= $(LUT_JOBS)
 
 # The plan, its netlist and doc/fdamp_sizes.md, from the corner runs
-size: lut
+size: build/size.stamp
+
+build/size.stamp: fdamp/params.tcl $(PACKAGE) scripts/size.tcl $(LUT_TABLES)
 	@start=$$(date +%s); tclsh scripts/size.tcl fdamp/params.tcl $(SIZE_JOBS); status=$$?; \
 		echo "stage time size: $$(( $$(date +%s) - start )) s"; exit $$status
+	@touch $@
+
+# The netlist alone, without the corner runs and the budget, for the faults
+# planted on the sizes
+fdamp-netlist: $(LUT_TABLES)
+	tclsh scripts/size.tcl fdamp/params.tcl 1 netlist
 
 # ------------------------------------------------------------------------------
 # Test and sign-off
@@ -109,7 +117,10 @@ check-model:
 
 signoff: all
 	@start=$$(date +%s); signoff run signoff/prims.toml; status=$$?; \
-		echo "stage time signoff prims: $$(( $$(date +%s) - start )) s"; exit $$status
+		echo "stage time signoff prims: $$(( $$(date +%s) - start )) s"; \
+		[ $$status -eq 0 ] || exit $$status; \
+		start=$$(date +%s); signoff run signoff/fdamp.toml; status=$$?; \
+		echo "stage time signoff fdamp: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build

@@ -95,7 +95,9 @@ still open.
        ``doc/fdamp_sizes.md`` gives them from AC with the model's beside:
        nominal at least 61.2°, with CC halved at most 44.2° and with
        RC = 0 at most 48.3°, so both faults would fail a 55° row.
-     - margins printed by the plan; the fault entries are not built yet
+     - built on the schematic: in ``signoff run signoff/fdamp.toml`` the
+       cc_halved fault reaches 34.1° and rc_shorted 42.4° on the
+       phase_margin row, and both are caught
    * - R5
      - the model and ngspice compare unlike quantities: the 135° phase
        frequency is 0.57 × p2 at RC = 0 and 11 × p2 at RC = 1.5/gm3, so a

@@ -1,21 +1,23 @@
 # ==============================================================================
 # size.tcl : size the amplifier, write its netlist and sizes report
 # ==============================================================================
-# Usage: tclsh scripts/size.tcl PARAMS [JOBS]
+# Usage: tclsh scripts/size.tcl PARAMS [JOBS [netlist]]
 # Writes build/sizes/fdamp.tcl, one primitive dictionary a matched group in
 # the cell file's form, build/netlist/fdamp.spice, and doc/fdamp_sizes.md
 # from the corner runs of that netlist. A budget line past its limit stops
-# with an error that names the line, the corner and the figure.
+# with an error that names the line, the corner and the figure. With the
+# word netlist, it stops once the netlist is written, as the planted faults
+# need.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require dashpair
 cd $root
 
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    puts stderr "usage: size.tcl PARAMS [JOBS]"
+if {[llength $argv] < 1 || [llength $argv] > 3 || ([llength $argv] == 3 && [lindex $argv 2] ne "netlist")} {
+    puts stderr "usage: size.tcl PARAMS [JOBS [netlist]]"
     exit 2
 }
-lassign $argv params_path jobs
+lassign $argv params_path jobs stop
 if {$jobs eq ""} {
     set jobs 4
 }
@@ -53,6 +55,9 @@ puts $handle [dashpair::plan::netlist $sized $params_path]
 puts $handle ".end"
 close $handle
 puts "size: wrote build/sizes/fdamp.tcl and build/netlist/fdamp.spice"
+if {$stop eq "netlist"} {
+    exit 0
+}
 
 # ------------------------------------------------------------------------------
 # Corners, offset and common-mode spread
@@ -242,6 +247,25 @@ dict for {group sigma} [dict get $ocm groups] {
     lappend lines [row [list "output common mode" $group [format %.3f [expr {1000 * $sigma}]]]]
 }
 lappend lines [row [list "output common mode" total [format %.3f [expr {1000 * [dict get $ocm sigma]}]]]]
+
+# 40 mismatch samples of the offset at tt and 1.08 V, closed loop
+set seeds {}
+for {set seed 1} {$seed <= 40} {incr seed} {
+    lappend seeds $seed
+}
+if {[catch {dashpair::pelgrom::monte_carlo build/netlist/fdamp.spice $seeds build/size/mismatch 1.08} samples]} {
+    puts stderr "size: $samples"
+    exit 1
+}
+set mean [expr {1000 * [dict get $samples offset mean]}]
+set sigma [expr {1000 * [dict get $samples offset sigma]}]
+set printed [dict get $figures tt/1.08 offset_sigma_mv]
+lappend lines "" "The 40 mismatch samples of the closed-loop offset bench at tt, 27 °C and 1.08 V (seeds 1 to 40, \`dashpair::pelgrom::monte_carlo\`) give the figures below, against the Pelgrom sum printed for tt/1.08 in section 2." "" \
+    [row {figure "40 samples" "Pelgrom sum"}] [row [lrepeat 3 ---]] \
+    [row [list "σ of offset (mV)" [format %.3f $sigma] [format %.3f $printed]]] \
+    [row [list "mean of offset (mV)" [format %.3f $mean] "0"]] \
+    [row [list "abs(mean) + 3σ (mV)" [format %.3f [expr {abs($mean) + 3 * $sigma}]] [format %.3f [expr {3 * $printed}]]]] \
+    [row [list "ratio of σ" [format %.2f [expr {$sigma / $printed}]] ""]]
 
 set handle [open doc/fdamp_sizes.md w]
 puts $handle [join $lines \n]

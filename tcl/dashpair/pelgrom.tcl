@@ -324,7 +324,7 @@ proc dashpair::pelgrom::microns {value} {
     return [expr {$number * [dict get {u 1.0 n 1e-3 p 1e-6 "" 1e6} [string tolower $unit]]}]
 }
 
-proc dashpair::pelgrom::bench {netlist seed} {
+proc dashpair::pelgrom::bench {netlist seed {vdd 1.2}} {
     if {![string is integer -strict $seed] || $seed < 0} {
         fail seed "must be a whole number from 0, got '$seed'"
     }
@@ -339,10 +339,10 @@ proc dashpair::pelgrom::bench {netlist seed} {
         ".lib cornerRES.lib res_typ$corner" \
         ".lib cornerCAP.lib cap_typ" \
         ".temp 27" \
-        "VDD   vdd 0 1.2" \
+        "VDD   vdd 0 $vdd" \
         "XVBP  vbp vbp vdd vdd [dict get $parts diode]" \
         "Iref  vbp 0 10u" \
-        "VOCM  vocm 0 0.6" \
+        "VOCM  vocm 0 [expr {$vdd / 2.0}]" \
         "VCMI  cmi 0 0.3" \
         "Einp  inp cmi outn outp 0.5" \
         "Einn  inn cmi outp outn 0.5" \
@@ -372,8 +372,8 @@ proc dashpair::pelgrom::bench {netlist seed} {
 }
 
 # Offset and output common-mode error of one seed, in V.
-proc dashpair::pelgrom::measure {netlist seed folder} {
-    set deck [dashpair::sim::deck [bench $netlist $seed] [list $netlist] {}]
+proc dashpair::pelgrom::measure {netlist seed folder {vdd 1.2}} {
+    set deck [dashpair::sim::deck [bench $netlist $seed $vdd] [list $netlist] {}]
     set output [dashpair::sim::run $deck $folder]
     return [dict create offset [dashpair::sim::figure $output offset] \
         ocm [dashpair::sim::figure $output ocm_error] output $output]
@@ -419,14 +419,14 @@ proc dashpair::pelgrom::spread {values} {
 }
 
 # One ngspice run a seed, one after another, in folder/seed_N.
-proc dashpair::pelgrom::monte_carlo {netlist seeds folder} {
+proc dashpair::pelgrom::monte_carlo {netlist seeds folder {vdd 1.2}} {
     set offsets {}
     set errors {}
     foreach seed $seeds {
         if {$seed == 0} {
             fail seed "0 draws no mismatch"
         }
-        set sample [measure $netlist $seed [file join $folder seed_$seed]]
+        set sample [measure $netlist $seed [file join $folder seed_$seed] $vdd]
         lappend offsets [dict get $sample offset]
         lappend errors [dict get $sample ocm]
     }

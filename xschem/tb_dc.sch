@@ -1,0 +1,72 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {fdamp operating point: output common mode against VOCM and supply current} 0 -200 0 0 0.3 0.3 {}
+C {vsource.sym} 0 0 0 0 {name=Vdd value=\{vdd\}}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=0}
+C {vsource.sym} 120 0 0 0 {name=Vocm value=\{vdd/2\}}
+C {lab_pin.sym} 120 -30 0 0 {name=l3 lab=vocm}
+C {lab_pin.sym} 120 30 0 0 {name=l4 lab=0}
+C {vsource.sym} 240 0 0 0 {name=Vinp value=\{vicm\}}
+C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=inp}
+C {lab_pin.sym} 240 30 0 0 {name=l6 lab=0}
+C {vsource.sym} 360 0 0 0 {name=Vinn value=\{vicm\}}
+C {lab_pin.sym} 360 -30 0 0 {name=l7 lab=inn}
+C {lab_pin.sym} 360 30 0 0 {name=l8 lab=0}
+C {isource.sym} 480 0 0 0 {name=Ibias value=\{ibias\}}
+C {lab_pin.sym} 480 -30 0 0 {name=l9 lab=vbp}
+C {lab_pin.sym} 480 30 0 0 {name=l10 lab=0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MVBP
+l=2u
+w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 0 0 0 {name=l11 lab=vbp}
+C {lab_pin.sym} 620 30 0 0 {name=l12 lab=vbp}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 620 0 0 0 {name=l14 lab=vdd}
+C {capa.sym} 720 0 0 0 {name=Clp value=\{cload\}}
+C {lab_pin.sym} 720 -30 0 0 {name=l15 lab=outp}
+C {lab_pin.sym} 720 30 0 0 {name=l16 lab=0}
+C {capa.sym} 840 0 0 0 {name=Cln value=\{cload\}}
+C {lab_pin.sym} 840 -30 0 0 {name=l17 lab=outn}
+C {lab_pin.sym} 840 30 0 0 {name=l18 lab=0}
+C {fdamp.sym} 1100 0 0 0 {name=xdut}
+C {lab_pin.sym} 1100 -100 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 1100 100 0 0 {name=l20 lab=0}
+C {lab_pin.sym} 1000 -40 0 0 {name=l21 lab=inp}
+C {lab_pin.sym} 1000 40 0 0 {name=l22 lab=inn}
+C {lab_pin.sym} 1000 0 0 0 {name=l23 lab=vocm}
+C {lab_pin.sym} 1200 -40 0 0 {name=l24 lab=outp}
+C {lab_pin.sym} 1200 40 0 0 {name=l25 lab=outn}
+C {lab_pin.sym} 1140 100 0 0 {name=l26 lab=vbp}
+C {code_shown.sym} 0 150 0 0 {name=measure only_toplevel=false value="
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.control
+set num_threads=1
+op
+let ok = 0
+let vocm_err_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1000
+* Vdd feeds the VBP diode too
+let idd_ua = -i(vdd) * 1e6
+
+* a figure that does not evaluate stops the run with an error
+let ok = length(vocm_err_mv) + length(idd_ua) = 2
+if ok = 0
+  echo error: the operating point gives no figures
+  quit 1
+end
+echo vocm_err_mv = $&vocm_err_mv
+echo idd_ua = $&idd_ua
+.endc
+"}

@@ -1,0 +1,74 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {fdamp offset: differential output fed back to the input at unity gain, one operating point} 0 -260 0 0 0.3 0.3 {}
+C {vsource.sym} 0 0 0 0 {name=Vdd value=\{vdd\}}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=0}
+C {isource.sym} 120 0 0 0 {name=Iref value=\{ibias\}}
+C {lab_pin.sym} 120 -30 0 0 {name=l3 lab=vbp}
+C {lab_pin.sym} 120 30 0 0 {name=l4 lab=0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MVBP
+l=2u
+w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 30 0 0 {name=l5 lab=vbp}
+C {lab_pin.sym} 220 0 0 0 {name=l6 lab=vbp}
+C {lab_pin.sym} 260 -30 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 260 0 0 0 {name=l8 lab=vdd}
+C {vsource.sym} 380 0 0 0 {name=Vocm value=\{vdd/2\}}
+C {lab_pin.sym} 380 -30 0 0 {name=l9 lab=vocm}
+C {lab_pin.sym} 380 30 0 0 {name=l10 lab=0}
+C {vsource.sym} 500 0 0 0 {name=Vcmi value=\{vicm\}}
+C {lab_pin.sym} 500 -30 0 0 {name=l11 lab=cmi}
+C {lab_pin.sym} 500 30 0 0 {name=l12 lab=0}
+C {vcvs.sym} 0 200 0 0 {name=Einp value=0.5}
+C {lab_pin.sym} 0 170 0 0 {name=l13 lab=inp}
+C {lab_pin.sym} 0 230 0 0 {name=l14 lab=cmi}
+C {lab_pin.sym} -40 180 0 0 {name=l15 lab=outn}
+C {lab_pin.sym} -40 220 0 0 {name=l16 lab=outp}
+C {vcvs.sym} 160 200 0 0 {name=Einn value=0.5}
+C {lab_pin.sym} 160 170 0 0 {name=l17 lab=inn}
+C {lab_pin.sym} 160 230 0 0 {name=l18 lab=cmi}
+C {lab_pin.sym} 120 180 0 0 {name=l19 lab=outp}
+C {lab_pin.sym} 120 220 0 0 {name=l20 lab=outn}
+C {capa.sym} 280 200 0 0 {name=Clp value=\{cload\}}
+C {lab_pin.sym} 280 170 0 0 {name=l21 lab=outp}
+C {lab_pin.sym} 280 230 0 0 {name=l22 lab=0}
+C {capa.sym} 380 200 0 0 {name=Cln value=\{cload\}}
+C {lab_pin.sym} 380 170 0 0 {name=l23 lab=outn}
+C {lab_pin.sym} 380 230 0 0 {name=l24 lab=0}
+C {fdamp.sym} 700 100 0 0 {name=xdut}
+C {lab_pin.sym} 700 0 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 700 200 0 0 {name=l26 lab=0}
+C {lab_pin.sym} 600 60 0 0 {name=l27 lab=inp}
+C {lab_pin.sym} 600 140 0 0 {name=l28 lab=inn}
+C {lab_pin.sym} 800 60 0 0 {name=l29 lab=outp}
+C {lab_pin.sym} 800 140 0 0 {name=l30 lab=outn}
+C {lab_pin.sym} 600 100 0 0 {name=l31 lab=vocm}
+C {lab_pin.sym} 740 200 0 0 {name=l32 lab=vbp}
+C {code_shown.sym} 0 350 0 0 {name=measure only_toplevel=false value="
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.control
+set num_threads=1
+* INP - INN = OUTN - OUTP about VICM, so the input settles at the offset
+* to within 1/(1 + A) of itself; positive when INP must sit above INN
+op
+let vos = (v(inp) - v(inn)) * 1e3
+let ocm = (v(outp) + v(outn)) / 2 - v(vocm)
+* outputs left floating, as with no block, leave the figure out
+if abs(ocm) lt 0.1
+  echo vos_mv = $&vos
+end
+.endc
+"}

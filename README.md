@@ -2,7 +2,7 @@
 
 dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It will also size and draw `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied.
 
-The common-centroid pair, the two- and three-device mirrors, the resistor pair and the MIM capacitor pair are built so far, each in its guard ring, with the device tables, the device level and the primitive sizing procedures. The transfer-function model, its check against ngspice and the amplifier's sizing plan are built too. The amplifier's benches, sign-off and layout are listed in `signoff/pending` until they exist.
+The common-centroid pair, the two- and three-device mirrors, the resistor pair and the MIM capacitor pair are built so far, each in its guard ring, with the device tables, the device level and the primitive sizing procedures. The transfer-function model, its check against ngspice, the amplifier's sizing plan, its testbenches and the sign-off of its sized schematic are built too. The amplifier's layout and the rows that wait for it are listed in `signoff/pending`.
 
 ## 1 Commands
 
@@ -11,13 +11,13 @@ Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `i
 | command | what it does |
 |---|---|
 | `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd to its GDS with KLayout, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
-| `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`), the structure check, the model check and `signoff run signoff/prims.toml` |
+| `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`), the structure check, the model check, `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` |
 
 `make png` draws a picture of each reference cell (`pair_ref`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
 
 ## 2 Tools
 
-The project needs Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout, Tcl 8.6 with tcltest, and `signoff`, the sign-off command of the machine. `signoff` runs the kit's KLayout DRC deck, extracts each layout with Magic, compares it with its netlist, extracts its parasitics and simulates the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list. The primitives of `signoff/prims.toml` end in `SIGNOFF PASS`; the amplifier has no configuration yet and its rows stay in `signoff/pending`.
+The project needs Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout, Tcl 8.6 with tcltest, and `signoff`, the sign-off command of the machine. `signoff` runs the kit's KLayout DRC deck, extracts each layout with Magic, compares it with its netlist, extracts its parasitics and simulates the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list. The primitives of `signoff/prims.toml` end in `SIGNOFF PASS`; `signoff/fdamp.toml` ends in `SIGNOFF OPEN`, because the amplifier's rows wait for its layout.
 
 ## 3 Pair primitive
 
@@ -258,7 +258,35 @@ How the operating point feeds the model, and the three readings tried before thi
 
 It then runs one operating point and one AC analysis of that netlist at each CI corner and each crossing corner at 1.08 V and 1.2 V, with the variants of CC halved and RC = 0, and the common-mode loop's return ratio by double injection at the M6C drain and at the M6C gate (`tcl/dashpair/corners.tcl`), and the Pelgrom sums of offset and output common mode from the kit's mismatch coefficients (`tcl/dashpair/pelgrom.tcl`). Every budget line of the plan is held at its worst corner and a line past its limit stops `make size`. The generated report `doc/fdamp_sizes.md` gives the sizes, every corner's figures beside the model's, and every budget line with its worst corner. On this commit every line holds; the closest are the phase margin, 61.2° against 60° at ff 85 °C and 1.2 V, and the common-mode loop broken at the M6C gate, 62.4° against 55°. A 40-sample mismatch run of the sized netlist gives σ of offset 0.61 mV and of output common mode 3.46 mV against the printed 0.70 mV and 3.30 mV (`plan-mismatch-1` in `tests/cases/plan.test`).
 
-## 12 Repository
+## 12 Amplifier testbenches and schematic sign-off
+
+The amplifier's symbol `xschem/fdamp.sym` carries the eight pins VDD, VSS, INP, INN, OUTP, OUTN, VOCM and VBP. Four testbenches, netlisted by `make benches`, each draw the VBP diode from an sg13_lv_pmos of the size the plan prints, fed by 10 µA, put 2 pF from each output to VSS, hold the inputs at 0.3 V and VOCM at VDD/2, and print each figure once. They are listed below.
+
+| bench | figures | measurement |
+|---|---|---|
+| `tb_ac.sch` | `gain_db`, `ugf_mhz`, `pm_deg` | AC from 1 Hz to 10 GHz; gain at 10 Hz, the first fall through 0 dB in log f, and 180° plus the phase unwrapped from DC; a response that never falls through 0 dB, or starts below it, stops the run |
+| `tb_dc.sch` | `vocm_err_mv`, `idd_ua` | one operating point; output common mode less VOCM, and every current from VDD, the VBP leg included |
+| `tb_offset.sch` | `vos_mv` | the differential output fed back to the input in closed loop, so one operating point gives the input offset |
+| `tb_cmloop.sch` | `pm_deg` | AC from VOCM to the sense node cms; the gain where its phase reaches −90° gives ζ of a second-order loop, and the margin follows from ζ |
+
+The measurements are tested in `tests/cases/fdamp_*_bench.test` on linear networks with answers from the formula (within 1 % and 0.5° for the unity-gain frequency and margin, within 2° for the common-mode relation), on planted offsets of both signs, and on a response that never crosses 0 dB, which must fail. The common-mode bench reads the sense node because the sense capacitors add a zero to the output common mode; on the sized netlist it reads 8° to 10° above the return ratio broken at the M6C gate, and the comparison of finding R12 at tt, 1.2 V lies within 10°.
+
+`signoff run signoff/fdamp.toml` (part of `make test`) holds every binding row to the sized schematic `build/netlist/fdamp.spice` as ROW/schematic, at the five corners, both supplies, and 40 mismatch samples where the row asks for them. Its run on this commit meets every row on the schematic, as the table below gives; the rows themselves stay pending until the layout exists.
+
+| row | worst on the schematic | limit |
+|---|---|---|
+| dc_gain | 60.03 dB (ss_hot, 1.08 V) | ≥ 55 dB |
+| unity_gain_freq | 21.18 MHz (ss_hot, 1.08 V) | ≥ 15 MHz |
+| phase_margin | 66.09° (ff_cold, 1.2 V) | ≥ 55° |
+| ocm_error | −3.75 mV (ss_hot, 1.08 V) | ±15 mV |
+| ocm_error_mismatch | −10.18 mV (tt, 1.2 V, sample 19) | ±15 mV |
+| input_offset | −1.93 mV, mean and 3σ of 40 samples (tt, 1.08 V) | ±10 mV |
+| supply_current | 251.6 µA (ff_cold, 1.2 V) | ≤ 300 µA |
+| cm_phase_margin, stretch | 73.18° (ff_cold, 1.2 V) | ≥ 55° |
+
+Three faults are planted on the sizes by patches in `tests/faults/` and rebuilt with `make fdamp-netlist`, which writes the netlist without the plan's budget: `cc_halved` (34.1° of margin) and `rc_shorted` (42.4°) are caught by the phase_margin row, and `input_double_width` (30.5 mV) by the input_offset row.
+
+## 13 Repository
 
 The folders follow the flow.
 

@@ -124,3 +124,12 @@ The Pelgrom sums at tt, 27 °C and 1.2 V (`tcl/dashpair/pelgrom.tcl`) are split 
 | output common mode | tail | 0.928 |
 | output common mode | divider | 1.072 |
 | output common mode | total | 3.299 |
+
+The 40 mismatch samples of the closed-loop offset bench at tt, 27 °C and 1.08 V (seeds 1 to 40, `dashpair::pelgrom::monte_carlo`) give the figures below, against the Pelgrom sum printed for tt/1.08 in section 2.
+
+| figure | 40 samples | Pelgrom sum |
+| --- | --- | --- |
+| σ of offset (mV) | 0.613 | 0.700 |
+| mean of offset (mV) | -0.062 | 0 |
+| abs(mean) + 3σ (mV) | 1.900 | 2.100 |
+| ratio of σ | 0.88 |  |
