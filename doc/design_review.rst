@@ -236,12 +236,11 @@ still open.
 ======
 
 The CI time of R6 was measured with ``.ci/run`` on a fresh clone under
-``taskset -c 0,1`` at the commit that adds the MIM pair, with fifteen cells
-and five benches in ``signoff/prims.toml``, and once more on all eight cores
-of this machine. The stage times are given in the table below; the whole run
-took 69 s on two cores and 51 s on eight. The tests stage is mostly KLayout
-start-up in ``tests/cases/extblock.test`` and ngspice runs, one at a time.
-At the mirrors' commit the whole run took 28 s on two cores.
+``taskset -c 0,1`` at the commit that adds the amplifier's testbenches and
+schematic sign-off, and once more on all eight cores of this machine. The
+stage times are given in the table below; the whole run took 215 s on two
+cores and 156 s on eight, against the budget of 50 minutes on two. The
+tests run one file at a time, so that stage gains little from more cores.
 
 .. list-table::
    :header-rows: 1
@@ -252,12 +251,24 @@ At the mirrors' commit the whole run took 28 s on two cores.
    * - install
      - 0 s
      - 0 s
-   * - build
-     - 3 s
-     - 3 s
-   * - tests
-     - 47 s
-     - 41 s
-   * - ``signoff run signoff/prims.toml``
+   * - build, with ``make lut`` and ``make size``
+     - 29 s
+     - 16 s
+   * - ``make size`` within the build
      - 19 s
-     - 7 s
+     - 12 s
+   * - tests
+     - 99 s
+     - 102 s
+   * - ``make check-structure``
+     - 2 s
+     - 1 s
+   * - ``make check-model``
+     - 1 s
+     - 1 s
+   * - ``signoff run signoff/prims.toml``
+     - 34 s
+     - 16 s
+   * - ``signoff run signoff/fdamp.toml``
+     - 50 s
+     - 20 s

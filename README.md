@@ -1,6 +1,6 @@
 # dashpair-cells
 
-dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It will also size and draw `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied.
+dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It also sizes `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout, and signs off its schematic; its layout is still to be drawn. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied.
 
 The common-centroid pair, the two- and three-device mirrors, the resistor pair and the MIM capacitor pair are built so far, each in its guard ring, with the device tables, the device level and the primitive sizing procedures. The transfer-function model, its check against ngspice, the amplifier's sizing plan, its testbenches and the sign-off of its sized schematic are built too. The amplifier's layout and the rows that wait for it are listed in `signoff/pending`.
 
@@ -217,7 +217,7 @@ A missing or unreadable GDS, a cell missing from the cell file, or parameters th
 
 `make lut` (part of `make`) runs one ngspice operating-point sweep for each device type, gate length and finger width into `build/lut`: sg13_lv_nmos and sg13_lv_pmos at tt and 27 °C, L of 0.13, 0.3, 0.5, 1, 2 and 4 µm, and fingers of 1, 2 and 4 µm. Each table describes one unit of two fingers round one drain, as every primitive draws it, with VGS from 0 to 1.2 V in 10 mV steps, VDS from 0.05 to 1.2 V in 50 mV steps and VSB at 0. Every point holds id, vth, gm, gds, cgg, cgs, cgd, cdb and csb from PSP's operating-point variables, divided by the unit's width; a pmos table holds magnitudes. The sweep deck and its runner are in `sweeps/`, and each table's header names the kit, the corner and the generator.
 
-The device level (`tcl/dashpair/device.tcl`) answers the three questions below, after its parameters are set with `dashpair::device::set_param` and before they are read back with `dashpair::device::get_param`. Values are interpolated linearly in VDS and by a monotone cubic in VGS. Widths come back on whole units of two fingers, and VGS is then found again for the current asked at that width. Every search is a bisection of a fixed count of steps. A question outside a table (VGS, VDS, a length or finger width not tabulated, VBS other than 0, or a current or overdrive that needs a VGS past the table) stops with an error that names the parameter and its range.
+The device level (`tcl/dashpair/device.tcl`) answers the three questions below, after its parameters are set with `dashpair::device::set_param` and before they are read back with `dashpair::device::get_param`. Values are interpolated linearly in VDS and by a monotone cubic in VGS. Widths come back on whole units of two fingers, and VGS is then found again for the current asked at that width. Every search is a bisection of a fixed count of steps. A question outside a table (VGS, VDS, a length or finger width not tabulated, VBS other than 0, or a current or overdrive that needs a VGS past the table) stops with an error that names the parameter and its range. In `tests/cases/device_sim.test`, W(IDS,VEG) answers for 20 µA at L = 1 µm, at each finger width and for both types, and W(IDS,VGS) answers at L = 0.13 µm and 4 µm, are compared with fresh ngspice operating points of the drawn width and finger count, which the current and VGS must meet within 2 % and 5 mV.
 
 | question | given | returns |
 |---|---|---|
