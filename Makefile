@@ -17,12 +17,12 @@ PRIMS   := pair_ref pair_min pair_max mirror2_ref mirror2_min mirror2_max mirror
            rpair_ref rpair_min rpair_max cpair_ref cpair_min cpair_max
 PACKAGE := $(wildcard tcl/dashpair/*.tcl tcl/dashpair/draw/*.tcl)
 REFS    := pair_ref mirror2_ref mirror3_ref rpair_ref cpair_ref
-BENCHES := pair mirror2 mirror3 rpair cpair ac dc offset cmloop
+BENCHES := pair mirror2 mirror3 rpair cpair ac dc offset cmloop swing noise cmrr psrr cds
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table
+.PHONY: all layouts netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table yield
 
 all: layouts netlists benches lut size
 
@@ -139,3 +139,8 @@ study-wiring: signoff
 # Area per kOhm and per pF of the passive pairs, for the amplifier's budget
 area-table: signoff
 	tclsh scripts/area_table.tcl $(CELLS) build/signoff/prims/report.json doc/area_table.md
+
+# Parametric yield of the sized schematic over 200 mismatch samples at tt
+# and 1.08 V
+yield: all
+	signoff sim signoff/fdamp.toml yield --schematic --samples 200 --at vdd=1.08

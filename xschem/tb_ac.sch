@@ -11,10 +11,10 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=0}
 C {vsource.sym} 120 0 0 0 {name=Vocm value=\{vdd/2\}}
 C {lab_pin.sym} 120 -30 0 0 {name=l3 lab=vocm}
 C {lab_pin.sym} 120 30 0 0 {name=l4 lab=0}
-C {vsource.sym} 240 0 0 0 {name=Vinp value="dc \{vicm\} ac 0.5"}
+C {vsource.sym} 240 0 0 0 {name=Vinp value="dc \{vicm + vtrim/2\} ac 0.5"}
 C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 240 30 0 0 {name=l6 lab=0}
-C {vsource.sym} 360 0 0 0 {name=Vinn value="dc \{vicm\} ac -0.5"}
+C {vsource.sym} 360 0 0 0 {name=Vinn value="dc \{vicm - vtrim/2\} ac -0.5"}
 C {lab_pin.sym} 360 -30 0 0 {name=l7 lab=inn}
 C {lab_pin.sym} 360 30 0 0 {name=l8 lab=0}
 C {isource.sym} 480 0 0 0 {name=Ibias value=\{ibias\}}
@@ -52,6 +52,8 @@ C {code_shown.sym} 0 150 0 0 {name=measure only_toplevel=false value="
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
+* differential input trim in V, which the yield run sets to a sample's offset
+.param vtrim=0
 .control
 set num_threads=1
 ac dec 50 1 10g
