@@ -45,8 +45,10 @@ still open.
        ``make size`` holds 57 dB at every corner and supply of
        ``doc/fdamp_sizes.md``: the worst is 59.3 dB at ff 85 °C, 1.08 V,
        with M2 and M7 at L = 4 µm, M3 and M4 at 2 µm, gm1/ID ≥ 19.1 and
-       RM of 309 kΩ.
-     - sizing plan built; the spec row is not built yet
+       RM of 309 kΩ. ``signoff run signoff/fdamp.toml`` meets dc_gain on
+       the schematic with 60.03 dB at ss_hot, 1.08 V.
+     - sizing plan built, the row met on the schematic; the extracted row
+       waits for the layout
    * - R2
      - unity-gain frequency of 20 MHz at tt falls to 14.9 MHz at ss 85 °C,
        wcs, 1.08 V (gm1 12 % lower, CC 10 % higher, second pole)
@@ -58,7 +60,10 @@ still open.
        ``fdamp:spec:unity_gain_freq`` row at every corner, extracted.
        ``make size`` holds 18 MHz at ss 85 °C, 1.08 V on the AC of the
        sized netlist: 21.2 MHz, with the model's 20.8 MHz beside it.
-     - sizing plan built; the spec row is not built yet
+       ``signoff run signoff/fdamp.toml`` meets unity_gain_freq on the
+       schematic with 21.18 MHz at ss_hot, 1.08 V.
+     - sizing plan built, the row met on the schematic; the extracted row
+       waits for the layout
    * - R3
      - the offset and output common-mode budgets leave out the (M7, M2A,
        M2B) mirror: M2 of 1 µm² to 4 µm² gives a 3σ offset of 10 mV to
@@ -78,8 +83,13 @@ still open.
        Pelgrom sums at every corner (σ of offset 0.70 mV, σ of output
        common mode 3.30 mV at tt, 1.2 V); ``plan-mismatch-1`` in
        ``tests/cases/plan.test`` compares them with 40 ngspice samples of
-       the sized netlist (0.61 mV and 3.46 mV). The spec rows at 40
-       samples are not built yet.
+       the sized netlist (0.61 mV and 3.46 mV). On the schematic,
+       ``signoff run signoff/fdamp.toml`` meets input_offset with
+       −1.93 mV (mean and 3σ of 40 samples, tt, 1.08 V) and
+       ocm_error_mismatch with −10.18 mV (tt, 1.2 V, sample 19). Over 200
+       samples at tt, 1.08 V (``make yield``) the output common-mode error
+       reaches −14.32 mV, 0.68 mV inside the limit, so it is the tightest
+       mismatch figure; the extracted rows wait for the layout.
    * - R4
      - the phase-margin row passes the rc_shorted and cc_halved faults: with
        p2 ≥ 2.5 × UGF, RC = 0 leaves about 60° to 63° and CC halved 56° to
@@ -125,7 +135,8 @@ still open.
        mismatch benches are DC or operating-point runs where possible.
      - ``.ci/run`` prints the time of each stage; the run under
        ``taskset -c 0,1`` recorded in section 3
-     - built for the pair stages; the amplifier stages are not built yet
+     - built for every stage built so far, the amplifier's schematic
+       sign-off included; the layout stages are not built yet
    * - R7
      - tables of one-finger devices do not describe drawn devices: at
        L = 1 µm and VGS = 0.32 V, ID/W is 1.44 µA/µm for 1 µm fingers, 1.55
@@ -202,8 +213,9 @@ still open.
      - ``make size``: at every corner and supply of ``doc/fdamp_sizes.md``
        the gain is at least 59.3 dB and the margin at least 61.2° with
        I2 = 100 µA, and every device keeps VDS − VDSsat of 89 mV or more
-       (the line ``saturation``); the dc_gain and phase_margin rows on
-       the schematic are not built yet
+       (the line ``saturation``). ``signoff run signoff/fdamp.toml``
+       meets dc_gain (60.03 dB, ss_hot, 1.08 V) and phase_margin (66.09°,
+       ff_cold, 1.2 V) on the schematic
      - sizing plan built
    * - R12
      - the common-mode loop of a probe sizing had about 28° of phase
@@ -222,7 +234,9 @@ still open.
        on the trial sizing; ``corners-loop-4`` shows the drain break's
        15° gap and is a listed miss. No remedy was needed, so none that
        costs gain or common-mode error was taken.
-     - sizing plan built; the cm_phase_margin row is not built yet
+     - sizing plan built; the stretch row cm_phase_margin, from
+       ``tb_cmloop.sch`` in ``signoff run signoff/fdamp.toml``, reads
+       73.18° at worst (ff_cold, 1.2 V)
    * - R13
      - the M5 and M8 headroom line sat below their own saturation voltage
      - moderate

@@ -13,7 +13,7 @@ Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `i
 | `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd to its GDS with KLayout, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
 | `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`), the structure check, the model check, `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` |
 
-`make png` draws a picture of each reference cell (`pair_ref`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
+`make png` draws a picture of each reference cell (`pair_ref`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI, and `make yield` runs the 200-sample yield of section 13. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
 
 ## 2 Tools
 
@@ -286,17 +286,36 @@ The measurements are tested in `tests/cases/fdamp_*_bench.test` on linear networ
 
 Three faults are planted on the sizes by patches in `tests/faults/` and rebuilt with `make fdamp-netlist`, which writes the netlist without the plan's budget: `cc_halved` (34.1° of margin) and `rc_shorted` (42.4°) are caught by the phase_margin row, and `input_double_width` (30.5 mV) by the input_offset row.
 
-## 13 Repository
+## 13 Stretch benches and parametric yield
+
+Six more benches measure the stretch rows of the specification, which are printed and gate nothing. Each one draws the same VBP diode, loads and references as the benches of section 12, and the figures below are the worst of `signoff run signoff/fdamp.toml` on this commit, on the sized schematic.
+
+| bench | figure | measurement | worst on the schematic | limit |
+|---|---|---|---|---|
+| `tb_swing.sch` | `vout_pp` | the loop closed at unity through ideal sources and swept by a differential reference past both rails; the range of OUTP − OUTN about balance over which the incremental gain stays within 6 dB of its value at balance | 1.298 V (ss_hot, 1.08 V) | ≥ 1.2 V |
+| `tb_noise.sch` | `vn_uvrms` | `.noise` of OUTP − OUTN from one differential source in series with the inputs of the unity-gain loop, integrated from 1 kHz to 10 MHz | 70.55 µV (ss_hot, 1.08 V) | ≤ 100 µV |
+| `tb_cmrr.sch` | `cmrr_db` | `tf` of OUTP − OUTN from the differential source and from VICM with the loop closed at unity, whose ratio is the open-loop ratio | 83.28 dB (tt, 1.2 V, sample 4) | ≥ 60 dB |
+| `tb_psrr.sch` | `psrr_db` | as for CMRR, from VDD | 100.61 dB (tt, 1.08 V, sample 4) | ≥ 50 dB |
+| `tb_cds.sch` | `settle_ns` | Cs of 2 pF and Cf of 0.5 pF a side, the inputs reset to VICM by switches, then a step from −0.5 V to +0.5 V differential at the output; time from the input edge to the last exit from a 1 mV band about the final value | 307.6 ns (ss_hot, 1.08 V) | ≤ 500 ns |
+| `scripts/yield.tcl` | `pass` | every binding row on one mismatch sample, from the ac, dc and offset decks | 1.0 of 40 samples (tt, both supplies) | ≥ 0.95 |
+
+The CMRR and PSRR benches print 200 dB when the unwanted gain lies below 10⁻¹⁰ of the wanted one, as it does for the matched schematic without mismatch. Every closed-loop bench refuses a loop gain of 1 or more from the source, because a block with swapped inputs or outputs still finds a balanced DC point under positive feedback. The CDS step is placed about balance because the swing row asks for ±0.6 V only. A step from balance to +1 V drives the output past its 6 dB range, and at tt, 1.08 V it settles in 523 ns (a run of the bench with its two input sources changed, outside CI).
+
+The yield bench is a command that signoff runs once for each sample. It takes the binding rows from `signoff/fdamp.limits.toml`, runs the ac, dc and offset decks of `build/benches` on the sample's own header, so that all three see the same mismatch, and prints `pass = 1` when the sample meets every row. Open loop, the ac bench would see the sample's offset times the gain at its outputs and read a collapsed gain, so it runs with its input trimmed by the offset that the offset bench finds for the same sample (`.param vtrim` of `tb_ac.sch`, zero in sign-off). The dc bench runs untrimmed, as the ocm_error_mismatch row measures it. The yield run's offset and output common-mode figures of a sample are exactly those of the offset and dc benches at the same seed (`yield-sample-4` in `tests/cases/yield.test`, and samples 1 to 3 of a `signoff sim` run). `make yield`, outside CI, runs 200 samples at tt, 1.08 V; on this commit all 200 pass, and the output common-mode error reaches −14.32 mV against ±15 mV, in 46 s on eight cores.
+
+The measurements are tested in `tests/cases/fdamp_{swing,noise,cmrr,psrr,cds}_bench.test` on behavioural stand-ins with closed-form answers, each given in a comment beside its test: a tanh saturation and unequal saturation levels in both orders for the swing, 4kTR of a series resistor for the noise, known common-mode and supply gains of both signs for CMRR and PSRR, and single-pole amplifiers in the CDS network. Each file also holds cases that must fail, such as a gain that never falls, an inverted loop, a step of the wrong size and a missing DUT. The CMRR test also compares the bench with an open-loop AC computation on a copy of the netlist with M2A 1 % wide, and both read 88.30 dB.
+
+## 14 Repository
 
 The folders follow the flow.
 
 | folder | contents |
 |---|---|
-| `tcl/dashpair/` | the Tcl package: netlist writer, cell list, ngspice runner, table reader, device level, primitive sizing, transfer-function model and AC fit |
+| `tcl/dashpair/` | the Tcl package: netlist writer, cell list, ngspice runner, table reader, device level, primitive sizing, transfer-function model, AC fit, sizing plan and the yield sample |
 | `tcl/dashpair/draw/` | drawing procedures, one file a primitive, the rows, straps and common-centroid placement they share (`array.tcl`), and the Magic painter |
 | `cells/` | the parameter dictionaries of the signed-off cells |
 | `fdamp/` | the amplifier's parameter file |
-| `scripts/` | the Magic, netlist, picture, EXTBlock, model-check, wiring-study and area-table scripts that `make` calls |
+| `scripts/` | the Magic, netlist, picture, EXTBlock, model-check, wiring-study, area-table and yield scripts that `make` and signoff call |
 | `sweeps/` | the operating-point sweep deck and its runner for `make lut` |
 | `xschem/` | symbols and testbenches |
 | `checks/` | the project's own structure check |
