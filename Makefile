@@ -22,7 +22,7 @@ BENCHES := pair mirror2 mirror3 rpair cpair ac dc offset cmloop swing noise cmrr
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table yield
+.PHONY: all layouts netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table yield crossings
 
 all: layouts netlists benches lut size
 
@@ -144,3 +144,18 @@ area-table: signoff
 # and 1.08 V
 yield: all
 	signoff sim signoff/fdamp.toml yield --schematic --samples 200 --at vdd=1.08
+
+# Each block's benches once at the crossing corners: ss -40 C, ff 85 C, and
+# passives at bcs against ss devices and at wcs against ff devices, each at
+# 1.08 V and 1.2 V. The mismatch benches (cmrr, psrr, yield) stay at tt.
+CROSSINGS       := ss_cold,ff_hot,ss_hot_bcs,ff_cold_wcs
+CROSSING_PRIMS  := pair mirror2 mirror3 rpair cpair
+CROSSING_FDAMP  := ac dc offset cmloop swing noise cds
+
+crossings: all
+	@for bench in $(CROSSING_PRIMS); do \
+		signoff sim signoff/crossings/prims.toml $$bench --corner $(CROSSINGS) || exit 1; \
+	done
+	@for bench in $(CROSSING_FDAMP); do \
+		signoff sim signoff/crossings/fdamp.toml $$bench --schematic --corner $(CROSSINGS) --samples 0 || exit 1; \
+	done

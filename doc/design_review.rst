@@ -46,7 +46,8 @@ still open.
        ``doc/fdamp_sizes.md``: the worst is 59.3 dB at ff 85 °C, 1.08 V,
        with M2 and M7 at L = 4 µm, M3 and M4 at 2 µm, gm1/ID ≥ 19.1 and
        RM of 309 kΩ. ``signoff run signoff/fdamp.toml`` meets dc_gain on
-       the schematic with 60.03 dB at ss_hot, 1.08 V.
+       the schematic with 60.03 dB at ss_hot, 1.08 V, and ``make
+       crossings`` with 59.30 dB at ff 85 °C, 1.08 V.
      - sizing plan built, the row met on the schematic; the extracted row
        waits for the layout
    * - R2
