@@ -251,11 +251,14 @@ still open.
 ======
 
 The CI time of R6 was measured with ``.ci/run`` on a fresh clone under
-``taskset -c 0,1`` at the commit that adds the amplifier's testbenches and
-schematic sign-off, and once more on all eight cores of this machine. The
-stage times are given in the table below; the whole run took 215 s on two
-cores and 156 s on eight, against the budget of 50 minutes on two. The
-tests run one file at a time, so that stage gains little from more cores.
+``taskset -c 0,1`` at the commit that adds the stretch benches and the
+yield run, and on all eight cores of this machine one commit later, which
+adds only the crossing runs outside CI. The stage times are given in the
+table below. The whole run took 407 s on two cores and 232 s on eight,
+against the budget of 50 minutes on two. The tests run one file at a
+time, so that stage gains little from more cores. The amplifier's
+sign-off grew from 50 s to 180 s on two cores with the six stretch
+benches.
 
 .. list-table::
    :header-rows: 1
@@ -267,23 +270,26 @@ tests run one file at a time, so that stage gains little from more cores.
      - 0 s
      - 0 s
    * - build, with ``make lut`` and ``make size``
-     - 29 s
-     - 16 s
+     - 39 s
+     - 23 s
    * - ``make size`` within the build
-     - 19 s
-     - 12 s
+     - 27 s
+     - 18 s
    * - tests
-     - 99 s
-     - 102 s
+     - 146 s
+     - 134 s
    * - ``make check-structure``
      - 2 s
-     - 1 s
+     - 2 s
    * - ``make check-model``
      - 1 s
-     - 1 s
+     - 2 s
    * - ``signoff run signoff/prims.toml``
-     - 34 s
-     - 16 s
+     - 39 s
+     - 21 s
    * - ``signoff run signoff/fdamp.toml``
+     - 180 s
      - 50 s
-     - 20 s
+
+Outside CI, ``make yield`` (200 samples at tt, 1.08 V) took 46 s and
+``make crossings`` 27 s on eight cores.
