@@ -13,11 +13,11 @@ XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xsche
 KLAYOUT := klayout -zz
 
 CELLS   := cells/prims.tcl
-PRIMS   := pair_ref pair_min pair_max mirror2_ref mirror2_min mirror2_max mirror3_ref mirror3_min mirror3_max \
-           rpair_ref rpair_min rpair_max cpair_ref cpair_min cpair_max
+PRIMS   := pair_ref pair_min pair_max pair_rows4 pair_rows6 mirror2_ref mirror2_min mirror2_max mirror3_ref mirror3_min mirror3_max \
+           rpair_ref rpair_min rpair_max rtriple_ref rtriple_min rtriple_max cpair_ref cpair_min cpair_max
 PACKAGE := $(wildcard tcl/dashpair/*.tcl tcl/dashpair/draw/*.tcl)
-REFS    := pair_ref mirror2_ref mirror3_ref rpair_ref cpair_ref
-BENCHES := pair mirror2 mirror3 rpair cpair ac dc offset cmloop swing noise cmrr psrr cds
+REFS    := pair_ref pair_rows4 mirror2_ref mirror3_ref rpair_ref rtriple_ref cpair_ref
+BENCHES := pair pair_rows4 mirror2 mirror3 rpair rtriple cpair ac dc offset cmloop swing noise cmrr psrr cds
 
 # ------------------------------------------------------------------------------
 # Build
@@ -135,8 +135,10 @@ study-wiring: signoff
 	tclsh scripts/wiring_study.tcl mirror2_ref mirror2 ratio_err_pct S G D1,D2 S,G,D1,D2
 	tclsh scripts/wiring_study.tcl mirror3_ref mirror3 ratio_err_pct S G D2,D3 S,G,D2,D3
 	tclsh scripts/wiring_study.tcl rpair_ref rpair ratio_err_pct A1,A2 B1,B2 '*'
+	tclsh scripts/wiring_study.tcl pair_rows4 pair_rows4 vos_uv S GA,GB DA,DB S,GA,GB,DA,DB
+	tclsh scripts/wiring_study.tcl rtriple_ref rtriple ratio_err_pct A1,A2 B1,B2 C1,C2 '*'
 
-# Area per kOhm and per pF of the passive pairs, for the amplifier's budget
+# Area per kOhm and per pF of the passive pairs and triples, for the amplifier's budget
 area-table: signoff
 	tclsh scripts/area_table.tcl $(CELLS) build/signoff/prims/report.json doc/area_table.md
 
@@ -149,7 +151,7 @@ yield: all
 # passives at bcs against ss devices and at wcs against ff devices, each at
 # 1.08 V and 1.2 V. The mismatch benches (cmrr, psrr, yield) stay at tt.
 CROSSINGS       := ss_cold,ff_hot,ss_hot_bcs,ff_cold_wcs
-CROSSING_PRIMS  := pair mirror2 mirror3 rpair cpair
+CROSSING_PRIMS  := pair pair_rows4 mirror2 mirror3 rpair rtriple cpair
 CROSSING_FDAMP  := ac dc offset cmloop swing noise cds
 
 crossings: all

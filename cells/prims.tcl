@@ -36,6 +36,26 @@ cell pair_max pair {
     gates     joined
 }
 
+cell pair_rows4 pair {
+    type      pmos
+    w         4
+    l         2
+    fingers   8
+    rows      4
+    dummies   2
+    gates     separate
+}
+
+cell pair_rows6 pair {
+    type      nmos
+    w         2
+    l         0.5
+    fingers   16
+    rows      6
+    dummies   1
+    gates     joined
+}
+
 # ------------------------------------------------------------------------------
 # Two-device mirror
 # ------------------------------------------------------------------------------
@@ -127,6 +147,31 @@ cell rpair_max rpair {
     w         1
     l         20
     segments  {24 24}
+    dummies   2
+}
+
+# ------------------------------------------------------------------------------
+# Resistor triple
+# ------------------------------------------------------------------------------
+cell rtriple_ref rpair {
+    w         0.5
+    l         5
+    segments  {8 8 4}
+    dummies   1
+}
+
+cell rtriple_min rpair {
+    w         0.5
+    l         0.5
+    segments  {2 2 2}
+    parallel  {1 1 2}
+    dummies   1
+}
+
+cell rtriple_max rpair {
+    w         1
+    l         20
+    segments  {30 30 15}
     dummies   2
 }
 

@@ -136,9 +136,11 @@ def check_mos(cell, primitive, params):
     if len(row_list) != expected_rows:
         cell.fail("rows", rows.bbox(), f"{len(row_list)} device rows, {expected_rows} drawn")
 
+    # A pair's units a row round up, the spare cells of four and six rows
+    # being tied units.
     if primitive == "pair":
         active = 2 * int(params["fingers"])
-        per_row = active // expected_rows + 2 * dummies
+        per_row = 2 * -(-int(params["fingers"]) // expected_rows) + 2 * dummies
     else:
         active = 2 * sum(int(count) for count in params["units"])
         per_row = None

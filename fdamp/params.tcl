@@ -54,3 +54,8 @@ param cm         0.18e-12 F
 param cm_unit    7        um
 param cm_ring    0        1
 param k          0.45     1
+
+# ------------------------------------------------------------------------------
+# Floorplan: width of the band in which every group is folded
+# ------------------------------------------------------------------------------
+param core_w     90       um

@@ -1,5 +1,5 @@
 # ==============================================================================
-# area_table.tcl : area per kilohm and per picofarad of the passive pairs
+# area_table.tcl : area per kilohm and per picofarad of the passive cells
 # ==============================================================================
 # Usage: tclsh scripts/area_table.tcl CELLS REPORT OUTPUT
 # The area is the sign-off figure CELL.area_um2 from REPORT, the outline of
@@ -26,18 +26,21 @@ close $handle
 # ------------------------------------------------------------------------------
 # Values a side
 # ------------------------------------------------------------------------------
-# 100 mV across each half, the ring at ground; the mean of the end currents.
-proc resistances {name netlist} {
-    set deck [join [list "* $name resistance a side" \
-        ".lib cornerRES.lib res_typ" ".include [file normalize $netlist]" \
-        "Va1 a1 0 0.65" "Va2 a2 0 0.55" "Vb1 b1 0 0.65" "Vb2 b2 0 0.55" \
-        "xdut a1 a2 b1 b2 0 $name" \
-        ".control" "op" \
-        "let ra = 0.1 / ((i(va2) - i(va1)) / 2) / 1000" \
-        "let rb = 0.1 / ((i(vb2) - i(vb1)) / 2) / 1000" \
-        "echo ra_kohm = \$&ra" "echo rb_kohm = \$&rb" ".endc" ".end"] \n]
-    set result [dashpair::sim::run $deck build/area/$name]
-    return [list [dashpair::sim::figure $result ra_kohm] [dashpair::sim::figure $result rb_kohm]]
+# 100 mV across each resistor, the ring at ground; the mean of the end
+# currents. A triple has a third resistor, C.
+proc resistances {name netlist sides} {
+    set lines [list "* $name resistance of each resistor" ".lib cornerRES.lib res_typ" ".include [file normalize $netlist]"]
+    set ports {}
+    set measures {}
+    foreach side $sides {
+        set lower [string tolower $side]
+        lappend lines "V${lower}1 ${lower}1 0 0.65" "V${lower}2 ${lower}2 0 0.55"
+        lappend ports ${lower}1 ${lower}2
+        lappend measures "let r$lower = 0.1 / ((i(v${lower}2) - i(v${lower}1)) / 2) / 1000" "echo r${lower}_kohm = \$&r$lower"
+    }
+    lappend lines "xdut $ports 0 $name" ".control" "op" {*}$measures ".endc" ".end"
+    set result [dashpair::sim::run [join $lines \n] build/area/$name]
+    return [lmap side $sides {dashpair::sim::figure $result r[string tolower $side]_kohm}]
 }
 
 # Each half's top plate driven in turn at 1 MHz, every other terminal at AC
@@ -74,27 +77,30 @@ dict for {name cell} $cells {
         exit 1
     }
     if {$primitive eq "rpair"} {
-        lassign [resistances $name $netlist] a b
+        set values [resistances $name $netlist [dict get [dashpair::draw::rpair_spec [dict get $cell params]] sides]]
         set unit kΩ
     } else {
-        lassign [capacitances $name $netlist] a b
+        set values [capacitances $name $netlist]
         set unit pF
     }
-    lappend rows [format "| `%s` | %.4g %s | %.4g %s | %.1f | %.2f µm² per %s |" \
-        $name $a $unit $b $unit $area [expr {$area / ($a + $b)}] $unit]
+    set columns [lmap value [lrange [concat $values {{} {} {}}] 0 2] {
+        expr {$value eq {} ? "" : [format "%.4g %s" $value $unit]}
+    }]
+    lappend rows [format "| `%s` | %s | %s | %s | %.1f | %.2f µm² per %s |" \
+        $name {*}$columns $area [expr {$area / [tcl::mathop::+ {*}$values]}] $unit]
 }
 if {![llength $rows]} {
-    puts stderr "area_table: $cells_path lists no resistor or capacitor pair"
+    puts stderr "area_table: $cells_path lists no resistor or capacitor pair or triple"
     exit 1
 }
 
 set handle [open $output w]
-puts $handle "# Area of the passive pairs"
+puts $handle "# Area of the passive pairs and triples"
 puts $handle ""
-puts $handle "This file is written by `make area-table` (scripts/area_table.tcl) from `signoff run signoff/prims.toml`. Each area is the sign-off figure `area_um2`, the outline of the cell's GDS with its dummies and guard ring, and each value a side comes from ngspice on the cell's schematic netlist at tt and 27 °C. The last column divides the area by the two sides' values together."
+puts $handle "This file is written by `make area-table` (scripts/area_table.tcl) from `signoff run signoff/prims.toml`. Each area is the sign-off figure `area_um2`, the outline of the cell's GDS with its dummies and guard ring, and each value comes from ngspice on the cell's schematic netlist at tt and 27 °C. The last column divides the area by the values of all the cell's resistors or capacitors together."
 puts $handle ""
-puts $handle "| cell | side A | side B | area, µm² | area per unit |"
-puts $handle "|---|---|---|---|---|"
+puts $handle "| cell | A | B | C | area, µm² | area per unit |"
+puts $handle "|---|---|---|---|---|---|"
 puts $handle [join $rows \n]
 close $handle
 puts [join $rows \n]

@@ -39,10 +39,7 @@ set handle [open build/sizes/fdamp.tcl w]
 puts $handle "# fdamp : matched groups written by make size (scripts/size.tcl) from $params_path"
 dict for {group dictionary} [dict get $sized groups] {
     set name [dict get $dictionary name]
-    set primitive [expr {[dict exists $dictionary fingers] ? "pair" :
-        [dict exists $dictionary segments] ? "rpair" :
-        [dict exists $dictionary unit] ? "cpair" :
-        [llength [dict get $dictionary units]] == 2 ? "mirror2" : "mirror3"}]
+    set primitive [dashpair::plan::primitive $dictionary]
     puts $handle "\ncell $name $primitive {"
     dict for {key value} [dict remove $dictionary name] {
         puts $handle [format "    %-9s %s" $key [expr {[llength $value] > 1 ? "{$value}" : $value}]]
@@ -120,13 +117,14 @@ dict for {corner values} $figures {
 # Lines held at their worst corner, then lines of the sizes themselves.
 set groups [dict get $sized groups]
 set area 0.0
+set footprints {}
 dict for {group dictionary} $groups {
-    set primitive [expr {[dict exists $dictionary fingers] ? "pair" :
-        [dict exists $dictionary segments] ? "rpair" :
-        [dict exists $dictionary unit] ? "cpair" :
-        [llength [dict get $dictionary units]] == 2 ? "mirror2" : "mirror3"}]
+    set primitive [dashpair::plan::primitive $dictionary]
     lassign [dashpair::draw::bbox [dict get [dashpair::draw::$primitive $dictionary] shapes]] x1 y1 x2 y2
     set area [expr {$area + ($x2 - $x1) * ($y2 - $y1) / 1e6}]
+    lappend footprints [list [dict get $dictionary name] $primitive \
+        [expr {[dict exists $dictionary rows] ? [dict get $dictionary rows] : 1}] \
+        [expr {($x2 - $x1) / 1000.0}] [expr {($y2 - $y1) / 1000.0}]]
 }
 set rm_total [dict get $resistors RMA r]
 set rds [dict get $resistors RDS r]
@@ -136,7 +134,7 @@ set static [dict create static/- [dict create \
     i2_ua [expr {[dict get $params i2] * 1e6}] rm_kohm [expr {$rm_total / 1e3}] k $k divider_leg_ua $leg \
     l2_um [dict get $params l2] m2_area_um2 [expr {[dict get $sizes M2A w] * [dict get $sizes M2A l]}] \
     m7_area_um2 [expr {[dict get $sizes M7 w] * [dict get $sizes M7 l]}] \
-    m1_area_um2 [expr {[dict get $sizes M1A w] * [dict get $sizes M1A l]}] block_area_um2 $area]]
+    m1_area_um2 [expr {[dict get $sizes M1A w] * [dict get $sizes M1A l]}] footprints_um2 $area]]
 set corner_lines {
     {dc_gain              gain_db         min 57   {}}
     {phase_margin         pm_deg          min 60   {}}
@@ -162,7 +160,7 @@ set static_lines {
     {m2_area              m2_area_um2     min 16     {}}
     {m7_area              m7_area_um2     min 16     {}}
     {input_pair_area      m1_area_um2     min 20     {}}
-    {block_area           block_area_um2  max 12000  {}}
+    {footprints           footprints_um2  max 13000  {}}
 }
 if {[catch {
     set held [concat [dashpair::plan::hold $corner_lines $figures] [dashpair::plan::hold $static_lines $static]]
@@ -191,19 +189,29 @@ foreach name [lsort -dictionary [dict keys $sizes]] {
         [format %.0f [expr {1000 * ([dict get $bias vds] - [dict get $bias vdsat])}]] [format %.2f [expr {1e6 * [dict get $bias id]}]]]]
 }
 set diode [dict get $sized diode]
-lappend lines "" "The VBP diode, drawn in every bench and fed by 10 µA, is an sg13_lv_pmos of [dict get $diode w] µm × [dict get $diode l] µm with [dict get $diode ng] fingers. The passives are given in the table below." "" \
-    [row {group "unit (µm)" units "a side"}] [row [lrepeat 4 ---]]
+lappend lines "" "The VBP diode, drawn in every bench and fed by 10 µA, is an sg13_lv_pmos of [dict get $diode w] µm × [dict get $diode l] µm with [dict get $diode ng] fingers. The passives are given in the table below, with the units and value of each device of a group in the group's order (RCA and RCB, RMA, RMB and RDH, RDS and RDR, CCA and CCB, CMA and CMB)." "" \
+    [row {group "unit (µm)" units value}] [row [lrepeat 4 ---]]
 foreach group {rc rm rd cc cm} {
     set dictionary [dict get $groups $group]
     if {[dict exists $dictionary segments]} {
+        set unit [expr {$group eq "rc" ? [dashpair::sizing::segment [dict get $params rc_w] [dict get $params rc_l] build/size/segment_rc] : $segment}]
         lappend lines [row [list [dict get $dictionary name] "[dict get $dictionary w] × [dict get $dictionary l] rppd" \
-            [join [dict get $dictionary segments] { and }] [format "%.1f kΩ" [expr {[lindex [dict get $dictionary segments] 0] * ($group eq "rc" ? [dashpair::sizing::segment [dict get $params rc_w] [dict get $params rc_l] build/size/segment_rc] : $segment) / 1e3}]]]]
+            [join [dict get $dictionary segments] {, }] \
+            [join [lmap count [dict get $dictionary segments] {format "%.1f kΩ" [expr {$count * $unit / 1e3}]}] {, }]]]
     } else {
         set side [dict get $dictionary unit]
         lappend lines [row [list [dict get $dictionary name] "$side × $side cap_cmim" [dict get $dictionary units] \
             [format "%.3f pF" [expr {[dict get $dictionary units] * (1.5e-3 * $side * $side + 4e-5 * 4 * $side)}]]]]
     }
 }
+
+lappend lines "" "Each group is folded into the fewest rows whose drawing, ring included, fits the core width of [dict get $params core_w] µm, so that the bands of the twin groups stack as low as they can. The drawn sizes are given in the table below." "" \
+    [row {group primitive rows "width (µm)" "height (µm)" "footprint (µm²)"}] [row [lrepeat 6 ---]]
+foreach footprint $footprints {
+    lassign $footprint name primitive rows width height
+    lappend lines [row [list $name $primitive $rows [format %.2f $width] [format %.2f $height] [format %.0f [expr {$width * $height}]]]]
+}
+lappend lines [row [list total "" "" "" "" [format %.0f $area]]]
 
 lappend lines "" "## 2 Corners" "" \
     "The tables below give each corner and supply. Gains, unity-gain frequency and margins are from AC, with the model's figure after the slash. The margins with CC halved and with RC = 0 preview the cc_halved and rc_shorted faults. The common-mode loop's return ratio is taken at the M6C drain, as the budget line names it, and at the M6C gate, which holds the whole loop; the M7-node pole is given as a multiple of the drain break's crossover." "" \

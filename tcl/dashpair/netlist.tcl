@@ -23,7 +23,8 @@ proc dashpair::netlist::pair {params} {
     set fingers [dict get $spec fingers]
     set w [dict get $spec w]
     set l [um [dict get $spec l]]
-    set dummies [expr {2 * [dict get $spec dummies] * [dict get $spec rows]}]
+    set spare [llength [lsearch -all -exact [concat {*}[dashpair::draw::pair_units $spec]] dummy]]
+    set dummies [expr {2 * [dict get $spec dummies] * [dict get $spec rows] + 2 * $spare}]
     if {[dict get $spec gates] eq "joined"} {
         lassign {G G} ga gb
     } else {
@@ -73,10 +74,12 @@ proc dashpair::netlist::rpair {params} {
     set layout [dashpair::draw::rpair $params]
     set spec [dict get $layout spec]
     set size "w=[um [dict get $spec w]] l=[um [dict get $spec l]]"
-    set ends [dict create \
-        A [dashpair::draw::rpair_nets A {*}[lmap key {segments parallel} {lindex [dict get $spec $key] 0}]] \
-        B [dashpair::draw::rpair_nets B {*}[lmap key {segments parallel} {lindex [dict get $spec $key] 1}]]]
-    set taken [dict create A 0 B 0 dummy 0]
+    set ends [dict create]
+    set taken [dict create dummy 0]
+    foreach side [dict get $spec sides] segments [dict get $spec segments] parallel [dict get $spec parallel] {
+        dict set ends $side [dashpair::draw::rpair_nets $side $segments $parallel]
+        dict set taken $side 0
+    }
     set lines [list ".subckt [dict get $spec name] [dict get $spec ports]"]
     foreach role [dict get $layout grid] {
         set n [dict get $taken $role]

@@ -27,6 +27,16 @@ namespace eval dashpair::plan {
         cm      F    {range 1e-15 1e-11}  cm_unit um   {range 2 75}
         cm_ring 1    {list 0 1}
         k       1    {range 0.05 0.95}
+        core_w  um   {range 20 100}
+    }
+
+    # row counts each primitive can be folded into, fewest first
+    variable folds {
+        pair    {1 2 4 6}
+        mirror2 {1 2 3 4 5 6}
+        mirror3 {1 2 3 4 5 6}
+        cpair   {1 2 3 4 5 6 7 8}
+        rpair   {}
     }
 }
 
@@ -162,13 +172,9 @@ proc dashpair::plan::size {params {start {}}} {
     dict set answers m6 $m6
     dict set answers m7 $m7
 
-    # passives
+    # passives; RDH is half of RM, drawn from its unit in one triple
     dict set groups rc [dashpair::sizing::rpair [list name fdamp_rc w $rc_w l $rc_l r $rc]]
-    # RM in an even count of segments, so that RDH is half of it
-    set rm_pair [dashpair::sizing::rpair [list name fdamp_rm w $rm_w l $rm_l r $rm]]
-    set half [expr {([lindex [dict get $rm_pair segments] 0] + 1) / 2}]
-    dict set rm_pair segments [list [expr {2 * $half}] [expr {2 * $half}]]
-    dict set groups rm $rm_pair
+    dict set groups rm [dashpair::sizing::rpair [list name fdamp_rm w $rm_w l $rm_l r $rm ratio {1 1/2}]]
     set rds [expr {$k / (1 - $k) * $rm / 2}]
     dict set groups rd [dashpair::sizing::rpair [list name fdamp_rd w $rm_w l $rm_l r $rds]]
     dict set groups cc [dashpair::sizing::cpair [list name fdamp_cc unit $cc_unit c $cc dummies $cc_ring]]
@@ -178,9 +184,71 @@ proc dashpair::plan::size {params {start {}}} {
     set tail_units [lindex [dict get $groups m5m8 units] 0]
     set diode_units [expr {max(1, round($tail_units * $iref / $i1))}]
     dict set result diode [list w [expr {2 * $diode_units * $fw5}] l $l5 ng [expr {2 * $diode_units}]]
-    dict set result groups $groups
+    dict set result groups [fold $groups $core_w]
     dict set result answers $answers
     return $result
+}
+
+# ------------------------------------------------------------------------------
+# Folding to the core width
+# ------------------------------------------------------------------------------
+proc dashpair::plan::primitive {group} {
+    if {[dict exists $group fingers]} {
+        return pair
+    }
+    if {[dict exists $group segments]} {
+        return rpair
+    }
+    if {[dict exists $group unit]} {
+        return cpair
+    }
+    return [expr {[llength [dict get $group units]] == 2 ? "mirror2" : "mirror3"}]
+}
+
+# Drawn width in um, ring included.
+proc dashpair::plan::width {primitive group} {
+    lassign [dashpair::draw::bbox [dict get [dashpair::draw::$primitive $group] shapes]] x1 y1 x2 y2
+    return [expr {($x2 - $x1) / 1000.0}]
+}
+
+# Each group takes the fewest rows whose drawing fits the core width, because
+# twin groups stack in bands whose heights add up. Counts that a primitive
+# cannot place in a given number of rows are passed over.
+proc dashpair::plan::fold {groups core_w} {
+    variable folds
+    dict for {name group} $groups {
+        set primitive [primitive $group]
+        set counts [dict get $folds $primitive]
+        set narrowest {}
+        if {![llength $counts]} {
+            set narrowest [list [width $primitive $group] "its one row"]
+        }
+        foreach rows $counts {
+            dict set group rows $rows
+            if {[catch {width $primitive $group} found options]} {
+                if {[lindex [dict get $options -errorcode] 0] ne "DASHPAIR"} {
+                    return -options $options $found
+                }
+                continue
+            }
+            if {$narrowest eq {} || $found < [lindex $narrowest 0]} {
+                set narrowest [list $found "$rows rows"]
+            }
+            if {$found <= $core_w} break
+        }
+        set label [dict get $group name]
+        if {$narrowest eq {}} {
+            return -code error -errorcode [list DASHPAIR PLAN core_w] \
+                "plan: group $label has no placement in [join $counts {, }] rows"
+        }
+        lassign $narrowest found rows
+        if {$found > $core_w} {
+            return -code error -errorcode [list DASHPAIR PLAN core_w] \
+                "plan: group $label is [format %.2f $found] um wide at best ($rows), wider than the core width of $core_w um"
+        }
+        dict set groups $name $group
+    }
+    return $groups
 }
 
 # ------------------------------------------------------------------------------
@@ -253,7 +321,7 @@ proc dashpair::plan::netlist {result source} {
         lappend lines {*}[bank XCM$side cms $out [dict get $cm units] [dict get $cm unit]]
     }
     lappend lines {*}[chain XRDS cms VSS [lindex [dict get $rd segments] 0] [dict get $rd w] [dict get $rd l]]
-    lappend lines {*}[chain XRDH VOCM cmr [expr {$count / 2}] [dict get $rm w] [dict get $rm l]]
+    lappend lines {*}[chain XRDH VOCM cmr [lindex [dict get $rm segments] 2] [dict get $rm w] [dict get $rm l]]
     lappend lines {*}[chain XRDR cmr VSS [lindex [dict get $rd segments] 1] [dict get $rd w] [dict get $rd l]]
 
     lappend lines "* common-mode loop"

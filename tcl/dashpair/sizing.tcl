@@ -172,9 +172,11 @@ proc dashpair::sizing::segment {w l folder} {
     return [dashpair::sim::figure [dashpair::sim::run $deck $folder] r_ohm]
 }
 
-# params: name, w, l (the unit segment, um), r (side A, Ohm); optional ratio
-# (B over A: 1 by default, or 1/2 and 2 for a half- or double-value leg) and
-# dummies. Segments of A are the nearest whole count for r, in series.
+# params: name, w, l (the unit segment, um), r (resistor A, Ohm); optional
+# ratio and dummies. The ratio is one value for a pair (B over A) or two for
+# a triple (B over A, then C over A), each 1, 2 or 1/2, so that every
+# resistor is drawn in series from the same unit. Segments of A are the
+# nearest whole count for r, and even where a half-value resistor needs it.
 proc dashpair::sizing::rpair {params {folder build/sizing/segment}} {
     need $params {name w l r}
     set r [dict get $params r]
@@ -182,20 +184,28 @@ proc dashpair::sizing::rpair {params {folder build/sizing/segment}} {
         fail r "must be a resistance above 0 Ohm, got '$r'"
     }
     set ratio [expr {[dict exists $params ratio] ? [dict get $params ratio] : 1}]
-    if {$ratio ni {1 2 1/2}} {
-        fail ratio "must be 1, 2 or 1/2, got '$ratio'"
+    if {[catch {llength $ratio} length] || $length ni {1 2}} {
+        fail ratio "must be one value for a pair or two for a triple, got '$ratio'"
+    }
+    foreach value $ratio {
+        if {$value ni {1 2 1/2}} {
+            fail ratio "must hold values of 1, 2 or 1/2, got '$ratio'"
+        }
     }
     set unit [segment [dict get $params w] [dict get $params l] $folder]
     set count [expr {max(1, round($r / $unit))}]
 
-    # the other half from the same unit, with half or twice the segments
-    switch -- $ratio {
-        1   {set segments [list $count $count]}
-        2   {set segments [list $count [expr {2 * $count}]]}
-        1/2 {
-            set count [expr {2 * (($count + 1) / 2)}]
-            set segments [list $count [expr {$count / 2}]]
-        }
+    # the others from the same unit, with half or twice the segments
+    if {"1/2" in $ratio} {
+        set count [expr {2 * (($count + 1) / 2)}]
+    }
+    set segments [list $count]
+    foreach value $ratio {
+        lappend segments [switch -- $value {
+            1   {set count}
+            2   {expr {2 * $count}}
+            1/2 {expr {$count / 2}}
+        }]
     }
     set result [dict create name [dict get $params name] w [dict get $params w] l [dict get $params l] \
         segments $segments]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# layout_helpers.tcl : centroid, ring and error helpers for the layout tests
+# layout_helpers.tcl : shape, value, ring and error helpers for layout tests
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
@@ -54,6 +54,62 @@ proc ring_faults {shapes kind} {
         }
     }
     return $faults
+}
+
+# ------------------------------------------------------------------------------
+# Shapes
+# ------------------------------------------------------------------------------
+proc shapes_on {layout layer} {
+    return [lmap shape [dict get $layout shapes] {expr {[lindex $shape 0] eq $layer ? $shape : [continue]}}]
+}
+
+# Segment bodies from the left, each with its role from the drawing.
+proc bodies {layout} {
+    set found [lsort -integer -index 1 [shapes_on $layout pres]]
+    return [lmap body $found role [dict get $layout grid] {list $role {*}[lrange $body 1 4]}]
+}
+
+# ------------------------------------------------------------------------------
+# Resistor values
+# ------------------------------------------------------------------------------
+# Resistance between a side's two ports in units, from its netlist lines, by
+# joining series segments and parallel strings. Fails on any other shape.
+proc side_units {netlist side} {
+    set edges {}
+    foreach line [split $netlist \n] {
+        if {[regexp "^X${side}\\d+ (\\S+) (\\S+) B rppd" $line -> a b]} {
+            lappend edges [list $a $b 1.0]
+        }
+    }
+    for {set pass 0} {$pass < 100} {incr pass} {
+        set degree [dict create]
+        foreach edge $edges {
+            foreach node [lrange $edge 0 1] {
+                dict incr degree $node
+            }
+        }
+        set inner [lmap {node count} $degree {expr {$count == 2 && $node ni [list ${side}1 ${side}2] ? $node : [continue]}}]
+        if {[llength $inner]} {
+            set node [lindex $inner 0]
+            set pair [lmap edge $edges {expr {$node in [lrange $edge 0 1] ? $edge : [continue]}}]
+            set rest [lmap edge $edges {expr {$node in [lrange $edge 0 1] ? [continue] : $edge}}]
+            set ends [lmap edge $pair {lindex [lsearch -all -inline -not -exact [lrange $edge 0 1] $node] 0}]
+            set edges [concat $rest [list [list {*}$ends [expr {[lindex $pair 0 2] + [lindex $pair 1 2]}]]]]
+            continue
+        }
+        if {[llength $edges] == 1} {
+            return [format %.4g [lindex $edges 0 2]]
+        }
+        set conductance 0.0
+        foreach edge $edges {
+            if {[lsort [lrange $edge 0 1]] ne [list ${side}1 ${side}2]} {
+                return "not series-parallel"
+            }
+            set conductance [expr {$conductance + 1.0 / [lindex $edge 2]}]
+        }
+        return [format %.4g [expr {1.0 / $conductance}]]
+    }
+    return "no answer in 100 passes"
 }
 
 # ------------------------------------------------------------------------------

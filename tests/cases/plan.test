@@ -156,6 +156,76 @@ test plan-netlist-2 {the converged VGS(M1A) lies within 5 mV of ngspice's on the
 } -result ok
 
 # ------------------------------------------------------------------------------
+# Folding to the core width
+# ------------------------------------------------------------------------------
+proc folded {groups} {
+    lmap name [dict keys $groups] {
+        set group [dict get $groups $name]
+        list $name [expr {[dict exists $group rows] ? [dict get $group rows] : "-"}]
+    }
+}
+
+# Widths at 90 um: M4 112.12 um in two rows and 64.52 um in four, M7M2
+# 99.68 um in one row, CC 101.39 um in two rows and 77.82 um in three.
+test plan-fold-1 {every group takes the fewest rows that fit the core width, and a wider core takes fewer} -body {
+    set unfolded [dict get [dashpair::plan::size [dict replace $params core_w 100]] groups]
+    list [folded [dict get $sized groups]] \
+        [lmap name {m4 m7m2 cc} {dict get $unfolded $name rows}]
+} -result {{{m5m8 1} {m4 4} {m3 1} {m1 1} {m6 1} {m7m2 3} {rc -} {rm -} {rd -} {cc 3} {cm 1}} {4 1 3}}
+
+test plan-fold-2 {a group is drawn within the core width at its rows, and no fewer rows would fit} -body {
+    set found {}
+    dict for {name group} [dict get $sized groups] {
+        set primitive [dashpair::plan::primitive $group]
+        set fits [expr {[dashpair::plan::width $primitive $group] <= 90}]
+        set fewer 1
+        if {[dict exists $group rows]} {
+            foreach rows [dict get $dashpair::plan::folds $primitive] {
+                if {$rows >= [dict get $group rows]} break
+                if {![catch {dashpair::plan::width $primitive [dict replace $group rows $rows]} width] && $width <= 90} {
+                    set fewer 0
+                }
+            }
+        }
+        lappend found [expr {$fits && $fewer}]
+    }
+    lsort -unique $found
+} -result 1
+
+# The triple is 86.42 um wide in its one row.
+test plan-fold-3 {a core just wider than the widest one-row group passes, one just narrower stops naming group, width and core width} -body {
+    set groups [dict get $sized groups]
+    list [llength [dashpair::plan::fold $groups 86.43]] [plan_error {dashpair::plan::fold $groups 86.41}]
+} -result {22 {core_w {plan: group fdamp_rm is 86.42 um wide at best (its one row), wider than the core width of 86.41 um}}}
+
+# M4 is 50.24 um wide in six rows, its narrowest, and the counts are tried
+# in both orders.
+test plan-fold-4 {a pair that fits no row count stops with its narrowest width, whichever order the counts are tried in} -body {
+    set groups [dict create m4 [dict get $sized groups m4]]
+    set saved $dashpair::plan::folds
+    set forward [plan_error {dashpair::plan::fold $groups 50}]
+    dict set dashpair::plan::folds pair {6 4 2 1}
+    set backward [plan_error {dashpair::plan::fold $groups 50}]
+    set dashpair::plan::folds $saved
+    list $forward $backward
+} -result [lrepeat 2 {core_w {plan: group fdamp_m4 is 50.24 um wide at best (6 rows), wider than the core width of 50 um}}]
+
+test plan-fold-5 {the sizes file holds the rows and the triple, and the netlist's RDH is the triple's third resistor} -body {
+    foreach path {build/sizes/fdamp.tcl build/netlist/fdamp.spice} {
+        if {![file exists $path]} {
+            error "$path is missing; run make size first"
+        }
+    }
+    set written [dashpair::cells::load build/sizes/fdamp.tcl]
+    set handle [open build/netlist/fdamp.spice]
+    set netlist [read $handle]
+    close $handle
+    list [dict get $written fdamp_m4 params rows] [dict get $written fdamp_m7m2 params rows] \
+        [dict get $written fdamp_rm params segments] \
+        [llength [regexp -all -inline -line {^XRMA_\d+ } $netlist]] [llength [regexp -all -inline -line {^XRDH_\d+ } $netlist]]
+} -result {4 3 {30 30 15} 30 15}
+
+# ------------------------------------------------------------------------------
 # Printed spread against a mismatch run
 # ------------------------------------------------------------------------------
 # The sigmas that make size printed in doc/fdamp_sizes.md for tt and 1.2 V,

@@ -46,6 +46,15 @@ test sizing-rpair-1 {rpair_ref's value gives back its 8 segments, and the half l
     list [dict get $equal segments] [dict get $half segments]
 } -result {{8 8} {8 4}}
 
+# A half-value resistor needs an even count of A, so 7 segments of A go up to 8.
+test sizing-rpair-2 {a triple is sized from one unit, with each ratio of B and C to A} -body {
+    lmap {r ratio} {21.43e3 {1 1/2} 21.43e3 {2 1} 18.75e3 {1 1/2} 18.75e3 {1/2 1}} {
+        set triple [dashpair::sizing::rpair [list name sized w 0.5 l 5 r $r ratio $ratio] build/tests/sizing/segment]
+        dashpair::draw::rpair $triple
+        dict get $triple segments
+    }
+} -result {{8 8 4} {8 16 8} {8 8 4} {8 4 8}}
+
 test sizing-cpair-1 {cpair_ref's value gives back its units, drawn as cpair_ref is} -body {
     set params [dashpair::sizing::cpair {name cpair_ref unit 10 c 0.6064e-12}]
     list [dict get $params units] \
@@ -69,10 +78,12 @@ test sizing-input-1 {missing or clashing values name their parameter} -body {
         {dashpair::sizing::mirror2 {name x type nmos l 1 finger_w 2 ids 1e-6 vds 0.6 veg 0.1}}
         {dashpair::sizing::rpair {name x w 0.5 l 5 r 0}}
         {dashpair::sizing::rpair {name x w 0.5 l 5 r 1e4 ratio 3}}
+        {dashpair::sizing::rpair {name x w 0.5 l 5 r 1e4 ratio {1 1/2 1}}}
+        {dashpair::sizing::rpair {name x w 0.5 l 5 r 1e4 ratio {1 1/3}}}
         {dashpair::sizing::cpair {name x unit 10 c -1e-12}}
     } {
         lindex [param_error $script] 0
     }
-} -result {ids veg ratio ratio r ratio c}
+} -result {ids veg ratio ratio r ratio ratio ratio c}
 
 cleanupTests

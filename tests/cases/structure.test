@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set folder build/tests/structure
 file mkdir $folder
-set pairs {pair_ref pair_min pair_max}
+set pairs {pair_ref pair_min pair_max pair_rows4 pair_rows6}
 
 proc write_file {path text} {
     set handle [open $path w]
@@ -62,34 +62,47 @@ set cells $folder/cells.json
 test structure-clean-1 {every primitive as drawn passes} -body {
     set paths [lmap path [lsort [glob build/gds/*.gds]] {set path}]
     list [llength $paths] [check $cells $paths]
-} -result {15 {0 {}}}
+} -result {20 {0 {}}}
 
 # ------------------------------------------------------------------------------
 # Planted layouts
 # ------------------------------------------------------------------------------
 test structure-fault-1 {a pair drawn without its ring fails} -body {
     rules [lindex [check $cells [drawn_with tests/faults/guard_ring_deleted.patch]] 1]
-} -result {{pair_max: guard ring} {pair_min: guard ring} {pair_ref: guard ring}}
+} -result {{pair_max: guard ring} {pair_min: guard ring} {pair_ref: guard ring} {pair_rows4: guard ring} {pair_rows6: guard ring}}
 
 test structure-fault-2 {a 1 um gap in one side of the ring fails as an open ring} -body {
     set lines [lindex [check $cells [drawn_with $here/structure/ring_gap.patch]] 1]
     list [rules $lines] [llength [lsearch -all $lines "*ring round the devices is open"]]
-} -result {{{pair_max: guard ring} {pair_min: guard ring} {pair_ref: guard ring}} 3}
+} -result {{{pair_max: guard ring} {pair_min: guard ring} {pair_ref: guard ring} {pair_rows4: guard ring} {pair_rows6: guard ring}} 5}
 
 test structure-fault-3 {one dummy finger left out at the left end of pair_ref fails there, and the others pass} -body {
     set lines [lindex [check $cells [drawn_with tests/faults/dummy_finger_deleted.patch]] 1]
     list [rules $lines] [llength [lsearch -all $lines "*row 1 left end holds 1 dummy fingers, 2 declared"]]
 } -result {{{pair_ref: dummy fingers} {pair_ref: fingers}} 1}
 
-test structure-fault-4 {one dummy finger left out at the right end fails in every row} -body {
+# The last row of pair_rows6 ends in a spare unit, whose two tied fingers
+# still end the row once its one dummy is gone, so that row fails on its
+# finger count alone.
+test structure-fault-4 {one dummy finger left out at the right end fails in every row that it leaves untied} -body {
     set lines [lindex [check $cells [drawn_with $here/structure/dummy_right.patch]] 1]
-    list [rules $lines] [llength [lsearch -all $lines "*right end holds*"]]
-} -result {{{pair_max: dummy fingers} {pair_max: fingers} {pair_min: dummy fingers} {pair_min: fingers} {pair_ref: dummy fingers} {pair_ref: fingers}} 4}
+    list [rules $lines] [llength [lsearch -all $lines "*right end holds*"]] \
+        [lmap name {pair_rows4 pair_rows6} {llength [lsearch -all $lines "$name: *right end holds*"]}] \
+        [llength [lsearch -all $lines "pair_rows6: *row 6 right end*"]] \
+        [llength [lsearch -all $lines "pair_rows6: *row 6 holds 7 gate fingers, 8 drawn"]]
+} -result {{{pair_max: dummy fingers} {pair_max: fingers} {pair_min: dummy fingers} {pair_min: fingers} {pair_ref: dummy fingers} {pair_ref: fingers} {pair_rows4: dummy fingers} {pair_rows4: fingers} {pair_rows6: dummy fingers} {pair_rows6: fingers}} 13 {4 5} 0 1}
 
-test structure-fault-5 {an nmos pair drawn with an N+ ring fails, and the pmos pair keeps passing} -body {
+test structure-fault-5 {an nmos pair drawn with an N+ ring fails, and the pmos pairs keep passing} -body {
     set lines [lindex [check $cells [drawn_with $here/structure/n_ring.patch]] 1]
     list [rules $lines] [llength [lsearch -all $lines "*the ring is N+, the devices need P+"]]
-} -result {{{pair_max: guard ring} {pair_min: guard ring}} 2}
+} -result {{{pair_max: guard ring} {pair_min: guard ring} {pair_rows6: guard ring}} 3}
+
+test structure-fault-6 {the third row of pair_rows4 without its left end dummy fails there, and the other pairs pass} -body {
+    lassign [check $cells [drawn_with $here/structure/rows4_dummy.patch]] failed lines
+    list $failed [rules $lines] [llength $lines] \
+        [llength [lsearch -all $lines "pair_rows4: dummy fingers at * um: row 3 left end holds 1 dummy fingers, 2 declared"]] \
+        [llength [lsearch -all $lines "pair_rows4: fingers at * um: row 3 holds 7 gate fingers, 8 drawn"]]
+} -result {1 {{pair_rows4: dummy fingers} {pair_rows4: fingers}} 2 1 1}
 
 # ------------------------------------------------------------------------------
 # Input

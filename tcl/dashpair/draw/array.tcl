@@ -305,15 +305,15 @@ proc dashpair::draw::block_finish {primitive spec shapes labels {inner {}}} {
 # triple of cells that sums to zero and the other the images. Cells left over
 # are dummy units, placed outermost. The grid widens by a column at a time, a
 # bounded number of times.
-proc dashpair::draw::centroid_grid {primitive names counts rows} {
+proc dashpair::draw::centroid_grid {primitive names counts rows {param units} {noun unit}} {
     set total [tcl::mathop::+ {*}$counts]
     set odd [lmap name $names count $counts {expr {$count % 2 ? $name : [continue]}}]
     set singles [lmap name $names count $counts {expr {$count == 1 ? $name : [continue]}}]
     if {[llength $odd] && $rows % 2 == 0} {
-        fail $primitive units "[join $counts :] holds an odd count, which needs an odd number of rows, got $rows"
+        fail $primitive $param "[join $counts :] holds an odd count, which needs an odd number of rows, got $rows"
     }
     if {[llength $singles] > 1} {
-        fail $primitive units "[join $counts :] holds more than one single unit, and only one can sit on the centre; twice each count gives the same ratio"
+        fail $primitive $param "[join $counts :] holds more than one single $noun, and only one can sit on the centre; twice each count gives the same ratio"
     }
     set start [expr {($total + $rows - 1) / $rows}]
     set widest [expr {$start + 2 * [llength $names] + 2}]
@@ -323,7 +323,7 @@ proc dashpair::draw::centroid_grid {primitive names counts rows} {
             return $grid
         }
     }
-    fail $primitive units "[join $counts :] has no common-centroid placement in $rows rows of up to $widest units"
+    fail $primitive $param "[join $counts :] has no common-centroid placement in $rows rows of up to $widest ${noun}s"
 }
 
 proc dashpair::draw::centroid_try {names counts rows columns} {

@@ -33,7 +33,7 @@ proc dashpair::draw::pair_spec {params} {
     }
     dict set spec fingers $fingers
     dict set spec pattern [choice pair pattern [dict get $params pattern] {ABBA}]
-    dict set spec rows [choice pair rows [dict get $params rows] {1 2}]
+    dict set spec rows [choice pair rows [dict get $params rows] {1 2 4 6}]
     dict set spec dummies [count pair dummies [dict get $params dummies]]
     dict set spec gates [choice pair gates [dict get $params gates] {separate joined}]
     dict set spec ring_width [nm pair ring_width [dict get $params ring_width]]
@@ -48,10 +48,16 @@ proc dashpair::draw::pair_spec {params} {
 
 # Units are two fingers round one drain. A row of (ABBA)* is symmetric; with
 # two rows the second swaps A and B, which centres both devices in x and y.
+# Four and six rows take the mirrors' common-centroid grid, whose spare cells
+# are dummy units tied to the source.
 proc dashpair::draw::pair_units {spec} {
     set units [expr {[dict get $spec fingers] / 2}]
-    if {[dict get $spec rows] == 1} {
+    set rows [dict get $spec rows]
+    if {$rows == 1} {
         return [list [lrepeat [expr {$units / 2}] A B B A]]
+    }
+    if {$rows > 2} {
+        return [centroid_grid pair {A B} [list $units $units] $rows fingers]
     }
     set half [expr {$units / 2}]
     if {$half % 2} {

@@ -19,14 +19,18 @@ namespace eval dashpair::draw {
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
-# Required: name, w and l (um) of the unit segment, segments (a side, A then
-# B). Optional: parallel (strings a side, each of segments/parallel units in
-# series), dummies (segments at each end), ring_width and ring_pitch (um).
+# Required: name, w and l (um) of the unit segment, segments (of each
+# resistor, A then B, and C for a triple). Optional: parallel (strings of each
+# resistor, each of segments/parallel units in series), dummies (segments at
+# each end), ring_width and ring_pitch (um).
 proc dashpair::draw::rpair_spec {params} {
     variable size
     variable resistor
     set defaults [dict create parallel {1 1} dummies 1 \
         ring_width [expr {$size(ring) / 1000.0}] ring_pitch [expr {$size(ring_pitch) / 1000.0}]]
+    if {[dict exists $params segments] && ![catch {llength [dict get $params segments]} length] && $length == 3} {
+        dict set defaults parallel {1 1 1}
+    }
     set params [dict merge $defaults $params]
     need rpair $params {name w l segments parallel dummies ring_width ring_pitch}
 
@@ -41,23 +45,37 @@ proc dashpair::draw::rpair_spec {params} {
         fail rpair l "must lie between 0.5 and 50 um, got [dict get $params l] um"
     }
     dict set spec l $l
+    set segments [dict get $params segments]
+    if {[catch {llength $segments} length] || $length ni {2 3}} {
+        fail rpair segments "must list two or three counts, A first, got '$segments'"
+    }
+    set sides [lrange {A B C} 0 $length-1]
+    dict set spec sides $sides
     foreach key {segments parallel} {
         set values [dict get $params $key]
-        if {[catch {llength $values} length] || $length != 2} {
-            fail rpair $key "must list two counts, A then B, got '$values'"
+        if {[catch {llength $values} found] || $found != $length} {
+            fail rpair $key "must list $length counts, one for each of [join $sides {, }], got '$values'"
         }
         dict set spec $key [lmap value $values {count rpair $key $value}]
     }
     foreach segments [dict get $spec segments] parallel [dict get $spec parallel] {
         if {$segments % $parallel} {
-            fail rpair parallel "must divide the segments of its side, got $parallel for $segments"
+            fail rpair parallel "must divide the segments of its resistor, got $parallel for $segments"
         }
     }
     dict set spec dummies [count rpair dummies [dict get $params dummies]]
     dict set spec ring_width [nm rpair ring_width [dict get $params ring_width]]
     dict set spec ring_pitch [nm rpair ring_pitch [dict get $params ring_pitch]]
-    dict set spec ports {A1 A2 B1 B2 B}
+    dict set spec ports [concat {*}[lmap side $sides {list ${side}1 ${side}2}] B]
     return $spec
+}
+
+# Segments of each resistor along the row, in exact common centroid, with the
+# dummies at both ends.
+proc dashpair::draw::rpair_roles {spec} {
+    set grid [lindex [centroid_grid rpair [dict get $spec sides] [dict get $spec segments] 1 segments segment] 0]
+    set ends [lrepeat [dict get $spec dummies] dummy]
+    return [concat $ends $grid $ends]
 }
 
 # Ends of every segment of one side, by x order. Each string runs from X1 at
@@ -81,13 +99,43 @@ proc dashpair::draw::rpair_nets {side segments parallel} {
     return $ends
 }
 
+# Every choice of nested (0) or turned (1) ports for a number of groups,
+# all nested first.
+proc dashpair::draw::rpair_turns {count} {
+    set found {{}}
+    for {set n 0} {$n < $count} {incr n} {
+        set found [concat [lmap turns $found {linsert $turns end 0}] [lmap turns $found {linsert $turns end 1}]]
+    }
+    return $found
+}
+
+# Sum over the groups of resistors of one value of the spread of their
+# track slots, each head counting the slot of its track on its face.
+proc dashpair::draw::rpair_spread {placed faces groups} {
+    set slots [dict create]
+    foreach item $placed {
+        lassign $item role x bottom top
+        if {$role eq "dummy"} continue
+        foreach face {bottom top} net [list $bottom $top] {
+            set track [expr {[string match *_* $net] ? $role : $net}]
+            dict incr slots $role [lsearch -exact [dict get $faces $face] $track]
+        }
+    }
+    set spread 0
+    foreach group $groups {
+        set sums [lmap side $group {dict get $slots $side}]
+        incr spread [expr {[tcl::mathfunc::max {*}$sums] - [tcl::mathfunc::min {*}$sums]}]
+    }
+    return $spread
+}
+
 # ------------------------------------------------------------------------------
 # Resistor pair primitive
 # ------------------------------------------------------------------------------
-# Segments stand side by side in one row, A and B in common-centroid order and
-# dummies at both ends. Heads leave on Metal1 stubs to Metal2 tracks: links
-# of A and of B on one track each per face, then the ports. Dummy heads run
-# on to the ring, which ties them to the substrate.
+# Segments stand side by side in one row, the resistors in common-centroid
+# order and dummies at both ends. Heads leave on Metal1 stubs to Metal2
+# tracks: the links of each resistor on one track per face, then the ports.
+# Dummy heads run on to the ring, which ties them to the substrate.
 proc dashpair::draw::rpair {params} {
     variable rule
     variable size
@@ -95,18 +143,19 @@ proc dashpair::draw::rpair {params} {
     set spec [rpair_spec $params]
     set w [dict get $spec w]
     set l [dict get $spec l]
-    lassign [dict get $spec segments] count_a count_b
-    lassign [dict get $spec parallel] parallel_a parallel_b
-    set grid [lindex [centroid_grid rpair {A B} [list $count_a $count_b] 1] 0]
-    set ends [list A [rpair_nets A $count_a $parallel_a] B [rpair_nets B $count_b $parallel_b]]
-    set roles [concat [lrepeat [dict get $spec dummies] dummy] $grid [lrepeat [dict get $spec dummies] dummy]]
+    set sides [dict get $spec sides]
+    set ends [dict create]
+    foreach side $sides segments [dict get $spec segments] parallel [dict get $spec parallel] {
+        dict set ends $side [rpair_nets $side $segments $parallel]
+    }
+    set roles [rpair_roles $spec]
 
     # x of each segment's left edge, centred on 0
     set pitch [expr {$w + $resistor(gap)}]
     set total [expr {[llength $roles] * $pitch - $resistor(gap)}]
     set left [expr {-($total / 2 / 10) * 10}]
     set placed {}
-    set taken [dict create A 0 B 0]
+    set taken [dict create {*}[concat {*}[lmap side $sides {list $side 0}]]]
     set x $left
     foreach role $roles {
         if {$role eq "dummy"} {
@@ -119,18 +168,45 @@ proc dashpair::draw::rpair {params} {
         set x [expr {$x + $pitch}]
     }
 
-    # Tracks per face, nearest the heads first. A's links lie nearer at the
-    # top and B's at the bottom, and the ports go in the order A1 B1 B2 A2, so
-    # both halves reach their tracks through about the same stub lengths.
-    set faces [dict create bottom {} top {}]
-    foreach face {bottom top} index {2 3} order {{B A} {A B}} {
-        set nets [lsort -unique [lmap item $placed {lindex $item $index}]]
-        set links [lmap side $order {
-            expr {[llength [lsearch -all -inline -glob $nets ${side}_*]] ? $side : [continue]}
-        }]
-        set ports [lmap port {A1 B1 B2 A2} {expr {$port in $nets ? $port : [continue]}}]
-        dict set faces $face [concat $links $ports]
+    # Tracks per face, nearest the heads first: the links of each resistor,
+    # then the ports. Resistors of one value take their link tracks in turn,
+    # in order at the top and in reverse at the bottom. A resistor of lower
+    # value takes the nearer tracks, because a length of lead weighs more in
+    # it.
+    set values [dict create]
+    foreach side $sides segments [dict get $spec segments] parallel [dict get $spec parallel] {
+        dict lappend values [expr {double($segments) / ($parallel * $parallel)}] $side
     }
+    set groups [lmap value [lsort -real [dict keys $values]] {dict get $values $value}]
+    set top [concat {*}$groups]
+    set bottom [concat {*}[lmap group $groups {lreverse $group}]]
+
+    # Ports of one value are nested (A1 B1 B2 A2), or turned (B1 A1 B2 A2)
+    # where that evens out their stubs: a string of an even count has one
+    # more link at the top than at the bottom, which the turn makes up.
+    set best {}
+    foreach turns [rpair_turns [llength $groups]] {
+        set nesting {}
+        foreach group $groups turned $turns {
+            set order [expr {$turned ? [lreverse $group] : $group}]
+            set last [expr {$turned ? $order : [lreverse $group]}]
+            lappend nesting {*}[lmap side $order {string cat $side 1}] {*}[lmap side $last {string cat $side 2}]
+        }
+        set faces [dict create]
+        foreach face {bottom top} index {2 3} order [list $bottom $top] {
+            set nets [lsort -unique [lmap item $placed {lindex $item $index}]]
+            set links [lmap side $order {
+                expr {[llength [lsearch -all -inline -glob $nets ${side}_*]] ? $side : [continue]}
+            }]
+            set ports [lmap port $nesting {expr {$port in $nets ? $port : [continue]}}]
+            dict set faces $face [concat $links $ports]
+        }
+        set spread [rpair_spread $placed $faces $groups]
+        if {$best eq {} || $spread < [lindex $best 0]} {
+            set best [list $spread $faces]
+        }
+    }
+    set faces [lindex $best 1]
     set track_pitch [expr {$size(track) + $size(track_space)}]
     set reach [expr {$resistor(head) + $resistor(first_track) + $size(track) / 2}]
 

@@ -2,7 +2,7 @@
 
 dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It also sizes `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout, and signs off its schematic; its layout is still to be drawn. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied.
 
-The common-centroid pair, the two- and three-device mirrors, the resistor pair and the MIM capacitor pair are built so far, each in its guard ring, with the device tables, the device level and the primitive sizing procedures. The transfer-function model, its check against ngspice, the amplifier's sizing plan, its testbenches and the sign-off of its sized schematic are built too. The amplifier's layout and the rows that wait for it are listed in `signoff/pending`.
+The common-centroid pair in one, two, four or six rows, the two- and three-device mirrors, the resistor pair and triple and the MIM capacitor pair are built so far, each in its guard ring, with the device tables, the device level and the primitive sizing procedures. The transfer-function model, its check against ngspice, the amplifier's sizing plan with every matched group folded to the block's core width, its testbenches and the sign-off of its sized schematic are built too. The amplifier's layout and the rows that wait for it are listed in `signoff/pending`.
 
 ## 1 Commands
 
@@ -13,7 +13,7 @@ Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `i
 | `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd to its GDS with KLayout, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
 | `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`), the structure check, the model check, `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` |
 
-`make png` draws a picture of each reference cell (`pair_ref`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI, `make yield` runs the 200-sample yield of section 13, and `make crossings` runs the crossing corners of section 12. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
+`make png` draws a picture of each reference cell (`pair_ref`, `pair_rows4`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `rtriple_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI, `make yield` runs the 200-sample yield of section 13, and `make crossings` runs the crossing corners of section 12. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
 
 ## 2 Tools
 
@@ -21,7 +21,7 @@ The project needs Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout
 
 ## 3 Pair primitive
 
-The pair holds two sg13_lv_nmos or sg13_lv_pmos devices with a common source. Fingers are grouped in units of two round one drain, and the units are interleaved ABBA in one row, or in two rows where the second row swaps A and B. Each row ends in dummy fingers whose gate, source and drain are on the source. Drains leave upwards on Metal1 to Metal2 tracks, gates leave downwards through poly bars to Metal2 tracks, and the sources meet a Metal2 bus laid over the active. Every drain and gate stub runs to the farthest track, so both devices see the same stub length. With two rows, Metal3 straps at both ends join the rows. A P+ ring in the substrate (nmos) or an N+ ring in its n-well (pmos) encloses the pair.
+The pair holds two sg13_lv_nmos or sg13_lv_pmos devices with a common source. Fingers are grouped in units of two round one drain, and the units are interleaved ABBA in one row, or in two rows where the second row swaps A and B. Four and six rows place the units on the mirrors' grid (section 4), which is an exact common centroid in both directions; where the rows do not divide the units, the spare cells are dummy units tied to the source and placed outermost. Each row ends in dummy fingers whose gate, source and drain are on the source. Drains leave upwards on Metal1 to Metal2 tracks, gates leave downwards through poly bars to Metal2 tracks, and the sources meet a Metal2 bus laid over the active. Every drain and gate stub runs to the farthest track, so both devices see the same stub length. With more than one row, Metal3 straps at both ends join the rows of each net, and from four rows on the rows sit on an even pitch as in the mirrors. A P+ ring in the substrate (nmos) or an N+ ring in its n-well (pmos) encloses the pair.
 
 The parameters are given in the table below.
 
@@ -32,7 +32,7 @@ The parameters are given in the table below.
 | `l` | gate length, 0.13 µm to 10 µm on the 5 nm grid | |
 | `fingers` | fingers a side, a multiple of 4 | |
 | `pattern` | `ABBA` | `ABBA` |
-| `rows` | 1 or 2 | 1 |
+| `rows` | 1, 2, 4 or 6 | 1 |
 | `dummies` | dummy fingers at each row end, 1 or more | 2 |
 | `gates` | `separate` or `joined` | `separate` |
 | `ring_width`, `ring_pitch` | guard ring width and contact pitch, µm | 0.36, 0.34 |
@@ -46,15 +46,19 @@ The ports are listed below. Every port is labelled on metal in the top cell.
 | `S` | common source (Metal2 bus) |
 | `B` | guard ring, which is the substrate or the n-well (Metal1) |
 
-The cells signed off in `signoff/prims.toml` are these three.
+The cells signed off in `signoff/prims.toml` are these five. The grid of a folded pair gives the device of each unit, one list a row from the bottom, with 0 for a dummy unit.
 
-| cell | size |
-|---|---|
-| `pair_ref` | pmos, 4 fingers a side of 2 µm × 1 µm, one row, 2 dummies a row end |
-| `pair_min` | nmos, 4 fingers a side of 1 µm × 0.13 µm, one row, 1 dummy a row end |
-| `pair_max` | nmos, 8 fingers a side of 4 µm × 2 µm, two rows, joined gates |
+| cell | size | grid |
+|---|---|---|
+| `pair_ref` | pmos, 4 fingers a side of 2 µm × 1 µm, one row, 2 dummies a row end | A B B A |
+| `pair_min` | nmos, 4 fingers a side of 1 µm × 0.13 µm, one row, 1 dummy a row end | A B B A |
+| `pair_max` | nmos, 8 fingers a side of 4 µm × 2 µm, two rows, joined gates | A B B A / B A A B |
+| `pair_rows4` | pmos, 8 fingers a side of 4 µm × 2 µm, four rows, 2 dummies a row end | A B / A B / B A / B A |
+| `pair_rows6` | nmos, 16 fingers a side of 2 µm × 0.5 µm, six rows, 1 dummy a row end, joined gates | 0 A B / A B A / B A B / B A B / A B A / B A 0 |
 
 The pair bench (`xschem/tb_pair.sch`) holds both drains at VDD/2 and the source at VDD, sweeps the common gate, and prints `vos_uv`, the gate voltage difference at which each side carries 10 µA. In `signoff run signoff/prims.toml` on the extracted `pair_ref`, `vos_uv` lies between 11.4 µV and 11.6 µV over the five corners at 1.08 V and 1.2 V, against a limit of ±100 µV. The residue comes from the source strips. The outer A fingers share their strips with dummies that carry no current, so A sees less source resistance than B. Section 7 gives the wiring study that shows it.
+
+The same bench drawn round `pair_rows4` (`xschem/tb_pair_rows4.sch`) measures the folded pair. No locked row names that cell, so `signoff/prims.toml` holds it in a stretch row of the project's own, `pair_rows4_offset`, and a `[[goal]]` on that row's worst figure at the pair's limit of ±100 µV gates it. In `signoff run signoff/prims.toml -v` on this commit, on the extracted cell, `vos_uv` lies between 0 µV and 0.1 µV over the five corners at 1.08 V and 1.2 V, which is the resolution of the bench's interpolation. Every row ends in an A unit at one end and a B unit at the other, so the strips shared with the dummies no longer favour one device. The bench's measurement is that of `tb_pair.sch`; `tests/cases/pair_rows4_bench.test` reads the matched schematic as zero, planted offsets of +105 µV at 1.2 V and −105 µV at 1.08 V within 1 µV, and fails a bench without the pair, with another cell's netlist or with a file missing. Each run of this bench takes 8 s to 15 s against 0.3 s for `pair_ref`, because ngspice steps gmin at most points of the sweep for these wider devices under the bench's tight tolerances; it converges at every point.
 
 ## 4 Mirror primitives
 
@@ -106,9 +110,9 @@ The figures below are from `signoff run signoff/prims.toml -v` on the extracted 
 
 Mismatch is not simulated in these rows, so the figures are the systematic error of the drawn and extracted cell only. The random part for the amplifier's (M7, M2A, M2B) group comes with the sizing plan's Pelgrom budget, which is not built yet.
 
-## 5 Resistor pair
+## 5 Resistor pair and triple
 
-`rpair` holds two rppd resistors built from equal unit segments of width `w` and length `l`. The segments stand side by side in one row, A and B in common-centroid order with dummy segments at both ends. Each side's segments are taken in x order and cut into `parallel` strings of equal length, and each string runs in series from port 1 at the bottom of its first segment to port 2, linked alternately at the top and the bottom. A half of a different value is therefore built from the same unit, in series or in parallel, as the divider's half-value leg needs. The heads hold single contacts at 0.2 µm from the salicide block (Rppd.c) and leave on Metal1 stubs to Metal2 tracks, one track of links for each side on each face and one track for each port. A's links lie nearer the heads at the top and B's at the bottom, and the ports are stacked in the order A1, B1, B2, A2, so that both halves reach their tracks through nearly the same length of stub. The dummy heads run on to the P+ guard ring. Magic leaves EXTBlock out of the GDS of an rppd, so `make` adds it with KLayout (`scripts/extblock.py`), covering each resistor's poly by 0.18 µm and closing gaps under 0.31 µm.
+`rpair` holds two or three rppd resistors, A, B and C, built from equal unit segments of width `w` and length `l`. The segments stand side by side in one row, in exact common-centroid order with dummy segments at both ends, placed by the mirrors' grid in one row. Counts with no such placement are refused with the reason, as the mirrors refuse theirs, such as 1:1:2, where two single segments would both need the centre. Each resistor's segments are taken in x order and cut into `parallel` strings of equal length, and each string runs in series from port 1 at the bottom of its first segment to port 2, linked alternately at the top and the bottom. A resistor of a different value is therefore built from the same unit, in series or in parallel, as the amplifier's half-value leg RDH needs. The heads hold single contacts at 0.2 µm from the salicide block (Rppd.c) and leave on Metal1 stubs to Metal2 tracks, one track of links for each resistor on each face and one track for each port. Resistors of one value take their link tracks in turn, A's nearer the heads at the top and B's at the bottom, and nest their ports in the order A1, B1, B2, A2 or turn them to B1, A1, B2, A2, whichever evens out their stubs, so that they reach their tracks through the same length of stub. A resistor of lower value takes the nearer tracks, because a length of lead is a larger part of its value, and because its segments lie further apart, so that its links are longer. The dummy heads run on to the P+ guard ring. Magic leaves EXTBlock out of the GDS of an rppd, so `make` adds it with KLayout (`scripts/extblock.py`), covering each resistor's poly by 0.18 µm and closing gaps under 0.31 µm.
 
 The parameters are given in the table below.
 
@@ -116,8 +120,8 @@ The parameters are given in the table below.
 |---|---|---|
 | `w` | segment width, 0.5 µm or more on the 10 nm grid | |
 | `l` | segment length, 0.5 µm to 50 µm | |
-| `segments` | segments of A and of B | |
-| `parallel` | strings of A and of B, each dividing its side's segments | `1 1` |
+| `segments` | segments of A and B, or of A, B and C | |
+| `parallel` | strings of each resistor, each dividing its segments | 1 each |
 | `dummies` | dummy segments at each end | 1 |
 | `ring_width`, `ring_pitch` | guard ring width and contact pitch, µm | 0.36, 0.34 |
 
@@ -127,17 +131,33 @@ The ports are listed below. Every port is labelled on metal in the top cell.
 |---|---|
 | `A1`, `A2` | ends of resistor A (Metal2) |
 | `B1`, `B2` | ends of resistor B (Metal2) |
+| `C1`, `C2` | ends of resistor C of a triple (Metal2) |
 | `B` | guard ring, the substrate and the resistors' bulk (Metal1) |
 
-The cells signed off in `signoff/prims.toml` are these three.
+The cells signed off in `signoff/prims.toml` are these six. The order gives the resistor of each segment from the left, with 0 for a dummy, where it is short.
 
-| cell | size |
-|---|---|
-| `rpair_ref` | 8 segments a side of 0.5 µm × 5 µm in series, one dummy at each end |
-| `rpair_min` | 2 segments a side of 0.5 µm × 0.5 µm, A in series and B in parallel at a quarter of A's value, one dummy at each end |
-| `rpair_max` | 24 segments a side of 1 µm × 20 µm in series, two dummies at each end |
+| cell | size | order |
+|---|---|---|
+| `rpair_ref` | 8 segments a side of 0.5 µm × 5 µm in series, one dummy at each end | |
+| `rpair_min` | 2 segments a side of 0.5 µm × 0.5 µm, A in series and B in parallel at a quarter of A's value, one dummy at each end | 0 A B B A 0 |
+| `rpair_max` | 24 segments a side of 1 µm × 20 µm in series, two dummies at each end | |
+| `rtriple_ref` | 8:8:4 segments of 0.5 µm × 5 µm in series, one dummy at each end | 0 A B C A B A B C A B B A C B A B A C B A 0 |
+| `rtriple_min` | 2:2:2 segments of 0.5 µm × 0.5 µm, A and B in series and C in parallel at a quarter of A's value, one dummy at each end | 0 A B C C B A 0 |
+| `rtriple_max` | 30:30:15 segments of 1 µm × 20 µm in series, two dummies at each end, the amplifier's count | |
 
-The rpair bench (`xschem/tb_rpair.sch`) holds 100 mV across each half about VDD/2 with the ring at ground, and takes each half's current as the mean of its two end currents, so that current to the ring is left out. It prints `ratio_err_pct`, the error of R(A)/R(B) against 1. In `signoff run signoff/prims.toml -v` on the extracted `rpair_ref`, `ratio_err_pct` lies between −0.0031 % (ff_cold, 1.08 V) and −0.0025 % over the five corners at 1.08 V and 1.2 V, against a limit of ±0.1 %. With A's and B's links on the same track order at both faces, a first drawing read −0.028 %, because B's 14 link stubs were each 0.6 µm longer. The measurement is tested in `tests/cases/rpair_bench.test`: A's resistance from the bench is the hand figure of 21.67 kΩ within 5 %, planted errors of +0.5 % and −0.3 % on B and +0.5 % on A read back with their signs, and a bench with an end left open fails.
+The rpair bench (`xschem/tb_rpair.sch`) holds 100 mV across each half about VDD/2 with the ring at ground, and takes each half's current as the mean of its two end currents, so that current to the ring is left out. It prints `ratio_err_pct`, the error of R(A)/R(B) against 1. In `signoff run signoff/prims.toml -v` on this commit, on the extracted `rpair_ref`, `ratio_err_pct` lies between +0.00000042 % (ss_hot) and +0.00000051 % (ff_cold) over the five corners at 1.08 V and 1.2 V, against a limit of ±0.1 %. With A's and B's links on the same track order at both faces, a first drawing read −0.028 %, because B's 14 link stubs were each 0.6 µm longer. With the links in turn and the ports nested, the next read −0.0028 %: a string of eight segments has four links at the top, where A's track is nearer, and three at the bottom, where B's is, so B's stubs ran 1.2 µm longer in all. Ports of one value are therefore nested (A1 B1 B2 A2) or turned (B1 A1 B2 A2), whichever leaves their heads' track slots more even, which takes that up. The measurement is tested in `tests/cases/rpair_bench.test`: A's resistance from the bench is the hand figure of 21.67 kΩ within 5 %, planted errors of +0.5 % and −0.3 % on B and +0.5 % on A read back with their signs, and a bench with an end left open fails.
+
+The triple bench (`xschem/tb_rtriple.sch`) is the rpair bench with a third resistor: 100 mV across each resistor about VDD/2, the ring at ground, and each current the mean of its two end currents. It prints `err_b_pct` and `err_c_pct`, the errors of R(B)/R(A) and R(C)/R(A) against the drawn 1 and 0.5 of `rtriple_ref`, and `ratio_err_pct`, the one of larger magnitude with its sign. Each resistor is set against A here, where the rpair bench sets A against B, so a longer lead on the second resistor reads positive in the triple and negative in the pair. No locked row names the triple, so `signoff/prims.toml` measures it in a stretch row of the project's own, `rtriple_ratio_error`, and a `[[goal]]` on that row's worst figure holds it to the resistor pair's ±0.1 %. The table below gives `signoff run signoff/prims.toml -v` on this commit, on the extracted `rtriple_ref`; the figures do not move with the supply.
+
+| corner | `err_b_pct` | `err_c_pct`, the worse |
+|---|---|---|
+| tt, sf, fs | −0.00000046 % | +0.0042 % |
+| ss_hot | −0.00000042 % | +0.0038 % |
+| ff_cold | −0.00000051 % | +0.0046 % |
+
+With the ports nested A1 B1 C1 C2 B2 A2 and the link tracks in the order A B C at the top and C B A at the bottom, a first drawing read `err_c_pct` of +0.053 % at tt on a netlist from `signoff extract`. C's segments lie five pitches apart against A's two or three, so its links are longer, and its two port leads are a larger part of its value. Giving the resistor of lower value the nearer link and port tracks cut the figure to +0.0056 %, and turning A's and B's ports took `err_b_pct` from +0.0028 % to zero. On netlists from `signoff extract` with a plain operating point at tt, `rtriple_max` reads 0.0000 % and +0.0071 %, and `rtriple_min`, whose unit is only 0.4 kΩ, 0.0000 % and +0.70 % against its drawn C/A of 0.25; these two cells are signed off for DRC and LVS only, as the other extreme sizes are. `tests/cases/rtriple_layout.test` estimates each resistor's lead resistance from the drawn Metal1 stubs and Metal2 tracks at the kit's sheet resistances, as a share of its value. The estimate gives `rtriple_ref`'s extracted +0.0042 % within a few percent of itself, holds the spread of the shares of `rtriple_ref` and `rtriple_max` under 0.01 % and A's and B's shares equal, and lists `rtriple_min`'s 0.75 % as a miss.
+
+The measurement is tested in `tests/cases/rtriple_bench.test`: the matched schematic reads zero, A's resistance is the hand figure of 21.67 kΩ within 5 % and C's half of it, planted errors of both signs on B and on C read back with their signs while the other figure stays at zero, an error planted on A moves both, unequal errors on B and C in both orders give the worse one with its sign, equal leaks to the ring from both ends leave the figures at zero, a second simulation that reads one end current of each resistor gives the bench's three figures within 10⁻⁴ %, and an open end, a DUT without C's ports or a missing bench fails. The layout is tested in `tests/cases/rtriple_layout.test`, which also holds the three cells' centroids, values, ports and ring.
 
 ## 6 MIM capacitor pair
 
@@ -171,7 +191,7 @@ The cells signed off in `signoff/prims.toml` are these three.
 
 The cpair bench (`xschem/tb_cpair.sch`) drives each half's top plate in turn at 1 MHz with every other terminal at AC ground and reads the current in that half's bottom-plate source. Wiring between a half's two terminals therefore counts, and capacitance to anything else does not. The bench prints `ca_ff`, `cb_ff` and `ratio_err_pct`, the error of C(A)/C(B) against 1. In `signoff run signoff/prims.toml -v` on the extracted `cpair_ref`, `ratio_err_pct` lies between +0.00036 % and +0.00044 % (ff_cold, 1.08 V) over the five corners at 1.08 V and 1.2 V, against a limit of ±0.2 %. The measurement is tested in `tests/cases/cpair_bench.test`: each half of the schematic reads the hand figure from the kit's area and perimeter terms within 0.1 %, planted errors of +0.5 % on A and −0.3 % on B read back, capacitance to ground or between the halves leaves the figure unchanged, and a missing source, an unconnected half or a missing bench fails.
 
-The area of each pair per kΩ or per pF, dummies and ring included, is in `doc/area_table.md`, which `make area-table` writes from the sign-off run.
+The area of each passive pair and triple per kΩ or per pF, dummies and ring included, is in `doc/area_table.md`, which `make area-table` writes from the sign-off run.
 
 ## 7 Wiring study
 
@@ -182,19 +202,23 @@ The area of each pair per kΩ or per pF, dummies and ring included, is in `doc/a
 | `pair_ref` | `vos_uv` | 11.5 | 0 | | | |
 | `mirror2_ref` | `ratio_err_pct` | −0.0049 | 0.00005 | −0.0049 | −0.0049 | 0.00001 |
 | `mirror3_ref` | `ratio_err_pct` | −0.045 | −0.013 | −0.037 | −0.040 | −0.0008 |
+| `pair_rows4` | `vos_uv` | 0.1 | 0 | 0.1 | 0 | 0 |
 
 In the pair and in `mirror2_ref` the residue is the source wiring's. In `mirror3_ref` the source wiring gives most of it and the gate wiring the rest; the reference current reaches the diode's drains through the gate net, so that net carries current there. With every net's wiring shorted the error falls to the schematic's −0.0008 %.
 
-For `rpair_ref` the same run shorts each half's port leads and then every net. The table below gives `ratio_err_pct` for each copy.
+The folded `pair_rows4` has no residue to find: every copy reads within the bench's 0.1 µV.
 
-| copy | `ratio_err_pct` |
-|---|---|
-| as extracted | −0.0028 |
-| A1 and A2 leads at 1 mΩ | −0.24 |
-| B1 and B2 leads at 1 mΩ | +0.24 |
-| every net at 1 mΩ | 0.000001 |
+For `rpair_ref` and `rtriple_ref` the same run shorts each resistor's port leads and then every net. The table below gives `ratio_err_pct` for each copy; for the triple it is the worse of B's and C's errors against A.
 
-Each port lead holds about 25 Ω of head and contact, the same on both halves, so the residue is the small difference in link stubs that the track order leaves.
+| copy | `rpair_ref` | `rtriple_ref` |
+|---|---|---|
+| as extracted | +0.0000005 | +0.0042 |
+| A1 and A2 leads at 1 mΩ | −0.24 | +0.25 |
+| B1 and B2 leads at 1 mΩ | +0.24 | −0.25 |
+| C1 and C2 leads at 1 mΩ | | −0.48 |
+| every net at 1 mΩ | 0.000001 | 0.000009 |
+
+Each port lead holds about 25 Ω of head and contact, the same on every resistor, and every segment's head carries the same, so these cancel in the ratios. What is left in the triple is C's longer links, less the shorter stubs that the track order gives it.
 
 ## 8 Structure check
 
@@ -204,12 +228,12 @@ DRC and LVS do not judge the guard rings or the dummies: a ring tap is a wire in
 |---|---|
 | guard ring | one closed active ring encloses every MOS row, rppd segment or MIM unit; P+ (pSD, outside any n-well) round nmos and passive cells, N+ (no pSD, in the n-well) round pmos |
 | rows | the drawn number of MOS rows |
-| fingers | each pair row holds 2·fingers/rows + 2·dummies gate fingers; a mirror's rows hold one count; the untied fingers are exactly the drawn active ones |
+| fingers | each pair row holds 2·⌈fingers/rows⌉ + 2·dummies gate fingers, the spare units of four and six rows being tied; a mirror's rows hold one count; the untied fingers are exactly the drawn active ones |
 | dummy fingers | the first and last `dummies` fingers of each row are tied, their gate poly reaching a diffusion contact of the rows through a poly contact and Metal1 |
-| units | an rpair holds segments of A and B and the end dummies; a cpair holds a full grid of MIM units inside its dummy ring |
+| units | an rpair holds the segments of its two or three resistors and the end dummies; a cpair holds a full grid of MIM units inside its dummy ring |
 | unclassified | no active region that is neither a row nor the ring, and no layer that the library does not draw |
 
-A missing or unreadable GDS, a cell missing from the cell file, or parameters the check cannot read fail. The tests in `tests/cases/structure.test` draw the three pairs with deliberate-test-bug patches applied to a copy of the drawing code, and require the check to fail each: the ring left out, a 1 µm gap in one side of the ring, one dummy finger left out at the left end and at the right end, and an nmos pair with an N+ ring.
+A missing or unreadable GDS, a cell missing from the cell file, or parameters the check cannot read fail. The tests in `tests/cases/structure.test` draw the five pairs with deliberate-test-bug patches applied to a copy of the drawing code, and require the check to fail each: the ring left out, a 1 µm gap in one side of the ring, one dummy finger left out at the left end and at the right end, an nmos pair with an N+ ring, and, in a pair of four rows only, the end dummy of one row left out.
 
 `signoff run signoff/prims.toml` plants three faults on a copy of the project: `pair_spacing_cut` draws the gate-to-gate spacing across a contacted strip 10 nm below the kit's 0.38 µm and must fail DRC, and `guard_ring_deleted` and `dummy_finger_deleted` draw pair_ref without its ring tie and without one dummy finger, and must fail `make check-structure`.
 
@@ -231,7 +255,7 @@ The sizing procedures (`tcl/dashpair/sizing.tcl`) return the dictionary that eac
 |---|---|---|
 | `dashpair::sizing::pair` | current a side, veg or vgs, vds, finger width, l | fingers a side, up to a multiple of 4 |
 | `dashpair::sizing::mirror2`, `mirror3` | current of one ratio unit, veg or vgs, vds, finger width, l, ratio | drawn units for each ratio unit, and the rows that place them |
-| `dashpair::sizing::rpair` | segment w and l, resistance of A, ratio 1, 2 or 1/2 | segments a side, from one segment simulated in ngspice |
+| `dashpair::sizing::rpair` | segment w and l, resistance of A, and the ratio of B to A (a pair) or of B and of C to A (a triple), each 1, 2 or 1/2 | segments of each resistor, all in series, from one segment simulated in ngspice; A's count is even where a resistor is half of it |
 | `dashpair::sizing::cpair` | unit side, capacitance a side | an even count of units, from the kit's area and perimeter capacitance |
 
 ## 10 Transfer-function model
@@ -254,9 +278,19 @@ How the operating point feeds the model, and the three readings tried before thi
 
 ## 11 Sizing plan
 
-`make size` (part of `make`) sizes the amplifier from `fdamp/params.tcl` as the reference does. The branch currents are fixed first, and a fixed-point loop on VGS of the input pair sizes M5 and M8, M4 at the gate voltage of M5, M3 at its overdrive and M1 at its own with its drain at VGS of M3, until VGS(M1A) moves by less than 0.1 mV, for at most 50 passes. The M6 group is then sized at 2:1:1 at its own overdrive, M7 and M2 at 2:3:3 for I1/2 at the M3 gate voltage, and RC, CC, RM, CM and the divider from their unit segments and capacitors, with RM in an even count so that the reference's half-value leg RDH is half of it. Every device is answered by the device level and every matched group by its primitive's sizing procedure (`tcl/dashpair/plan.tcl`). The plan writes `build/sizes/fdamp.tcl`, one primitive dictionary a matched group in the cell file's form, and `build/netlist/fdamp.spice`, the schematic netlist of every device with the common-mode loop, from kit devices only.
+`make size` (part of `make`) sizes the amplifier from `fdamp/params.tcl` as the reference does. The branch currents are fixed first, and a fixed-point loop on VGS of the input pair sizes M5 and M8, M4 at the gate voltage of M5, M3 at its overdrive and M1 at its own with its drain at VGS of M3, until VGS(M1A) moves by less than 0.1 mV, for at most 50 passes. The M6 group is then sized at 2:1:1 at its own overdrive, M7 and M2 at 2:3:3 for I1/2 at the M3 gate voltage, and RC, CC, RM, CM and the divider from their unit segments and capacitors. RMA, RMB and the reference's half-value leg RDH are sized as one triple of the RM unit (30:30:15 segments), so that RDH is drawn matched to RMA and RMB. Every device is answered by the device level and every matched group by its primitive's sizing procedure (`tcl/dashpair/plan.tcl`). The plan writes `build/sizes/fdamp.tcl`, one primitive dictionary a matched group in the cell file's form, and `build/netlist/fdamp.spice`, the schematic netlist of every device with the common-mode loop, from kit devices only.
 
-It then runs one operating point and one AC analysis of that netlist at each CI corner and each crossing corner at 1.08 V and 1.2 V, with the variants of CC halved and RC = 0, and the common-mode loop's return ratio by double injection at the M6C drain and at the M6C gate (`tcl/dashpair/corners.tcl`), and the Pelgrom sums of offset and output common mode from the kit's mismatch coefficients (`tcl/dashpair/pelgrom.tcl`). Every budget line of the plan is held at its worst corner and a line past its limit stops `make size`. The generated report `doc/fdamp_sizes.md` gives the sizes, every corner's figures beside the model's, and every budget line with its worst corner. On this commit every line holds; the closest are the phase margin, 61.2° against 60° at ff 85 °C and 1.2 V, and the common-mode loop broken at the M6C gate, 62.4° against 55°. A 40-sample mismatch run of the sized netlist gives σ of offset 0.61 mV and of output common mode 3.46 mV against the printed 0.70 mV and 3.30 mV (`plan-mismatch-1` in `tests/cases/plan.test`).
+It then runs one operating point and one AC analysis of that netlist at each CI corner and each crossing corner at 1.08 V and 1.2 V, with the variants of CC halved and RC = 0, and the common-mode loop's return ratio by double injection at the M6C drain and at the M6C gate (`tcl/dashpair/corners.tcl`), and the Pelgrom sums of offset and output common mode from the kit's mismatch coefficients (`tcl/dashpair/pelgrom.tcl`). Every budget line of the plan is held at its worst corner and a line past its limit stops `make size`. The generated report `doc/fdamp_sizes.md` gives the sizes, every corner's figures beside the model's, and every budget line with its worst corner. On this commit every line holds; the closest are the group footprints, 12,944 µm² against 13,000 µm², the phase margin, 61.2° against 60° at ff 85 °C and 1.2 V, and the common-mode loop broken at the M6C gate, 62.4° against 55°. A 40-sample mismatch run of the sized netlist gives σ of offset 0.61 mV and of output common mode 3.46 mV against the printed 0.70 mV and 3.30 mV (`plan-mismatch-1` in `tests/cases/plan.test`).
+
+Every matched group is then folded to the block's core width, `core_w` in the parameter file (90 µm, which leaves 5 µm a side for the channels and pins of a 100 µm block). Each group takes the fewest rows whose drawing, ring included, fits that width: 1, 2, 4 or 6 rows for a pair, 1 to 6 for a mirror and 1 to 8 for a capacitor pair, passing over counts the primitive cannot place. Fewest rows is chosen because the twin groups are centred on the axis and stack in bands whose heights add up. A resistor pair or triple is one row, and it must fit as it is. A group that fits no allowed count stops `make size` with its name, its narrowest width and the core width. The rows are written into the sizes file, and `doc/fdamp_sizes.md` lists each group's rows, width, height and footprint. The table below gives the groups that fold on this commit; every other group is one row.
+
+| group | rows | width × height (µm) | one row, width (µm) |
+|---|---|---|---|
+| `fdamp_m4` (M4A, M4B) | 4 | 64.52 × 28.40 | 202.22 |
+| `fdamp_m7m2` (M7, M2A, M2B) | 3 | 50.72 × 18.27 | 99.68 |
+| `fdamp_cc` (CCA, CCB) | 3 | 77.82 × 50.59 | 195.82 |
+
+The widest one-row group is the triple `fdamp_rm`, 86.42 µm. The footprints add up to 12,944 µm², held by the plan's footprint line of 13,000 µm². That line replaces the first plan's block-area line of 12,000 µm², which finding L3 of the design review turned into a footprint line of 13,000 µm² because footprints cannot bound an outline. Before this change the sum was 11,440 µm², without RDH and with every group in the rows the primitive sizing chose. RDH's 15 segments, drawn now for the first time, add 669 µm², and folding adds 831 µm² (CC 484 µm², whose three rows carry two spare units, M7M2 282 µm² and M4 143 µm², less 78 µm² as CM goes from two rows to one). The eleven folded groups were drawn from `build/sizes/fdamp.tcl` and run through `signoff run --only drc,lvs` on a scratch configuration once, outside CI, and all eleven passed DRC and LVS; the amplifier's layout will judge them in CI.
 
 ## 12 Amplifier testbenches and schematic sign-off
 

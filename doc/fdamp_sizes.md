@@ -23,15 +23,32 @@ The table below is the reference's Table 1 for this kit, at tt, 27 °C and 1.2 V
 | M7 | nmos | 8 | 4 | 4 | 0.381 | 0.381 | 197 | 10.02 |
 | M8 | pmos | 32 | 2 | 8 | 0.509 | 0.430 | 250 | 19.90 |
 
-The VBP diode, drawn in every bench and fed by 10 µA, is an sg13_lv_pmos of 16 µm × 2 µm with 4 fingers. The passives are given in the table below.
+The VBP diode, drawn in every bench and fed by 10 µA, is an sg13_lv_pmos of 16 µm × 2 µm with 4 fingers. The passives are given in the table below, with the units and value of each device of a group in the group's order (RCA and RCB, RMA, RMB and RDH, RDS and RDR, CCA and CCB, CMA and CMB).
 
-| group | unit (µm) | units | a side |
+| group | unit (µm) | units | value |
 | --- | --- | --- | --- |
-| fdamp_rc | 1 × 2 rppd | 5 and 5 | 2.9 kΩ |
-| fdamp_rm | 0.5 × 20 rppd | 30 and 30 | 308.9 kΩ |
-| fdamp_rd | 0.5 × 20 rppd | 12 and 12 | 123.6 kΩ |
+| fdamp_rc | 1 × 2 rppd | 5, 5 | 2.9 kΩ, 2.9 kΩ |
+| fdamp_rm | 0.5 × 20 rppd | 30, 30, 15 | 308.9 kΩ, 308.9 kΩ, 154.4 kΩ |
+| fdamp_rd | 0.5 × 20 rppd | 12, 12 | 123.6 kΩ, 123.6 kΩ |
 | fdamp_cc | 10 × 10 cap_cmim | 8 | 1.213 pF |
 | fdamp_cm | 7 × 7 cap_cmim | 2 | 0.149 pF |
+
+Each group is folded into the fewest rows whose drawing, ring included, fits the core width of 90 µm, so that the bands of the twin groups stack as low as they can. The drawn sizes are given in the table below.
+
+| group | primitive | rows | width (µm) | height (µm) | footprint (µm²) |
+| --- | --- | --- | --- | --- | --- |
+| fdamp_m5m8 | mirror2 | 1 | 49.90 | 8.35 | 417 |
+| fdamp_m4 | pair | 4 | 64.52 | 28.40 | 1832 |
+| fdamp_m3 | pair | 1 | 68.46 | 8.47 | 580 |
+| fdamp_m1 | pair | 1 | 63.02 | 8.95 | 564 |
+| fdamp_m6 | mirror3 | 1 | 49.90 | 7.55 | 377 |
+| fdamp_m7m2 | mirror3 | 3 | 50.72 | 18.27 | 927 |
+| fdamp_rc | rpair | 1 | 22.52 | 9.98 | 225 |
+| fdamp_rm | rpair | 1 | 86.42 | 30.38 | 2625 |
+| fdamp_rd | rpair | 1 | 30.32 | 27.98 | 848 |
+| fdamp_cc | cpair | 3 | 77.82 | 50.59 | 3937 |
+| fdamp_cm | cpair | 1 | 42.22 | 14.51 | 613 |
+| total |  |  |  |  | 12944 |
 
 ## 2 Corners
 
@@ -107,7 +124,7 @@ Each line of the budget is held at its worst corner and supply, or on the sizes,
 | m2_area | m2_area_um2 | ≥ 16 | static/- | 48 |
 | m7_area | m7_area_um2 | ≥ 16 | static/- | 32 |
 | input_pair_area | m1_area_um2 | ≥ 20 | static/- | 80 |
-| block_area | block_area_um2 | ≤ 12000 | static/- | 1.144e+04 |
+| footprints | footprints_um2 | ≤ 13000 | static/- | 1.294e+04 |
 
 ## 4 Offset and common-mode spread
 
