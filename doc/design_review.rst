@@ -1,14 +1,16 @@
-=====================
+======================
 Design review findings
-=====================
+======================
 
 1 Scope
 =======
 
 The first plan of dashpair-cells was reviewed before any design work for
-ordinary operation, limits and mode changes, and budgets. Its thirteen
-findings, one of them from a random layout fault draw, are carried here in
-the project's terms, each with the case that fails, its severity, the
+ordinary operation, limits and mode changes, and budgets, again once the
+first primitive had landed, and a third time before the amplifier's
+layout. The thirteen findings of the first two rounds (R1 to R13), one of
+them from a random layout fault draw, and the five of the third (L1 to L5)
+are carried here in the project's terms, each with the case that fails, its severity, the
 change made to the plan, and the test or run that covers it.
 Figures in the failing cases are the review's estimates from single-device
 probes and hand evaluation, not the project's own runs, and are replaced by
@@ -188,7 +190,8 @@ still open.
        takes 7,809 µm², 1.66 times the 4,700 µm² estimated above. Each row
        of units carries its own 4.7 µm wiring channel.
      - area table built; the MIM pair is larger than the plan's estimate,
-       and the goal on the block's area is not built yet
+       and the goal on the block's area is not built yet; the 12,000 µm²
+       line became the footprint line of L3
    * - R10
      - a dummy gate finger left out at a row end of pair_ref passes DRC
        and LVS, because LVS drops shorted dummies; the random layout fault
@@ -247,8 +250,72 @@ still open.
        just inside and just past its limit
      - built
 
+   * - L1
+     - the reference leg RDH (15 rppd segments, VOCM to cmr) belongs to no
+       group, so no cell draws it and the block cannot pass LVS; drawn
+       apart from the RM unit, a 0.3 % ratio error moves the output common
+       mode by 1 mV
+     - serious
+     - RDH joins RMA and RMB in one resistor triple of the RM unit
+       (30:30:15), and the rpair primitive takes a third resistor.
+     - ``rtriple_ref``, ``rtriple_min`` and ``rtriple_max`` signed off in
+       ``signoff/prims.toml``, with the triple bench held by a goal to
+       ±0.1 % (+0.0046 % at worst, extracted); ``make size`` sizes
+       ``fdamp_rm`` as 30:30:15 and writes RDH as its third resistor
+       (``plan-fold-5`` in ``tests/cases/plan.test``)
+     - triple built; the block's LVS and its extracted output common mode
+       come with its layout
+   * - L2
+     - the M6 group's well was put on VDD, where its bulks are on t6
+     - serious
+     - Three well nets (t1, t6, VDD), each well on its group's bulk net, with
+       1.8 µm of p-well between wells on different nets in the band stack.
+     - LVS of the block with bulk pins; the kit deck's NW.b1
+     - not built yet
+   * - L3
+     - an outline of 16,000 µm² at 70 % utilisation cannot hold twin groups
+       that stack in bands on the axis
+     - serious
+     - Outline ≤ 20,000 µm² within 100 µm of width, utilisation ≥ 55 %,
+       from the band stack; the 12,000 µm² block-area line becomes a
+       footprint line of 13,000 µm². The plan folds every group into the
+       fewest rows that fit the core width, and the pair takes four and six
+       rows.
+     - ``make size``: each group folded to the 90 µm core width, and the
+       footprint line at 12,944 µm² against 13,000 µm²
+       (``plan-fold-1`` to ``plan-fold-4`` in ``tests/cases/plan.test``);
+       ``pair_rows4`` and ``pair_rows6`` signed off in
+       ``signoff/prims.toml``
+     - footprint line and folding built; the band stack, the layout report
+       and the goal on the block's area come with its layout
+   * - L4
+     - σ ≤ 3 mV with a systematic error within ±2 mV of output common mode
+       fails at all 18 corner and supply points, and cutting the mirror term
+       by area drops the M7-node pole ratio to about 2 against 3
+     - serious
+     - A margin line abs(systematic) + 3.5σ ≤ 12 mV beside σ ≤ 5 mV, met by
+       degenerating M7 and M2 and matching VGS7 to VGS3 rather than by area.
+     - ``make size`` holding both lines at 18 points; ``make yield`` on the
+       extracted block
+     - not built yet; listed in ``signoff/pending`` as
+       ``unbuilt:budget:ocm_margin``
+   * - L5
+     - input_double_width cannot be planted in a symmetric layout, because
+       the pair has one finger count for both sides
+     - moderate
+     - The patch draws M1A with twice its fingers in the pair's drawing code
+       and in its netlist writer of the copy, so that the faulty copy passes
+       LVS.
+     - the fault's run with LVS clean and input_offset near the schematic's
+       30.5 mV
+     - not built yet; comes with the block's layout
+
 3 Runs
 ======
+
+The latest stage times on two cores, from the commit that adds the
+resistor triple and the folded pairs (477 s in all), are given in section 1
+of the README. The earlier runs follow.
 
 The CI time of R6 was measured with ``.ci/run`` on a fresh clone under
 ``taskset -c 0,1`` at the commit that adds the stretch benches and the
