@@ -333,7 +333,7 @@ The measurements are tested in `tests/cases/fdamp_*_bench.test` on linear networ
 
 Three faults are planted on the sizes by patches in `tests/faults/` and rebuilt with `make fdamp-netlist`, which writes the netlist without the plan's budget: `cc_halved` (34.1° of margin) and `rc_shorted` (42.4°) are caught by the phase_margin row, and `input_double_width` (30.5 mV) by the input_offset row.
 
-`make crossings`, outside CI, runs each block's benches once at the four crossing corners of `signoff/crossings/`: ss at −40 °C with the passives at wcs, ff at 85 °C with the passives at bcs, ss at 85 °C with the passives at bcs, and ff at −40 °C with the passives at wcs, each at 1.08 V and 1.2 V. The primitives run extracted and the amplifier on its schematic, and the mismatch rows stay at tt. Its run on this commit, 27 s on eight cores, meets every row it measures, and the worst crossing figure of each amplifier row is given below.
+`make crossings`, outside CI, runs each block's benches once at the four crossing corners of `signoff/crossings/`: ss at −40 °C with the passives at wcs, ff at 85 °C with the passives at bcs, ss at 85 °C with the passives at bcs, and ff at −40 °C with the passives at wcs, each at 1.08 V and 1.2 V. The primitives run extracted and the amplifier on its schematic, and the mismatch rows stay at tt. Its run on this commit, 56 s on eight cores with the benches of `pair_rows4` and `rtriple_ref` added, meets every row it measures, and the worst crossing figure of each amplifier row is given below.
 
 | row | worst at the crossings | limit |
 |---|---|---|
@@ -347,7 +347,7 @@ Three faults are planted on the sizes by patches in `tests/faults/` and rebuilt 
 | input_noise, stretch | 70.03 µV (ss_hot_bcs, 1.08 V) | ≤ 100 µV |
 | cds_settling, stretch | 243.8 ns (ss_hot_bcs, 1.08 V) | ≤ 500 ns |
 
-The primitives' rows hold as well. Closest to their limits are pair_offset at 11.6 µV (ff_hot, 1.08 V) against ±100 µV and mirror3_ratio_error at −0.056 % (ff_cold_wcs, 1.08 V) against ±0.5 %.
+The primitives' rows hold as well. Closest to their limits are pair_offset at 11.6 µV (ff_hot, 1.08 V) against ±100 µV and mirror3_ratio_error at −0.056 % (ff_cold_wcs, 1.08 V) against ±0.5 %. The project's own rows read at most 0.1 µV for pair_rows4_offset and +0.0046 % for rtriple_ratio_error (ff_hot, 1.08 V).
 
 ## 13 Stretch benches and parametric yield
 
