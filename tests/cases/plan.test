@@ -210,6 +210,17 @@ test plan-fold-4 {a pair that fits no row count stops with its narrowest width, 
     list $forward $backward
 } -result [lrepeat 2 {core_w {plan: group fdamp_m4 is 50.24 um wide at best (6 rows), wider than the core width of 50 um}}]
 
+test plan-fold-6 {a core width missing, garbled or just past its range stops naming core_w} -body {
+    lmap {name changes drop} {
+        no_core     {}                   {core_w}
+        bad_core    {core_w {90x um}}    {}
+        wide_core   {core_w {100.01 um}} {}
+        narrow_core {core_w {19.99 um}}  {}
+    } {
+        lindex [plan_error [list dashpair::plan::read_params [write_params $name $changes $drop]]] 0
+    }
+} -result {core_w core_w core_w core_w}
+
 test plan-fold-5 {the sizes file holds the rows and the triple, and the netlist's RDH is the triple's third resistor} -body {
     foreach path {build/sizes/fdamp.tcl build/netlist/fdamp.spice} {
         if {![file exists $path]} {
