@@ -13,8 +13,8 @@ XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xsche
 KLAYOUT := klayout -zz
 
 CELLS   := cells/prims.tcl
-PRIMS   := pair_ref pair_min pair_max pair_rows4 pair_rows6 mirror2_ref mirror2_min mirror2_max mirror3_ref mirror3_min mirror3_max \
-           rpair_ref rpair_min rpair_max rtriple_ref rtriple_min rtriple_max cpair_ref cpair_min cpair_max
+PRIMS   := pair_ref pair_min pair_max pair_rows4 pair_rows6 mirror2_ref mirror2_min mirror2_max mirror3_ref mirror3_min mirror3_max mirror3_deg \
+           rpair_ref rpair_min rpair_max rtriple_ref rtriple_min rtriple_max rquad_ref rquad_min cpair_ref cpair_min cpair_max
 PACKAGE := $(wildcard tcl/dashpair/*.tcl tcl/dashpair/draw/*.tcl)
 REFS    := pair_ref pair_rows4 mirror2_ref mirror3_ref rpair_ref rtriple_ref cpair_ref
 BENCHES := pair pair_rows4 mirror2 mirror3 rpair rtriple cpair ac dc offset cmloop swing noise cmrr psrr cds
@@ -22,7 +22,7 @@ BENCHES := pair pair_rows4 mirror2 mirror3 rpair rtriple cpair ac dc offset cmlo
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table yield crossings
+.PHONY: all layouts netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table yield crossings study-ocm
 
 all: layouts netlists benches lut size
 
@@ -142,10 +142,16 @@ study-wiring: signoff
 area-table: signoff
 	tclsh scripts/area_table.tcl $(CELLS) build/signoff/prims/report.json doc/area_table.md
 
-# Parametric yield of the sized schematic over 200 mismatch samples at tt
-# and 1.08 V
+# The attempts at the output common-mode margin line, each sized and run at
+# every corner; make size copies the table into doc/fdamp_sizes.md
+study-ocm: $(LUT_TABLES)
+	tclsh scripts/ocm_study.tcl fdamp/params.tcl fdamp/ocm_attempts.tcl $(SIZE_JOBS)
+
+# Parametric yield of the sized schematic over 200 mismatch samples at tt,
+# at 1.08 V and at 1.2 V
 yield: all
 	signoff sim signoff/fdamp.toml yield --schematic --samples 200 --at vdd=1.08
+	signoff sim signoff/fdamp.toml yield --schematic --samples 200 --at vdd=1.2
 
 # Each block's benches once at the crossing corners: ss -40 C, ff 85 C, and
 # passives at bcs against ss devices and at wcs against ff devices, each at

@@ -92,6 +92,19 @@ cell mirror2_max mirror2 {
 # ------------------------------------------------------------------------------
 # Three-device mirror
 # ------------------------------------------------------------------------------
+# The amplifier's degenerated mirror: M7, M2A and M2B on sources of their
+# own, each unit on an active island, for the source resistors outside.
+cell mirror3_deg mirror3 {
+    type      nmos
+    w         2
+    l         2
+    units     {2 3 3}
+    rows      1
+    dummies   2
+    diode     1
+    sources   separate
+}
+
 cell mirror3_ref mirror3 {
     type      nmos
     w         2
@@ -173,6 +186,27 @@ cell rtriple_max rpair {
     l         20
     segments  {30 30 15}
     dummies   2
+}
+
+# ------------------------------------------------------------------------------
+# Resistor quad
+# ------------------------------------------------------------------------------
+# The amplifier's degeneration group: RS7, RS2A, RS2B and RX7 at 3:2:2:3,
+# two odd counts in one row round a dummy at the centre; and a quad of
+# 1:1:1:1 strings in the smallest segments, with halves and doubles.
+cell rquad_ref rpair {
+    w         1
+    l         7.5
+    segments  {3 2 2 3}
+    dummies   1
+}
+
+cell rquad_min rpair {
+    w         0.5
+    l         0.5
+    segments  {2 2 4 2}
+    parallel  {1 2 1 1}
+    dummies   1
 }
 
 # ------------------------------------------------------------------------------

@@ -132,7 +132,13 @@ def check_mos(cell, primitive, params):
 
     expected_rows = number(params, "rows", primitive)
     dummies = number(params, "dummies", primitive)
-    row_list = sorted(rows.each(), key=lambda p: p.bbox().bottom)
+    # A row is the active of one band of y; with separate sources it is an
+    # island a unit.
+    bands = {}
+    for polygon in rows.each():
+        box = polygon.bbox()
+        bands.setdefault((box.bottom, box.top), pya.Region()).insert(polygon)
+    row_list = [bands[key] for key in sorted(bands)]
     if len(row_list) != expected_rows:
         cell.fail("rows", rows.bbox(), f"{len(row_list)} device rows, {expected_rows} drawn")
 
@@ -147,7 +153,7 @@ def check_mos(cell, primitive, params):
     untied_total = 0
     counts = []
     for index, row in enumerate(row_list, start=1):
-        gates = sorted((pya.Region(row) & poly).each(), key=lambda p: p.bbox().left)
+        gates = sorted((row & poly).each(), key=lambda p: p.bbox().left)
         tied = [(pya.Region(gate) - tied_poly).is_empty() for gate in gates]
         untied_total += tied.count(False)
         counts.append(len(gates))
@@ -184,7 +190,11 @@ def check_passive(cell, primitive, params):
         return
     found = devices.count()
     if primitive == "rpair":
-        expected = sum(int(count) for count in params["segments"]) + 2 * dummies
+        # One row in common centroid: a single odd count takes the centre,
+        # and two odd counts leave it to a dummy segment.
+        counts = [int(count) for count in params["segments"]]
+        odd = sum(count % 2 for count in counts)
+        expected = sum(counts) + (1 if odd == 2 else 0) + 2 * dummies
         if found != expected:
             cell.fail("units", devices.bbox(), f"{found} {what}, {expected} drawn")
     else:

@@ -83,16 +83,19 @@ still open.
        drawn and passes drc, lvs, pex and ``mirror3_ratio_error`` in
        ``signoff run signoff/prims.toml``.
      - mirror sizing built and signed off. ``make size`` prints the
-       Pelgrom sums at every corner (σ of offset 0.70 mV, σ of output
-       common mode 3.30 mV at tt, 1.2 V); ``plan-mismatch-1`` in
-       ``tests/cases/plan.test`` compares them with 40 ngspice samples of
-       the sized netlist (0.61 mV and 3.46 mV). On the schematic,
+       Pelgrom sums at every corner, with the source resistors of M7 and
+       M2 (σ of offset 0.78 mV, σ of output common mode 2.68 mV at tt,
+       1.2 V), and compares them with the 40 closed-loop samples it runs
+       at tt, 1.08 V (0.67 mV and 2.59 mV against 0.78 mV and 2.64 mV);
+       ``plan-mismatch-1`` in ``tests/cases/plan.test`` holds the sums
+       within 30 % of 40 samples at 1.2 V. On the schematic,
        ``signoff run signoff/fdamp.toml`` meets input_offset with
-       −1.93 mV (mean and 3σ of 40 samples, tt, 1.08 V) and
-       ocm_error_mismatch with −10.18 mV (tt, 1.2 V, sample 19). Over 200
-       samples at tt, 1.08 V (``make yield``) the output common-mode error
-       reaches −14.32 mV, 0.68 mV inside the limit, so it is the tightest
-       mismatch figure; the extracted rows wait for the layout.
+       −2.33 mV (mean and 3σ of 40 samples, tt, 1.08 V) and
+       ocm_error_mismatch with −4.62 mV (tt, 1.2 V, sample 2), read at
+       balance. Over 200 samples at tt (``make yield``) the output
+       common-mode error lies within −9.42 mV to +6.48 mV at 1.08 V and
+       −9.69 mV to +6.39 mV at 1.2 V (finding L4); the extracted rows wait
+       for the layout.
    * - R4
      - the phase-margin row passes the rc_shorted and cc_halved faults: with
        p2 ≥ 2.5 × UGF, RC = 0 leaves about 60° to 63° and CC halved 56° to
@@ -231,16 +234,18 @@ still open.
        M6B closed, so its return ratio is the M7 path's alone (9.3 dB at
        DC); the plan also holds the whole loop, broken at the M6C gate,
        at 55°.
-     - ``make size``: at the drain break at least 80.3°, the M7-node pole
-       at least 3.74 × the crossover; at the gate break at least 62.4°
-       (ff 85 °C, 1.2 V). ``corners-loop-3`` in ``tests/cases/corners.test``
+     - ``make size``: at the drain break at least 85.5°, the M7-node pole
+       at least 5.82 × the crossover, and at the gate break at least 65.0°
+       (ff −40 °C, 1.2 V), with M7 and M2 degenerated and at L = 2 µm and
+       the M6 group at L = 1 µm (finding L4); before that change, 80.3°,
+       3.74 × and 62.4° (ff 85 °C, 1.2 V). ``corners-loop-3`` in ``tests/cases/corners.test``
        compares the gate break's margin with the overshoot of a VOCM step
        on the trial sizing; ``corners-loop-4`` shows the drain break's
        15° gap and is a listed miss. No remedy was needed, so none that
        costs gain or common-mode error was taken.
      - sizing plan built; the stretch row cm_phase_margin, from
        ``tb_cmloop.sch`` in ``signoff run signoff/fdamp.toml``, reads
-       73.18° at worst (ff_cold, 1.2 V)
+       67.42° at worst (ff_cold, 1.2 V)
    * - R13
      - the M5 and M8 headroom line sat below their own saturation voltage
      - moderate
@@ -295,10 +300,24 @@ still open.
      - serious
      - A margin line abs(systematic) + 3.5σ ≤ 12 mV beside σ ≤ 5 mV, met by
        degenerating M7 and M2 and matching VGS7 to VGS3 rather than by area.
-     - ``make size`` holding both lines at 18 points; ``make yield`` on the
-       extracted block
-     - not built yet; listed in ``signoff/pending`` as
-       ``unbuilt:budget:ocm_margin``
+       Built as: RS7, RS2A and RS2B of 6, 4 and 4 kΩ (60 mV each) under M7,
+       M2A and M2B; RX7, equal to RS7, between the M7 gate and drain, so
+       that M7's drain sits as far under its gate as M2's sit under VGS3;
+       the four as one quad of 3:2:2:3 units, and the mirror on separate
+       sources; M7 and M2 at L = 2 µm, and the M6 group at L = 1 µm and
+       0.08 V, whose faster loop spends the pole's room.
+     - ``make size`` holding the margin line, σ ≤ 5 mV and the loop's lines
+       at all 18 points: margin 10.25 mV at worst (ss −40 °C, 1.2 V),
+       σ 2.56 mV to 2.74 mV, systematic −1.16 mV to +0.55 mV split by cause
+       (``tests/cases/systematic.test``, which also compares the mirror and
+       tail shares with ideal-drain simulations); ``make study-ocm`` with
+       five attempts besides the chosen one; ``make yield`` on the
+       schematic, 200 samples at each supply, all passing, the OCM error
+       within −9.69 mV to +6.48 mV; the dc bench reads each sample at
+       balance (``fdamp-dc-bench-9`` and ``-10``)
+     - met on the schematic; the row is dropped from ``signoff/pending``.
+       The margin on the extracted block, and ``make yield`` on it, come
+       with the layout
    * - L5
      - input_double_width cannot be planted in a symmetric layout, because
        the pair has one finger count for both sides

@@ -32,10 +32,10 @@ param l5         2        um
 param fw5        4        um
 param l4         2        um
 param fw4        4        um
-param l2         4        um
+param l2         2        um
 param fw2        2        um
-param veg6       0.15     V
-param l6         2        um
+param veg6       0.08     V
+param l6         1        um
 param fw6        2        um
 
 # ------------------------------------------------------------------------------
@@ -54,6 +54,10 @@ param cm         0.18e-12 F
 param cm_unit    7        um
 param cm_ring    0        1
 param k          0.45     1
+param rs         6e3      Ohm
+param rs_w       1        um
+param rs_l       7.5      um
+param rx         1        1
 
 # ------------------------------------------------------------------------------
 # Floorplan: width of the band in which every group is folded

@@ -64,110 +64,21 @@ if {[catch {dashpair::corners::run build/netlist/fdamp.spice build/size/corners 
     exit 1
 }
 
-# Devices for the Pelgrom sums: sizes from the netlist, bias from a corner.
-set handle [open build/netlist/fdamp.spice]
-set netlist_text [read $handle]
-close $handle
-set sizes [dict create]
-set resistors [dict create]
-foreach line [split $netlist_text \n] {
-    if {[regexp {^X(M\S+)\s.*sg13_lv_(nmos|pmos) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)} $line -> name type w l ng]} {
-        dict set sizes $name [dict create type $type w $w l $l ng $ng]
-    }
-    # the sense and divider resistors, all of RM's unit segment
-    if {[regexp {^X(RDS|RDR|RDH|RMA|RMB)_\d+\s.*rppd w=([0-9.]+)u l=([0-9.]+)u} $line -> name w l]} {
-        if {![dict exists $resistors $name]} {
-            dict set resistors $name [dict create w $w l 0.0 count 0]
-        }
-        dict set resistors $name l [expr {[dict get $resistors $name l] + $l}]
-        dict set resistors $name count [expr {[dict get $resistors $name count] + 1}]
-    }
-}
-set segment [dashpair::sizing::segment [dict get $params rm_w] [dict get $params rm_l] build/size/segment]
-foreach name [dict keys $resistors] {
-    dict set resistors $name r [expr {[dict get $resistors $name count] * $segment}]
-}
-proc spread {sizes resistors figures corner vocm} {
-    set devices [dict create]
-    dict for {name size} $sizes {
-        set bias [dict get $figures $corner devices X$name]
-        dict set devices $name [dict merge $size [dict create id [dict get $bias id] gm [dict get $bias gm]]]
-    }
-    set used [dict map {name resistor} $resistors {dict remove $resistor count}]
-    return [list [dashpair::pelgrom::offset $devices] [dashpair::pelgrom::ocm $devices $used $vocm]]
-}
-dict for {corner values} $figures {
-    lassign [spread $sizes $resistors $figures $corner [expr {[dict get $values vdd] / 2}]] offset ocm
-    dict set figures $corner offset_sigma_mv [expr {1000 * [dict get $offset sigma]}]
-    dict set figures $corner ocm_sigma_mv [expr {1000 * [dict get $ocm sigma]}]
-    dict set figures $corner m7_ratio [expr {[dict get $values m7_pole_mhz] / [dict get $values cm_crossover_mhz]}]
-    set least Inf
-    dict for {device bias} [dict get $values devices] {
-        set least [expr {min($least, 1000 * ([dict get $bias vds] - [dict get $bias vdsat]))}]
-    }
-    dict set figures $corner saturation_mv $least
-    if {$corner eq "tt/1.2"} {
-        set typical [list $offset $ocm]
-    }
-}
-
-# ------------------------------------------------------------------------------
-# Budget
-# ------------------------------------------------------------------------------
-# Lines held at their worst corner, then lines of the sizes themselves.
-set groups [dict get $sized groups]
-set area 0.0
-set footprints {}
-dict for {group dictionary} $groups {
-    set primitive [dashpair::plan::primitive $dictionary]
-    lassign [dashpair::draw::bbox [dict get [dashpair::draw::$primitive $dictionary] shapes]] x1 y1 x2 y2
-    set area [expr {$area + ($x2 - $x1) * ($y2 - $y1) / 1e6}]
-    lappend footprints [list [dict get $dictionary name] $primitive \
-        [expr {[dict exists $dictionary rows] ? [dict get $dictionary rows] : 1}] \
-        [expr {($x2 - $x1) / 1000.0}] [expr {($y2 - $y1) / 1000.0}]]
-}
-set rm_total [dict get $resistors RMA r]
-set rds [dict get $resistors RDS r]
-set k [expr {$rds / ($rds + $rm_total / 2)}]
-set leg [expr {[dict get $params vocm] / ([dict get $resistors RDH r] + [dict get $resistors RDR r]) * 1e6}]
-set static [dict create static/- [dict create \
-    i2_ua [expr {[dict get $params i2] * 1e6}] rm_kohm [expr {$rm_total / 1e3}] k $k divider_leg_ua $leg \
-    l2_um [dict get $params l2] m2_area_um2 [expr {[dict get $sizes M2A w] * [dict get $sizes M2A l]}] \
-    m7_area_um2 [expr {[dict get $sizes M7 w] * [dict get $sizes M7 l]}] \
-    m1_area_um2 [expr {[dict get $sizes M1A w] * [dict get $sizes M1A l]}] footprints_um2 $area]]
-set corner_lines {
-    {dc_gain              gain_db         min 57   {}}
-    {phase_margin         pm_deg          min 60   {}}
-    {unity_gain_ss_hot    ugf_mhz         min 18   {ss_hot/1.08}}
-    {supply_current       idd_ua          max 280  {}}
-    {gm1_id               gm1_id          min 18   {}}
-    {cm_phase_margin      cm_pm_deg       min 55   {}}
-    {cm_phase_margin_gate cm_gate_pm_deg  min 55   {}}
-    {m7_pole              m7_ratio        min 3    {}}
-    {m5_headroom          m5_headroom_mv  min 50   {ss_cold/1.08}}
-    {m8_headroom          m8_headroom_mv  min 50   {ss_cold/1.08}}
-    {offset_sigma         offset_sigma_mv max 2.3  {}}
-    {ocm_sigma            ocm_sigma_mv    max 5    {}}
-    {saturation           saturation_mv   min 0    {}}
-}
-set static_lines {
-    {i2_low               i2_ua           min 45     {}}
-    {i2_high              i2_ua           max 110    {}}
-    {rm                   rm_kohm         min 200    {}}
-    {divider_ratio        k               max 0.6    {}}
-    {divider_leg          divider_leg_ua  max 5      {}}
-    {m2_length            l2_um           min 2      {}}
-    {m2_area              m2_area_um2     min 16     {}}
-    {m7_area              m7_area_um2     min 16     {}}
-    {input_pair_area      m1_area_um2     min 20     {}}
-    {footprints           footprints_um2  max 13000  {}}
-}
 if {[catch {
-    set held [concat [dashpair::plan::hold $corner_lines $figures] [dashpair::plan::hold $static_lines $static]]
+    set parts [dashpair::plan::parts build/netlist/fdamp.spice $params build/size]
+    set figures [dashpair::plan::derive $parts $figures]
+    lassign [dashpair::plan::static_figures $sized $params $parts] static footprints area
+    set held [concat [dashpair::plan::hold $dashpair::plan::corner_lines $figures] \
+        [dashpair::plan::hold $dashpair::plan::static_lines $static]]
 } message]} {
     puts stderr "size: $message"
     exit 1
 }
+set sizes [dict get $parts sizes]
+set resistors [dict get $parts resistors]
+set segment [dict get $parts segment]
+lassign [dashpair::plan::spread $parts [dict get $figures tt/1.2 devices] [expr {[dict get $params vdd] / 2}]] offset ocm
+set groups [dict get $sized groups]
 puts "size: every budget line holds"
 
 # ------------------------------------------------------------------------------
@@ -189,12 +100,28 @@ foreach name [lsort -dictionary [dict keys $sizes]] {
         [format %.0f [expr {1000 * ([dict get $bias vds] - [dict get $bias vdsat])}]] [format %.2f [expr {1e6 * [dict get $bias id]}]]]]
 }
 set diode [dict get $sized diode]
-lappend lines "" "The VBP diode, drawn in every bench and fed by 10 µA, is an sg13_lv_pmos of [dict get $diode w] µm × [dict get $diode l] µm with [dict get $diode ng] fingers. The passives are given in the table below, with the units and value of each device of a group in the group's order (RCA and RCB, RMA, RMB and RDH, RDS and RDR, CCA and CCB, CMA and CMB)." "" \
+set passives {rc rm rd cc cm}
+set order "RCA and RCB, RMA, RMB and RDH, RDS and RDR, CCA and CCB, CMA and CMB"
+if {[dict exists $groups rs]} {
+    lappend passives rs
+    append order ", RS7, RS2A and RS2B[expr {[llength [dict get $groups rs segments]] == 4 ? ", then RX7" : ""}]"
+    set drop_text "M7, M2A and M2B stand on the source resistors RS7, RS2A and RS2B, which drop VR = [format %.1f [expr {1000 * [dict get $sized drop]}]] mV each at the sized currents (tt, 27 °C), and M7 and M2 are sized with their drains at VGS(M3) − VR."
+    if {[llength [dict get $groups rs segments]] == 4} {
+        append drop_text " RX7, equal to RS7, lies between the M7 gate and its drain, so that M7's drain sits VR below its gate as the drains of M2A and M2B sit VR below VGS(M3)."
+    }
+} else {
+    set drop_text "M7, M2A and M2B have their sources on VSS."
+}
+lappend lines "" "The VBP diode, drawn in every bench and fed by 10 µA, is an sg13_lv_pmos of [dict get $diode w] µm × [dict get $diode l] µm with [dict get $diode ng] fingers. $drop_text The passives are given in the table below, with the units and value of each device of a group in the group's order ($order)." "" \
     [row {group "unit (µm)" units value}] [row [lrepeat 4 ---]]
-foreach group {rc rm rd cc cm} {
+foreach group $passives {
     set dictionary [dict get $groups $group]
     if {[dict exists $dictionary segments]} {
-        set unit [expr {$group eq "rc" ? [dashpair::sizing::segment [dict get $params rc_w] [dict get $params rc_l] build/size/segment_rc] : $segment}]
+        set unit [switch -- $group {
+            rc {dashpair::sizing::segment [dict get $params rc_w] [dict get $params rc_l] build/size/segment_rc}
+            rs {dashpair::sizing::segment [dict get $params rs_w] [dict get $params rs_l] build/size/segment_rs}
+            default {set segment}
+        }]
         lappend lines [row [list [dict get $dictionary name] "[dict get $dictionary w] × [dict get $dictionary l] rppd" \
             [join [dict get $dictionary segments] {, }] \
             [join [lmap count [dict get $dictionary segments] {format "%.1f kΩ" [expr {$count * $unit / 1e3}]}] {, }]]]
@@ -226,13 +153,24 @@ dict for {corner values} $figures {
         [format "%.1f / %.1f" [dict get $values pm_cc_half_deg] [dict get $model pm_cc_half_deg]] \
         [format "%.1f / %.1f" [dict get $values pm_rc0_deg] [dict get $model pm_rc0_deg]]]]
 }
-lappend lines "" [row {corner "CM PM, drain (°)" "CM PM, gate (°)" "CM crossover (MHz)" "M7 pole / crossover" "M5, M8 headroom (mV)" "gm1/ID" "IDD (µA)" "OCM error (mV)" "σ offset (mV)" "σ OCM (mV)"}] [row [lrepeat 11 ---]]
+lappend lines "" [row {corner "CM PM, drain (°)" "CM PM, gate (°)" "CM crossover (MHz)" "M7 pole / crossover" "M5, M8 headroom (mV)" "gm1/ID" "IDD (µA)" "OCM error (mV)" "σ offset (mV)" "σ OCM (mV)" "OCM margin (mV)"}] [row [lrepeat 12 ---]]
 dict for {corner values} $figures {
     lappend lines [row [list $corner [format %.1f [dict get $values cm_pm_deg]] [format %.1f [dict get $values cm_gate_pm_deg]] \
         [format %.2f [dict get $values cm_crossover_mhz]] [format %.2f [dict get $values m7_ratio]] \
         [format "%.0f, %.0f" [dict get $values m5_headroom_mv] [dict get $values m8_headroom_mv]] \
         [format %.1f [dict get $values gm1_id]] [format %.1f [dict get $values idd_ua]] [format %.2f [dict get $values vocm_err_mv]] \
-        [format %.2f [dict get $values offset_sigma_mv]] [format %.2f [dict get $values ocm_sigma_mv]]]]
+        [format %.2f [dict get $values offset_sigma_mv]] [format %.2f [dict get $values ocm_sigma_mv]] \
+        [format %.2f [dict get $values ocm_margin_mv]]]]
+}
+
+lappend lines "" "The OCM margin is abs(OCM error) + 3.5 σ OCM, the budget's margin line. The table below splits the systematic OCM error by its cause (\`dashpair::pelgrom::ocm_systematic\`): each matched device whose drain sits at another voltage than its reference's carries gds times the difference, divided by 1 + gm r on a source resistor, with the weight the Pelgrom sum gives its current. The mirror term holds M2A and M2B against M7, the group term M6A and M6B against M6C, and the tail term M8 against M5; the last columns give the drain voltages behind the mirror and group terms and the OCM error of the operating point." "" \
+    [row {corner "mirror (mV)" "group (mV)" "tail (mV)" "model (mV)" "simulated (mV)" "VDS M2A, M7 (V)" "VDS M6A, M6C (V)" "VDS M8, M5 (V)"}] [row [lrepeat 9 ---]]
+dict for {corner values} $figures {
+    set shares [dict get $values systematic shares]
+    set bias [dict get $values devices]
+    lappend lines [row [list $corner {*}[lmap group {mirror group tail} {format %.2f [expr {1000 * [dict get $shares $group]}]}] \
+        [format %.2f [expr {1000 * [dict get $values systematic total]}]] [format %.2f [dict get $values vocm_err_mv]] \
+        {*}[lmap {a b} {XM2A XM7 XM6A XM6C XM8 XM5} {format "%.3f, %.3f" [dict get $bias $a vds] [dict get $bias $b vds]}]]]
 }
 
 lappend lines "" "## 3 Budget" "" \
@@ -243,7 +181,6 @@ foreach line $held {
     lappend lines [row [list $name $key "[expr {$kind eq "min" ? "≥" : "≤"}] $limit" $corner [format %.4g $value]]]
 }
 
-lassign $typical offset ocm
 lappend lines "" "## 4 Offset and common-mode spread" "" \
     "The Pelgrom sums at tt, 27 °C and 1.2 V (\`tcl/dashpair/pelgrom.tcl\`) are split by group in the table below, each the root of the sum of squares of its threshold, mobility, length and width terms." "" \
     [row {figure group "σ (mV)"}] [row [lrepeat 3 ---]]
@@ -268,12 +205,37 @@ if {[catch {dashpair::pelgrom::monte_carlo build/netlist/fdamp.spice $seeds buil
 set mean [expr {1000 * [dict get $samples offset mean]}]
 set sigma [expr {1000 * [dict get $samples offset sigma]}]
 set printed [dict get $figures tt/1.08 offset_sigma_mv]
-lappend lines "" "The 40 mismatch samples of the closed-loop offset bench at tt, 27 °C and 1.08 V (seeds 1 to 40, \`dashpair::pelgrom::monte_carlo\`) give the figures below, against the Pelgrom sum printed for tt/1.08 in section 2." "" \
+set ocm_mean [expr {1000 * [dict get $samples ocm mean]}]
+set ocm_sigma [expr {1000 * [dict get $samples ocm sigma]}]
+set ocm_printed [dict get $figures tt/1.08 ocm_sigma_mv]
+set ocm_error [dict get $figures tt/1.08 vocm_err_mv]
+lappend lines "" "The 40 mismatch samples of the closed-loop offset bench at tt, 27 °C and 1.08 V (seeds 1 to 40, \`dashpair::pelgrom::monte_carlo\`) give the figures below, against the Pelgrom sum and the OCM error printed for tt/1.08 in section 2. The bench holds the differential loop closed, so each sample's output common mode is read at balance." "" \
     [row {figure "40 samples" "Pelgrom sum"}] [row [lrepeat 3 ---]] \
     [row [list "σ of offset (mV)" [format %.3f $sigma] [format %.3f $printed]]] \
     [row [list "mean of offset (mV)" [format %.3f $mean] "0"]] \
-    [row [list "abs(mean) + 3σ (mV)" [format %.3f [expr {abs($mean) + 3 * $sigma}]] [format %.3f [expr {3 * $printed}]]]] \
-    [row [list "ratio of σ" [format %.2f [expr {$sigma / $printed}]] ""]]
+    [row [list "abs(mean) + 3σ of offset (mV)" [format %.3f [expr {abs($mean) + 3 * $sigma}]] [format %.3f [expr {3 * $printed}]]]] \
+    [row [list "ratio of σ of offset" [format %.2f [expr {$sigma / $printed}]] ""]] \
+    [row [list "σ of OCM error (mV)" [format %.3f $ocm_sigma] [format %.3f $ocm_printed]]] \
+    [row [list "mean of OCM error (mV)" [format %.3f $ocm_mean] [format %.3f $ocm_error]]] \
+    [row [list "abs(mean) + 3.5σ of OCM error (mV)" [format %.3f [expr {abs($ocm_mean) + 3.5 * $ocm_sigma}]] [format %.3f [dict get $figures tt/1.08 ocm_margin_mv]]]] \
+    [row [list "ratio of σ of OCM error" [format %.2f [expr {$ocm_sigma / $ocm_printed}]] ""]]
+
+# The attempts at the margin line, as make study-ocm last wrote them
+lappend lines "" "## 5 Output common-mode attempts" ""
+if {[file readable doc/fdamp_ocm_attempts.md]} {
+    set handle [open doc/fdamp_ocm_attempts.md]
+    set study [split [string trimright [read $handle]] \n]
+    close $handle
+    set first [lsearch -glob $study |*]
+    if {$first < 0} {
+        puts stderr "size: doc/fdamp_ocm_attempts.md holds no table"
+        exit 1
+    }
+    lappend lines "The tables below are copied from \`doc/fdamp_ocm_attempts.md\`, which \`make study-ocm\` (\`scripts/ocm_study.tcl\`) wrote from \`fdamp/ocm_attempts.tcl\` on its last run, outside CI. Each attempt is \`fdamp/params.tcl\` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is; the second table gives the worst figure of the margin line and of the lines it must not break, with the corner where it falls, and names every line past its limit. The chosen attempt is the parameters this file was sized from when both runs saw the same \`fdamp/params.tcl\`." "" \
+        {*}[lrange $study $first end]
+} else {
+    lappend lines "\`make study-ocm\` has not written \`doc/fdamp_ocm_attempts.md\`, so no attempt is recorded here."
+}
 
 set handle [open doc/fdamp_sizes.md w]
 puts $handle [join $lines \n]

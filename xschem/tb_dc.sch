@@ -4,19 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {fdamp operating point: output common mode against VOCM and supply current} 0 -200 0 0 0.3 0.3 {}
+T {fdamp operating point at balance: the differential output fed back to the input at unity gain, as in the offset bench; output common mode against VOCM and supply current} 0 -200 0 0 0.3 0.3 {}
 C {vsource.sym} 0 0 0 0 {name=Vdd value=\{vdd\}}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=0}
 C {vsource.sym} 120 0 0 0 {name=Vocm value=\{vdd/2\}}
 C {lab_pin.sym} 120 -30 0 0 {name=l3 lab=vocm}
 C {lab_pin.sym} 120 30 0 0 {name=l4 lab=0}
-C {vsource.sym} 240 0 0 0 {name=Vinp value=\{vicm\}}
-C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=inp}
+C {vsource.sym} 240 0 0 0 {name=Vcmi value=\{vicm\}}
+C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=cmi}
 C {lab_pin.sym} 240 30 0 0 {name=l6 lab=0}
-C {vsource.sym} 360 0 0 0 {name=Vinn value=\{vicm\}}
-C {lab_pin.sym} 360 -30 0 0 {name=l7 lab=inn}
-C {lab_pin.sym} 360 30 0 0 {name=l8 lab=0}
+C {vcvs.sym} 0 200 0 0 {name=Einp value=0.5}
+C {lab_pin.sym} 0 170 0 0 {name=l7 lab=inp}
+C {lab_pin.sym} 0 230 0 0 {name=l8 lab=cmi}
+C {lab_pin.sym} -40 180 0 0 {name=l27 lab=outn}
+C {lab_pin.sym} -40 220 0 0 {name=l28 lab=outp}
+C {vcvs.sym} 160 200 0 0 {name=Einn value=0.5}
+C {lab_pin.sym} 160 170 0 0 {name=l29 lab=inn}
+C {lab_pin.sym} 160 230 0 0 {name=l30 lab=cmi}
+C {lab_pin.sym} 120 180 0 0 {name=l31 lab=outp}
+C {lab_pin.sym} 120 220 0 0 {name=l32 lab=outn}
 C {isource.sym} 480 0 0 0 {name=Ibias value=\{ibias\}}
 C {lab_pin.sym} 480 -30 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 480 30 0 0 {name=l10 lab=0}
@@ -47,13 +54,15 @@ C {lab_pin.sym} 1000 0 0 0 {name=l23 lab=vocm}
 C {lab_pin.sym} 1200 -40 0 0 {name=l24 lab=outp}
 C {lab_pin.sym} 1200 40 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 1140 100 0 0 {name=l26 lab=vbp}
-C {code_shown.sym} 0 150 0 0 {name=measure only_toplevel=false value="
+C {code_shown.sym} 0 350 0 0 {name=measure only_toplevel=false value="
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control
 set num_threads=1
+* INP - INN = OUTN - OUTP about VICM: a mismatch sample settles at balance,
+* its outputs apart by its offset over the gain, not driven to the rails
 op
 let ok = 0
 let vocm_err_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1000

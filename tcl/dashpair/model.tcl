@@ -249,18 +249,29 @@ proc dashpair::model::figures {values} {
 # cgd plus cgdol as the gate sees it, Cdb is cdd plus cjd less cgd, and Cgs3B
 # is cgg plus the overlap cgsol less cgd. The passives are the r3_cmc
 # resistance and the MIM capacitance, summed over unit instances in series
-# (resistors) or in parallel (capacitors).
+# (resistors) or in parallel (capacitors). M2B may stand on a source
+# resistor RS2B, printed as 0 where the netlist has none; with one, the
+# model takes M2B's output conductance as gds / (1 + (gm + gmb + gds) RS2B),
+# gmb being its body transconductance.
 namespace eval dashpair::model {
     variable devices   {xm1b pmos xm2b nmos xm6a pmos xm3b nmos xm4b pmos}
     variable variables {gm gds cdd cgd cdg cgdol cjd cgg cgsol}
     variable passives  {RCB {n xrcb.nr1 r_dc} RM {n xrmb.nr1 r_dc} CCB {c xccb.c1 capacitance} CM {c xcmb.c1 capacitance}}
+    variable source    {RS2B xrs2b nr1 r_dc}
 }
 
 # Instances of each passive in a netlist's text: 0 for one instance named
 # as in the table above, or the count of unit instances XRCB_1 ... XRCB_n.
 proc dashpair::model::passive_counts {text} {
     variable passives
+    variable source
     set counts [dict create]
+    lassign $source name base
+    set units [llength [regexp -all -inline -line -nocase "^${base}_\\d+\\s" $text]]
+    if {[llength [regexp -all -inline -line -nocase "^${base}\\s" $text]]} {
+        fail $name "must be unit instances ${base}_1 and on, or absent"
+    }
+    dict set counts $name $units
     dict for {name where} $passives {
         set base [lindex [split [lindex $where 1] .] 0]
         set units [llength [regexp -all -inline -line -nocase "^${base}_\\d+\\s" $text]]
@@ -300,6 +311,20 @@ proc dashpair::model::op_lines {path {counts {}}} {
         }
         lappend lines "echo op $name = \$&value"
     }
+    variable source
+    lassign $source name base inner variable
+    set count [expr {[dict exists $counts $name] ? [dict get $counts $name] : 0}]
+    if {$count == 0} {
+        lappend lines "let value = 0"
+    } else {
+        set terms {}
+        for {set n 1} {$n <= $count} {incr n} {
+            lappend terms "@n.$path.${base}_$n.$inner\[$variable\]"
+        }
+        lappend lines "let value = [join $terms { + }]"
+    }
+    lappend lines "echo op $name = \$&value"
+    lappend lines "let value = @n.$path.xm2b.nsg13_lv_nmos\[gmb\]" "echo op xm2b gmb = \$&value"
     return $lines
 }
 
@@ -321,7 +346,19 @@ proc dashpair::model::from_op {output load} {
         }
         dict set read $name $value
     }
+    variable source
+    set rs2b [lindex $source 0]
+    foreach name [list $rs2b "xm2b gmb"] {
+        if {[catch {dashpair::sim::figure $output "op $name"} value]} {
+            fail [string map {" " .} $name] "is not in the operating point: $value"
+        }
+        dict set read $name $value
+    }
+    if {[dict get $read $rs2b] < 0} {
+        fail $rs2b "must not be below 0, got [dict get $read $rs2b]"
+    }
     set at [list apply {{read name variable} {dict get $read "$name $variable"}} $read]
+    set gds2 [expr {[{*}$at xm2b gds] / (1.0 + ([{*}$at xm2b gm] + [{*}$at xm2b gmb] + [{*}$at xm2b gds]) * [dict get $read $rs2b])}]
     set gate_drain [list apply {{at name} {expr {[{*}$at $name cgd] + [{*}$at $name cgdol]}}} $at]
     set drain_ground [list apply {{at name} {expr {[{*}$at $name cdd] + [{*}$at $name cjd] - [{*}$at $name cgd]}}} $at]
     return [dict create CL $load GL 0.0 \
@@ -329,7 +366,7 @@ proc dashpair::model::from_op {output load} {
         gm1B [{*}$at xm1b gm] gds1B [{*}$at xm1b gds] \
         Cdg1B [expr {[{*}$at xm1b cdg] + [{*}$at xm1b cgdol]}] \
         Cdb1B [expr {[{*}$at xm1b cdd] + [{*}$at xm1b cjd] - [{*}$at xm1b cdg]}] \
-        gds2B [{*}$at xm2b gds] Cdg2B [{*}$gate_drain xm2b] Cdb2B [{*}$drain_ground xm2b] \
+        gds2B $gds2 Cdg2B [{*}$gate_drain xm2b] Cdb2B [{*}$drain_ground xm2b] \
         gds6A [{*}$at xm6a gds] Cdg6A [{*}$gate_drain xm6a] Cdb6A [{*}$drain_ground xm6a] \
         gm3B [{*}$at xm3b gm] gds3B [{*}$at xm3b gds] \
         Cgs3B [expr {[{*}$at xm3b cgg] + [{*}$at xm3b cgsol] - [{*}$at xm3b cgd]}] \

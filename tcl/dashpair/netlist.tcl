@@ -39,7 +39,8 @@ proc dashpair::netlist::pair {params} {
 }
 
 # A unit is two fingers, and the dummy units that the placement leaves join
-# the end dummies on the source.
+# the end dummies on the source. With separate sources the end dummies of a
+# row share the source of the unit beside them.
 proc dashpair::netlist::mirror {primitive params} {
     variable model
     set spec [dashpair::draw::mirror_spec $primitive $params]
@@ -54,9 +55,29 @@ proc dashpair::netlist::mirror {primitive params} {
         set fingers [expr {2 * $units}]
         set drain [dict get $spec drain_net $name]
         set gate [dict get $spec gate_net $name]
-        lappend lines "X$name $drain $gate S B $device w=[um [expr {$fingers * $w}]] l=$l ng=$fingers"
+        set source [dict get $spec source_net $name]
+        lappend lines "X$name $drain $gate $source B $device w=[um [expr {$fingers * $w}]] l=$l ng=$fingers"
     }
-    lappend lines "XDUMMY S S S B $device w=[um [expr {$dummies * $w}]] l=$l ng=$dummies"
+    if {[dict get $spec sources] eq "separate"} {
+        # the end dummies of each row, on the sources of its end units
+        set ends [dict create]
+        foreach row $grid {
+            set real [lsearch -all -inline -not -exact $row dummy]
+            foreach unit [list [lindex $real 0] [lindex $real end]] {
+                dict incr ends [dict get $spec source_net $unit] [dict get $spec dummies]
+            }
+            foreach unit $row index [lsearch -all $row *] {
+                if {$unit eq "dummy"} {
+                    dict incr ends [dict get $spec source_net [dashpair::draw::spare_source $row $index]] 2
+                }
+            }
+        }
+        dict for {source count} $ends {
+            lappend lines "XDUMMY$source $source $source $source B $device w=[um [expr {$count * $w}]] l=$l ng=$count"
+        }
+    } else {
+        lappend lines "XDUMMY S S S B $device w=[um [expr {$dummies * $w}]] l=$l ng=$dummies"
+    }
     lappend lines ".ends [dict get $spec name]"
     return [join $lines \n]
 }

@@ -33,6 +33,9 @@ namespace eval dashpair::pelgrom {
     variable pairs    {M1 {M1A M1B} M2 {M2A M2B} M6 {M6A M6B}}
     variable loop     {M2A M2B M5 M6A M6B M6C M7 M8}
     variable dividers {RDS RDR RDH RMA RMB}
+
+    # source resistors of the degenerated devices, where the netlist has them
+    variable sources  {M7 RS7 M2A RS2A M2B RS2B}
 }
 
 proc dashpair::pelgrom::fail {name message} {
@@ -87,18 +90,24 @@ proc dashpair::pelgrom::device {devices name} {
     return $result
 }
 
-# A resistor is {w l r} in um and Ohm, w and l as drawn.
+# A resistor is {w l r} in um and Ohm, w as drawn and l the length of all
+# its segments; the optional segments key counts the equal segments in
+# series that make it, one instance each, 1 unless given.
 proc dashpair::pelgrom::resistor {resistors name} {
     if {![dict exists $resistors $name]} {
         fail $name "is missing"
     }
-    set resistor [dict get $resistors $name]
+    set resistor [dict merge {segments 1} [dict get $resistors $name]]
     foreach key {w l r} {
         if {![dict exists $resistor $key]} {
             fail $name "$key is missing"
         }
         positive $name $key [dict get $resistor $key]
         dict set resistor $key [expr {double([dict get $resistor $key])}]
+    }
+    set segments [dict get $resistor segments]
+    if {![string is integer -strict $segments] || $segments < 1} {
+        fail $name "segments must be a whole number above 0, got '$segments'"
     }
     return $resistor
 }
@@ -124,16 +133,51 @@ proc dashpair::pelgrom::current_errors {device} {
         width     [expr {$id * abs($width_slope) * [dict get $kit width] / $w}]]
 }
 
-# Sigma of the relative resistance error, by term.
+# Sigma of the relative resistance error, by term. Over n equal segments of
+# length l/n, the sheet and width terms follow the whole length and area, and
+# the length term, fixed a segment, falls only as 1/sqrt(n).
 proc dashpair::pelgrom::resistor_errors {resistor} {
     variable rppd
+    set segments 1
     dict with resistor {}
     set instance [expr {$w + [dict get $rppd instance]}]
     set electrical [expr {$w + [dict get $rppd electrical]}]
     return [dict create \
         sheet  [expr {[dict get $rppd sheet] / sqrt($l * $instance)}] \
         width  [expr {[dict get $rppd width] / sqrt($l) / $electrical}] \
-        length [expr {[dict get $rppd length] / sqrt($instance) / $l}]]
+        length [expr {[dict get $rppd length] * sqrt($segments) / sqrt($instance) / $l}]]
+}
+
+# Source resistors are all there or none: a netlist that degenerates one
+# side of a matched group and not the other is refused.
+proc dashpair::pelgrom::check_sources {resistors names} {
+    variable sources
+    set found [lmap name $names {expr {[dict exists $resistors [dict get $sources $name]] ? $name : [continue]}}]
+    if {[llength $found] && [llength $found] != [llength $names]} {
+        set wanted [lmap name $names {dict get $sources $name}]
+        fail sources "must be all of [join $wanted {, }] or none, got [join [lmap name $found {dict get $sources $name}] {, }]"
+    }
+}
+
+# Current errors of a device and of its source resistor, if the resistors
+# hold one, as {group term sigma} rows of weight 1. A source resistor r
+# divides every error of its device by D = 1 + gm r, and its own relative
+# error d moves the current by gm id r d / D.
+proc dashpair::pelgrom::device_rows {device resistors source group} {
+    set errors [current_errors $device]
+    if {$source eq {} || ![dict exists $resistors $source]} {
+        return [lmap {term sigma} $errors {list $group $term $sigma}]
+    }
+    set resistor [resistor $resistors $source]
+    set gm [dict get $device gm]
+    set r [dict get $resistor r]
+    set degeneration [expr {1.0 + $gm * $r}]
+    set rows [lmap {term sigma} $errors {list $group $term [expr {$sigma / $degeneration}]}]
+    set scale [expr {$gm * [dict get $device id] * $r / $degeneration}]
+    foreach {term sigma} [resistor_errors $resistor] {
+        lappend rows [list $group "source $term" [expr {$scale * $sigma}]]
+    }
+    return $rows
 }
 
 # Sums {group term sigma} rows, each an independent draw, into the spread
@@ -166,9 +210,12 @@ proc dashpair::pelgrom::combine {rows} {
 # differential input, gm1 being that of one input device. Each of M1, M2 and
 # M6A/M6B thus refers its current error through 1/gm1, which puts the gm2/gm1
 # and gm6/gm1 ratios on the threshold terms. The second stage is left out,
-# being divided by the first-stage gain.
-proc dashpair::pelgrom::offset {devices} {
+# being divided by the first-stage gain. Source resistors RS2A and RS2B, when
+# the resistors hold them, degenerate M2A and M2B as device_rows says.
+proc dashpair::pelgrom::offset {devices {resistors {}}} {
     variable pairs
+    variable sources
+    check_sources $resistors {M2A M2B}
     set checked [dict create]
     dict for {group names} $pairs {
         foreach name $names {
@@ -180,8 +227,9 @@ proc dashpair::pelgrom::offset {devices} {
     set rows {}
     dict for {group names} $pairs {
         foreach name $names {
-            dict for {term sigma} [current_errors [dict get $checked $name]] {
-                lappend rows [list $group $term [expr {$sigma / $gm1}]]
+            set source [expr {[dict exists $sources $name] ? [dict get $sources $name] : {}}]
+            foreach row [device_rows [dict get $checked $name] $resistors $source $group] {
+                lappend rows [lreplace $row 2 2 [expr {[lindex $row 2] / $gm1}]]
             }
         }
     }
@@ -212,10 +260,13 @@ proc dashpair::pelgrom::offset {devices} {
 # being VOUT (dkr/kr - dk/k). The second stage moves the first-stage
 # common mode by its own mismatch, which reaches the balance only through
 # the output conductances and is left out. The result's groups are mirror
-# (M2A, M2B, M7), group (M6A, M6B, M6C), tail (M5, M8) and divider.
-proc dashpair::pelgrom::ocm {devices resistors vocm} {
+# (M2A, M2B, M7 and their source resistors), group (M6A, M6B, M6C), tail
+# (M5, M8) and divider. A source resistor r makes a mirror device's gm
+# gm/(1 + gm r) in M, and its errors are those of device_rows.
+proc dashpair::pelgrom::ocm_weights {devices resistors vocm} {
     variable loop
     variable dividers
+    variable sources
     set checked [dict create]
     foreach name $loop {
         dict set checked $name [device $devices $name]
@@ -224,7 +275,16 @@ proc dashpair::pelgrom::ocm {devices resistors vocm} {
         dict set checked $name [resistor $resistors $name]
     }
     positive VOCM value $vocm
-    set gm [lmap name $loop {dict get $checked $name gm}]
+    check_sources $resistors {M7 M2A M2B}
+    set effective [dict create]
+    foreach name $loop {
+        set gm [dict get $checked $name gm]
+        if {[dict exists $sources $name] && [dict exists $resistors [dict get $sources $name]]} {
+            set gm [expr {$gm / (1.0 + $gm * [dict get [resistor $resistors [dict get $sources $name]] r])}]
+        }
+        dict set effective $name $gm
+    }
+    set gm [lmap name $loop {dict get $effective $name}]
     lassign $gm gm2A gm2B gm5 gm6A gm6B gm6C gm7 gm8
 
     set rds [dict get $checked RDS r]
@@ -258,20 +318,76 @@ proc dashpair::pelgrom::ocm {devices resistors vocm} {
         RDS [list divider [expr {-$vout * (1.0 - $k)}]] \
         RMA [list divider [expr {$vout * (1.0 - $k) * $rmb / ($rma + $rmb)}]] \
         RMB [list divider [expr {$vout * (1.0 - $k) * $rma / ($rma + $rmb)}]]]
+    return [dict create weights $weights checked $checked k $k kr $kr]
+}
 
+proc dashpair::pelgrom::ocm {devices resistors vocm} {
+    variable dividers
+    variable sources
+    set found [ocm_weights $devices $resistors $vocm]
+    set checked [dict get $found checked]
     set rows {}
-    dict for {name entry} $weights {
+    dict for {name entry} [dict get $found weights] {
         lassign $entry group weight
         if {$name in $dividers} {
-            set errors [resistor_errors [dict get $checked $name]]
+            set errors [lmap {term sigma} [resistor_errors [dict get $checked $name]] {list $group $term $sigma}]
         } else {
-            set errors [current_errors [dict get $checked $name]]
+            set source [expr {[dict exists $sources $name] ? [dict get $sources $name] : {}}]
+            set errors [device_rows [dict get $checked $name] $resistors $source $group]
         }
-        dict for {term sigma} $errors {
+        foreach row $errors {
+            lassign $row group term sigma
             lappend rows [list $group $term [expr {abs($weight) * $sigma}]]
         }
     }
-    return [dict merge [combine $rows] [dict create k $k kr $kr]]
+    return [dict merge [combine $rows] [dict create k [dict get $found k] kr [dict get $found kr]]]
+}
+
+# ------------------------------------------------------------------------------
+# Systematic output common-mode error
+# ------------------------------------------------------------------------------
+# Matched devices whose drains sit at unequal voltages carry currents off
+# their ratio by gds (VDS - VDS of the reference), divided by 1 + gm r on a
+# source resistor r. M2A and M2B are held against M7, M6A and M6B against
+# M6C, and M8 against M5, and each error takes its weight of ocm_weights.
+# Every device needs vds and gds besides the keys of device. The result
+# gives each group's share of the error, in V, and the total.
+namespace eval dashpair::pelgrom {
+    variable references {M2A M7 M2B M7 M6A M6C M6B M6C M8 M5}
+}
+
+proc dashpair::pelgrom::ocm_systematic {devices resistors vocm} {
+    variable references
+    variable sources
+    set found [ocm_weights $devices $resistors $vocm]
+    set checked [dict get $found checked]
+    set shares [dict create mirror 0.0 group 0.0 tail 0.0]
+    dict for {name reference} $references {
+        set values {}
+        foreach device [list $name $reference] {
+            foreach key {vds gds} {
+                if {![dict exists $devices $device $key]} {
+                    fail $device "$key is missing"
+                }
+                set value [dict get $devices $device $key]
+                if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                    fail $device "$key must be a finite number, got '$value'"
+                }
+            }
+        }
+        set gds [dict get $devices $name gds]
+        if {$gds < 0} {
+            fail $name "gds must not be below 0, got $gds"
+        }
+        set error [expr {$gds * ([dict get $devices $name vds] - [dict get $devices $reference vds])}]
+        if {[dict exists $sources $name] && [dict exists $resistors [dict get $sources $name]]} {
+            set gm [dict get $checked $name gm]
+            set error [expr {$error / (1.0 + $gm * [dict get [resistor $resistors [dict get $sources $name]] r])}]
+        }
+        lassign [dict get $found weights $name] group weight
+        dict set shares $group [expr {[dict get $shares $group] + $weight * $error}]
+    }
+    return [dict create shares $shares total [tcl::mathop::+ {*}[dict values $shares]]]
 }
 
 # ------------------------------------------------------------------------------

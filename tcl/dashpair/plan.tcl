@@ -27,6 +27,8 @@ namespace eval dashpair::plan {
         cm      F    {range 1e-15 1e-11}  cm_unit um   {range 2 75}
         cm_ring 1    {list 0 1}
         k       1    {range 0.05 0.95}
+        rs      Ohm  {range 0 1e5}        rs_w    um   {range 0.5 10}
+        rs_l    um   {range 0.5 50}       rx      1    {list 0 1}
         core_w  um   {range 20 100}
     }
 
@@ -151,6 +153,11 @@ proc dashpair::plan::loop {params {start {}}} {
 # ------------------------------------------------------------------------------
 # After the loop: the M6 group at 2:1:1 at its own overdrive, M7 and M2 at
 # 2:3:3 for I1/2 at the M3 gate voltage, the passives, and the VBP diode.
+# With rs above 0, M7, M2A and M2B stand on source resistors RS7, RS2A and
+# RS2B of 3:2:2 units, rs being RS7, so that each drops the same VR; their
+# drains then sit VR lower, at VGS3 - VR for M2. With rx, RX7, equal to
+# RS7, lies between the M7 gate and its drain, so that M7's drain sits VR
+# under its gate as M2's does.
 proc dashpair::plan::size {params {start {}}} {
     set result [loop $params $start]
     dict with params {}
@@ -167,8 +174,19 @@ proc dashpair::plan::size {params {start {}}} {
     dict set groups m6 [dashpair::sizing::mirror3 [list name fdamp_m6 type pmos l $l6 finger_w $fw6 \
         ids [expr {$i1 / 4}] veg $veg6 vds [expr {$source6 - [dict get $m3 vgs]}] \
         ratio {2 1 1} gates separate] m6]
+
+    # degeneration, whose drop VR sets the drain voltage M7 and M2 are sized at
+    set drop 0.0
+    if {$rs > 0} {
+        set ratio [expr {$rx ? {2/3 2/3 1} : {2/3 2/3}}]
+        dict set groups rs [dashpair::sizing::rpair [list name fdamp_rs w $rs_w l $rs_l r $rs ratio $ratio]]
+        set unit [dashpair::sizing::segment $rs_w $rs_l build/sizing/segment_rs]
+        set drop [expr {$i1 / 2 * [lindex [dict get $groups rs segments] 0] * $unit}]
+    }
+    dict set result drop $drop
     dict set groups m7m2 [dashpair::sizing::mirror3 [list name fdamp_m7m2 type nmos l $l2 finger_w $fw2 \
-        ids [expr {$i1 / 4}] vgs [dict get $m3 vgs] vds [dict get $m3 vgs] ratio {2 3 3} diode 1] m7]
+        ids [expr {$i1 / 4}] vgs [dict get $m3 vgs] vds [expr {[dict get $m3 vgs] - $drop}] ratio {2 3 3} diode 1 \
+        sources [expr {$rs > 0 ? "separate" : "common"}]] m7]
     dict set answers m6 $m6
     dict set answers m7 $m7
 
@@ -275,8 +293,12 @@ proc dashpair::plan::bank {name top bottom count unit} {
     return $lines
 }
 
-proc dashpair::plan::mos {name drain gate source type fingers finger_w l} {
-    return [format "%-8s %-6s %-6s %-6s %-6s sg13_lv_%s w=%gu l=%gu ng=%d" $name $drain $gate $source $source \
+# The bulk is the source unless named; an NMOS off VSS keeps its bulk there.
+proc dashpair::plan::mos {name drain gate source type fingers finger_w l {bulk {}}} {
+    if {$bulk eq {}} {
+        set bulk $source
+    }
+    return [format "%-8s %-6s %-6s %-6s %-6s sg13_lv_%s w=%gu l=%gu ng=%d" $name $drain $gate $source $bulk \
         $type [expr {$fingers * $finger_w}] $l $fingers]
 }
 
@@ -298,7 +320,10 @@ proc dashpair::plan::netlist {result source} {
         ".subckt fdamp VDD VSS INP INN OUTP OUTN VOCM VBP" "* first stage"]
     lappend lines [mos XM5 t1 VBP VDD pmos {*}[{*}$mirror m5m8 0]]
     lappend lines [mos XM1A n1a INP t1 pmos {*}[{*}$pair m1]] [mos XM1B n1b INN t1 pmos {*}[{*}$pair m1]]
-    lappend lines [mos XM2A n1a d7 VSS nmos {*}[{*}$mirror m7m2 1]] [mos XM2B n1b d7 VSS nmos {*}[{*}$mirror m7m2 2]]
+    set degenerated [dict exists $groups rs]
+    set sources [expr {$degenerated ? {s7 s2a s2b} : {VSS VSS VSS}}]
+    lappend lines [mos XM2A n1a d7 [lindex $sources 1] nmos {*}[{*}$mirror m7m2 1] VSS] \
+        [mos XM2B n1b d7 [lindex $sources 2] nmos {*}[{*}$mirror m7m2 2] VSS]
     lappend lines "* second stage"
     lappend lines [mos XM3A OUTP n1a VSS nmos {*}[{*}$pair m3]] [mos XM3B OUTN n1b VSS nmos {*}[{*}$pair m3]]
     lappend lines [mos XM4A OUTP VBP VDD pmos {*}[{*}$pair m4]] [mos XM4B OUTN VBP VDD pmos {*}[{*}$pair m4]]
@@ -328,14 +353,153 @@ proc dashpair::plan::netlist {result source} {
     lappend lines [mos XM8 t6 VBP VDD pmos {*}[{*}$mirror m5m8 1]]
     lappend lines [mos XM6C d7 cms t6 pmos {*}[{*}$mirror m6 0]]
     lappend lines [mos XM6A n1a cmr t6 pmos {*}[{*}$mirror m6 1]] [mos XM6B n1b cmr t6 pmos {*}[{*}$mirror m6 2]]
-    lappend lines [mos XM7 d7 d7 VSS nmos {*}[{*}$mirror m7m2 0]]
+    set matched [expr {$degenerated && [llength [dict get $groups rs segments]] == 4}]
+    lappend lines [mos XM7 [expr {$matched ? "x7" : "d7"}] d7 [lindex $sources 0] nmos {*}[{*}$mirror m7m2 0] VSS]
+    if {$degenerated} {
+        lappend lines "* degeneration of M7, M2A and M2B, and M7's drain resistor"
+        set rs [dict get $groups rs]
+        foreach name {XRS7 XRS2A XRS2B XRX7} from [list s7 s2a s2b d7] to {VSS VSS VSS x7} count [dict get $rs segments] {
+            if {$count eq ""} break
+            lappend lines {*}[chain $name $from $to $count [dict get $rs w] [dict get $rs l]]
+        }
+    }
     lappend lines ".ends fdamp"
     return [join $lines \n]
 }
 
 # ------------------------------------------------------------------------------
+# Figures derived from the corner runs
+# ------------------------------------------------------------------------------
+# Sizes of every MOS device and the sense, divider and source resistors of
+# a written netlist, each resistor {w l segments r} over its segments, r
+# from the unit segment of its group at tt and 27 C.
+proc dashpair::plan::parts {netlist params folder} {
+    if {![file exists $netlist]} {
+        fail netlist "$netlist is missing"
+    }
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set sizes [dict create]
+    set resistors [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^X(M\S+)\s.*sg13_lv_(nmos|pmos) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)} $line -> name type w l ng]} {
+            dict set sizes $name [dict create type $type w $w l $l ng $ng]
+        }
+        if {[regexp {^X(RDS|RDR|RDH|RMA|RMB|RS7|RS2A|RS2B)_\d+\s.*rppd w=([0-9.]+)u l=([0-9.]+)u} $line -> name w l]} {
+            if {![dict exists $resistors $name]} {
+                dict set resistors $name [dict create w $w l 0.0 segments 0]
+            }
+            dict set resistors $name l [expr {[dict get $resistors $name l] + $l}]
+            dict set resistors $name segments [expr {[dict get $resistors $name segments] + 1}]
+        }
+    }
+    set segment [dashpair::sizing::segment [dict get $params rm_w] [dict get $params rm_l] [file join $folder segment]]
+    dict for {name resistor} $resistors {
+        set unit $segment
+        if {[string match RS* $name]} {
+            set unit [dashpair::sizing::segment [dict get $params rs_w] [dict get $params rs_l] [file join $folder segment_rs]]
+        }
+        dict set resistors $name r [expr {[dict get $resistor segments] * $unit}]
+    }
+    return [dict create sizes $sizes resistors $resistors segment $segment]
+}
+
+# Offset and output common-mode spread and the systematic split, from the
+# sizes and one corner's device table.
+proc dashpair::plan::spread {parts bias vocm} {
+    set devices [dict create]
+    set resistors [dict get $parts resistors]
+    dict for {name size} [dict get $parts sizes] {
+        dict set devices $name [dict merge $size [dict filter [dict get $bias X$name] key id gm gds vds]]
+    }
+    return [list [dashpair::pelgrom::offset $devices $resistors] [dashpair::pelgrom::ocm $devices $resistors $vocm] \
+        [dashpair::pelgrom::ocm_systematic $devices $resistors $vocm]]
+}
+
+# Each corner's figures gain the Pelgrom sigmas, the margin line's figure
+# abs(OCM error) + 3.5 sigma of OCM, the systematic split, the M7-node pole
+# over the crossover and the least VDS - VDSsat of any device.
+proc dashpair::plan::derive {parts figures} {
+    dict for {corner values} $figures {
+        lassign [spread $parts [dict get $values devices] [expr {[dict get $values vdd] / 2}]] offset ocm systematic
+        dict set figures $corner offset_sigma_mv [expr {1000 * [dict get $offset sigma]}]
+        dict set figures $corner ocm_sigma_mv [expr {1000 * [dict get $ocm sigma]}]
+        dict set figures $corner ocm_margin_mv [expr {abs([dict get $values vocm_err_mv]) + 3.5 * 1000 * [dict get $ocm sigma]}]
+        dict set figures $corner systematic $systematic
+        dict set figures $corner m7_ratio [expr {[dict get $values m7_pole_mhz] / [dict get $values cm_crossover_mhz]}]
+        set least Inf
+        dict for {device bias} [dict get $values devices] {
+            set least [expr {min($least, 1000 * ([dict get $bias vds] - [dict get $bias vdsat]))}]
+        }
+        dict set figures $corner saturation_mv $least
+    }
+    return $figures
+}
+
+# The figures of the sizes themselves, each group's drawn footprint as
+# {name primitive rows width height}, and the footprint sum in um2.
+proc dashpair::plan::static_figures {sized params parts} {
+    set sizes [dict get $parts sizes]
+    set resistors [dict get $parts resistors]
+    set area 0.0
+    set footprints {}
+    dict for {group dictionary} [dict get $sized groups] {
+        set primitive [primitive $dictionary]
+        lassign [dashpair::draw::bbox [dict get [dashpair::draw::$primitive $dictionary] shapes]] x1 y1 x2 y2
+        set area [expr {$area + ($x2 - $x1) * ($y2 - $y1) / 1e6}]
+        lappend footprints [list [dict get $dictionary name] $primitive \
+            [expr {[dict exists $dictionary rows] ? [dict get $dictionary rows] : 1}] \
+            [expr {($x2 - $x1) / 1000.0}] [expr {($y2 - $y1) / 1000.0}]]
+    }
+    set rm_total [dict get $resistors RMA r]
+    set rds [dict get $resistors RDS r]
+    set k [expr {$rds / ($rds + $rm_total / 2)}]
+    set leg [expr {[dict get $params vocm] / ([dict get $resistors RDH r] + [dict get $resistors RDR r]) * 1e6}]
+    set static [dict create static/- [dict create \
+        i2_ua [expr {[dict get $params i2] * 1e6}] rm_kohm [expr {$rm_total / 1e3}] k $k divider_leg_ua $leg \
+        l2_um [dict get $params l2] m2_area_um2 [expr {[dict get $sizes M2A w] * [dict get $sizes M2A l]}] \
+        m7_area_um2 [expr {[dict get $sizes M7 w] * [dict get $sizes M7 l]}] \
+        m1_area_um2 [expr {[dict get $sizes M1A w] * [dict get $sizes M1A l]}] footprints_um2 $area]]
+    return [list $static $footprints $area]
+}
+
+# ------------------------------------------------------------------------------
 # Budget
 # ------------------------------------------------------------------------------
+# Lines held at their worst corner, then lines of the sizes themselves, each
+# {name key min|max limit corners}.
+namespace eval dashpair::plan {
+    variable corner_lines {
+        {dc_gain              gain_db         min 57   {}}
+        {phase_margin         pm_deg          min 60   {}}
+        {unity_gain_ss_hot    ugf_mhz         min 18   {ss_hot/1.08}}
+        {supply_current       idd_ua          max 280  {}}
+        {gm1_id               gm1_id          min 18   {}}
+        {cm_phase_margin      cm_pm_deg       min 55   {}}
+        {cm_phase_margin_gate cm_gate_pm_deg  min 55   {}}
+        {m7_pole              m7_ratio        min 3    {}}
+        {m5_headroom          m5_headroom_mv  min 50   {ss_cold/1.08}}
+        {m8_headroom          m8_headroom_mv  min 50   {ss_cold/1.08}}
+        {offset_sigma         offset_sigma_mv max 2.3  {}}
+        {ocm_sigma            ocm_sigma_mv    max 5    {}}
+        {ocm_margin           ocm_margin_mv   max 12   {}}
+        {saturation           saturation_mv   min 0    {}}
+    }
+    variable static_lines {
+        {i2_low               i2_ua           min 45     {}}
+        {i2_high              i2_ua           max 110    {}}
+        {rm                   rm_kohm         min 200    {}}
+        {divider_ratio        k               max 0.6    {}}
+        {divider_leg          divider_leg_ua  max 5      {}}
+        {m2_length            l2_um           min 2      {}}
+        {m2_area              m2_area_um2     min 16     {}}
+        {m7_area              m7_area_um2     min 16     {}}
+        {input_pair_area      m1_area_um2     min 20     {}}
+        {footprints           footprints_um2  max 13000  {}}
+    }
+}
+
 # A line holds a figure at its worst over the corners named (all when the
 # list is empty): the least for a "min" line, the greatest for a "max" one.
 # Figures are a dict from "corner/vdd" to a dict of figures.

@@ -84,7 +84,8 @@ proc dashpair::sizing::pair {params {answer_var {}}} {
 # Mirrors
 # ------------------------------------------------------------------------------
 # params: name, type, l, finger_w, ids (the current of one ratio unit), veg
-# or vgs, vds, ratio (2 or 3 counts); optional diode, gates, dummies. Each
+# or vgs, vds, ratio (2 or 3 counts); optional diode, gates, sources,
+# dummies. Each
 # ratio unit becomes the whole number of drawn units that carries its
 # current, and the rows are the fewest that place the counts within the
 # widest row; vgs is found again at the drawn width.
@@ -131,7 +132,7 @@ proc dashpair::sizing::mirror {params {answer_var {}}} {
     }
     set result [dict create name [dict get $params name] type [dict get $params type] \
         w [dict get $params finger_w] l [dict get $params l] units $units rows $placed]
-    foreach key {diode gates dummies} {
+    foreach key {diode gates sources dummies} {
         if {[dict exists $params $key]} {
             dict set result $key [dict get $params $key]
         }
@@ -173,39 +174,46 @@ proc dashpair::sizing::segment {w l folder} {
 }
 
 # params: name, w, l (the unit segment, um), r (resistor A, Ohm); optional
-# ratio and dummies. The ratio is one value for a pair (B over A) or two for
-# a triple (B over A, then C over A), each 1, 2 or 1/2, so that every
-# resistor is drawn in series from the same unit. Segments of A are the
-# nearest whole count for r, and even where a half-value resistor needs it.
+# ratio and dummies. The ratio is one value for a pair (B over A), two for a
+# triple (B over A, then C over A) or three for a quad (D over A too), each
+# 1, 2, 1/2, 3/2 or 2/3, so that every resistor is drawn in series from the
+# same unit. Segments of A are the nearest whole count for r, taken up to a
+# multiple of every denominator, so that 5 segments of A become 6 beside a
+# 2/3 resistor of 4.
+namespace eval dashpair::sizing {
+    variable ratios {1 {1 1} 2 {2 1} 1/2 {1 2} 3/2 {3 2} 2/3 {2 3}}
+}
+
 proc dashpair::sizing::rpair {params {folder build/sizing/segment}} {
+    variable ratios
     need $params {name w l r}
     set r [dict get $params r]
     if {![string is double -strict $r] || $r <= 0} {
         fail r "must be a resistance above 0 Ohm, got '$r'"
     }
     set ratio [expr {[dict exists $params ratio] ? [dict get $params ratio] : 1}]
-    if {[catch {llength $ratio} length] || $length ni {1 2}} {
-        fail ratio "must be one value for a pair or two for a triple, got '$ratio'"
+    if {[catch {llength $ratio} length] || $length ni {1 2 3}} {
+        fail ratio "must be one value for a pair, two for a triple or three for a quad, got '$ratio'"
     }
+    set step 1
     foreach value $ratio {
-        if {$value ni {1 2 1/2}} {
-            fail ratio "must hold values of 1, 2 or 1/2, got '$ratio'"
+        if {![dict exists $ratios $value]} {
+            fail ratio "must hold values of [join [dict keys $ratios] {, }], got '$ratio'"
+        }
+        set below [lindex [dict get $ratios $value] 1]
+        if {$step % $below} {
+            set step [expr {$step * $below}]
         }
     }
     set unit [segment [dict get $params w] [dict get $params l] $folder]
     set count [expr {max(1, round($r / $unit))}]
+    set count [expr {$step * (($count + $step - 1) / $step)}]
 
-    # the others from the same unit, with half or twice the segments
-    if {"1/2" in $ratio} {
-        set count [expr {2 * (($count + 1) / 2)}]
-    }
+    # the others from the same unit, each count times its ratio
     set segments [list $count]
     foreach value $ratio {
-        lappend segments [switch -- $value {
-            1   {set count}
-            2   {expr {2 * $count}}
-            1/2 {expr {$count / 2}}
-        }]
+        lassign [dict get $ratios $value] above below
+        lappend segments [expr {$count * $above / $below}]
     }
     set result [dict create name [dict get $params name] w [dict get $params w] l [dict get $params l] \
         segments $segments]

@@ -132,6 +132,82 @@ test fdamp-dc-bench-7 {a report without the row is refused} -body {
 } -result {1 {the sizing report has no IDD row for tt/1.2}}
 
 # ------------------------------------------------------------------------------
+# Reading at balance
+# ------------------------------------------------------------------------------
+# The bench closes the differential loop, so a mismatch sample's output
+# common mode is read with its outputs balanced. One sample, seed 7, read at
+# balance; then the same sample open loop with its input trimmed by the
+# offset the balanced run settled at, and open loop untrimmed.
+proc mismatch_deck {text seed} {
+    set text [regsub -line {^\.lib cornerMOSlv\.lib mos_tt$} $text {.lib cornerMOSlv.lib mos_tt_mismatch}]
+    set text [regsub -line {^\.lib cornerRES\.lib res_typ$} $text {.lib cornerRES.lib res_typ_mismatch}]
+    if {![string match *mos_tt_mismatch* $text] || ![string match *res_typ_mismatch* $text]} {
+        error "the bench names no typical model library to draw mismatch from"
+    }
+    # the first line of a deck is its title
+    return [join [linsert [split $text \n] 1 ".option seed=$seed"] \n]
+}
+
+# The loop's two sources replaced by fixed inputs INP - INN = offset about VICM
+proc open_loop {text offset} {
+    set text [regsub -line {^Einn .*$} $text {}]
+    set lines [list "Vinp inp 0 [expr {0.3 + $offset / 2.0}]" "Vinn inn 0 [expr {0.3 - $offset / 2.0}]"]
+    set body [split $text \n]
+    set index [lsearch -regexp $body {^Einp }]
+    if {$index < 0} {
+        error "the bench has no Einp line"
+    }
+    return [join [lreplace $body $index $index {*}$lines] \n]
+}
+
+# the offset the balanced run settles at, in V
+proc with_offset {text} {
+    set line {echo idd_ua = $&idd_ua}
+    if {[string first $line $text] < 0} {
+        error "the bench prints no idd_ua"
+    }
+    return [string map [list $line "$line\nlet vos = v(inp) - v(inn)\necho vos = \$&vos"] $text]
+}
+
+test fdamp-dc-bench-9 {a sample read at balance gives the OCM error of its input trimmed open loop, within 0.1 mV} -body {
+    set text [mismatch_deck [read_text $bench_path] 7]
+    set balanced [run_bench [with_offset $text] [list $netlist] fdamp_dc_balanced 1.08]
+    set offset [dashpair::sim::figure $balanced vos]
+    set error [dashpair::sim::figure $balanced vocm_err_mv]
+    set trimmed [dashpair::sim::figure [run_bench [open_loop $text $offset] [list $netlist] fdamp_dc_trimmed 1.08] vocm_err_mv]
+    set untrimmed [dashpair::sim::figure [run_bench [open_loop $text 0.0] [list $netlist] fdamp_dc_untrimmed 1.08] vocm_err_mv]
+    # the sample must hold an offset that drives the untrimmed outputs apart
+    list [expr {abs($offset) > 0.3e-3 ? "offset" : "offset $offset"}] [close_to $trimmed $error 0.1] \
+        [expr {abs($untrimmed - $error) > 0.1 ? "apart" : "untrimmed $untrimmed at $error"}]
+} -result {offset ok apart}
+
+# A source in series with INP plants an input offset of either sign; the
+# loop takes it up and the common mode reads as before. Open loop, the same
+# 5 mV drives the outputs off balance and moves the common mode by far more.
+proc planted {text volts} {
+    set text [regsub -line {^Einp inp } $text {Einp inp_x }]
+    return [regsub -line {^Einn .*$} $text "&\nVplant inp inp_x $volts"]
+}
+
+test fdamp-dc-bench-10 {a planted input offset of each sign reads the same OCM error at balance} -body {
+    set text [read_text $bench_path]
+    set plain [lindex [figures [run_bench $text [list $netlist] fdamp_dc_plain]] 0]
+    set result {}
+    foreach volts {5e-3 -5e-3} name {up down} {
+        set found [lindex [figures [run_bench [planted $text $volts] [list $netlist] fdamp_dc_plant_$name]] 0]
+        lappend result [close_to $found $plain 0.1]
+    }
+    set open [lindex [figures [run_bench [open_loop $text 5e-3] [list $netlist] fdamp_dc_plant_open]] 0]
+    lappend result [expr {abs($open - $plain) > 1.0 ? "moved" : "open $open at $plain"}]
+} -result {ok ok moved}
+
+test fdamp-dc-bench-11 {a bench without the loop's sources or the typical libraries is refused} -body {
+    set text [read_text $bench_path]
+    list [catch {open_loop [regsub -line {^Einp .*$} $text {}] 0} message] $message \
+        [catch {mismatch_deck [regsub -line {^\.lib cornerRES.*$} $text {}] 1} message] $message
+} -result {1 {the bench has no Einp line} 1 {the bench names no typical model library to draw mismatch from}}
+
+# ------------------------------------------------------------------------------
 # VBP diode
 # ------------------------------------------------------------------------------
 proc diode_size {line} {

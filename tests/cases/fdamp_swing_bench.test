@@ -136,13 +136,13 @@ test fdamp-swing-bench-9 {a bench with its DUT line removed fails} -body {
 # and VDSsat(M4A) = 0.603 - 0.424 = 0.179 V. The gain halves about where an
 # output device leaves saturation, so
 #   vout_pp = 2 (1.2 - 0.171 - 0.179) = 1.70 V, within 10 %
-# The gain at balance is the report's DC gain, 61.59 dB, within 0.2 dB.
+# The gain at balance is the report's DC gain, 61.90 dB, within 0.2 dB.
 test fdamp-swing-bench-10 {the sized amplifier at tt swings as its saturation voltages allow} -body {
     bench::read_text $netlist
     set text [echoed [bench::read_text $bench_path] a0]
     set output [bench::run $text [list $netlist] fdamp_swing_tt_1.2 1.2]
     list [bench::relative_to [dashpair::sim::figure $output vout_pp] 1.70 0.10] \
-        [bench::close_to [expr {20 * log10([dashpair::sim::figure $output swing_a0])}] 61.59 0.2]
+        [bench::close_to [expr {20 * log10([dashpair::sim::figure $output swing_a0])}] 61.90 0.2]
 } -result {ok ok}
 
 test fdamp-swing-bench-11 {a bench that prints no vout_pp cannot be read back} -body {

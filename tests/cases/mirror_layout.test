@@ -188,6 +188,44 @@ test mirror-ports-2 {a label that misses its metal stops the drawing} -body {
 } -result {mirror2: label D2 at (500, 400) nm is not on metal2}
 
 # ------------------------------------------------------------------------------
+# Separate sources
+# ------------------------------------------------------------------------------
+# mirror3_deg is the amplifier's 2:3:3 mirror on three sources: every unit on
+# an active island of its own, the end dummies on the end units' islands and
+# the spare centre unit on an island of two dummy fingers.
+proc islands {layout} {
+    set actives [lsort -integer -index 1 [shapes_on $layout ndiff]]
+    lmap active $actives {
+        lassign $active layer x1 y1 x2 y2
+        lmap finger [dict get $layout fingers] {
+            expr {[lindex $finger 1] > $x1 && [lindex $finger 1] < $x2 ? [lindex $finger 0] : [continue]}
+        }
+    }
+}
+
+test mirror-sources-1 {every unit of mirror3_deg stands on an island of its own, round the array's centre} -body {
+    set layout [layout_of mirror3_deg]
+    set texts [lsort [lmap label [dict get $layout labels] {lindex $label 0}]]
+    list [dict get $layout ports] [expr {$texts eq [lsort [dict get $layout ports]]}] [islands $layout] \
+        [all_equal [centroids $layout]]
+} -result {{D2 D3 G S1 S2 S3 B} 1 {{dummy dummy 2 2} {3 3} {1 1} {3 3} {dummy dummy} {2 2} {1 1} {2 2} {3 3 dummy dummy}} 1}
+
+test mirror-sources-2 {each device takes its own source in the netlist, and the dummies are shorted on the sources beside them} -body {
+    set netlist [split [dashpair::netlist::mirror3 [dict get $cells mirror3_deg params]] \n]
+    set devices [lmap line [lsearch -all -inline -regexp $netlist {^X[123] }] {lrange $line 0 4}]
+    set dummies [lmap line [lsearch -all -inline $netlist XDUMMY*] {
+        list [lrange $line 1 3] [regsub {ng=} [lindex $line end] {}]
+    }]
+    list $devices $dummies
+} -result {{{X1 G G S1 B} {X2 D2 G S2 B} {X3 D3 G S3 B}} {{{S2 S2 S2} 2} {{S3 S3 S3} 4}}}
+
+test mirror-sources-3 {a bad sources value is named, and two devices take separate sources too} -body {
+    set two [mirror_with {sources separate}]
+    list [lindex [param_error {mirror_with {units {2 3 3} sources both}}] 0] [dict get $two ports] \
+        [llength [shapes_on $two ndiff]]
+} -result {sources {D1 D2 G S1 S2 B} 8}
+
+# ------------------------------------------------------------------------------
 # Guard ring
 # ------------------------------------------------------------------------------
 test mirror-ring-1 {every mirror is enclosed by a closed ring of its type} -body {

@@ -301,7 +301,7 @@ proc op_text {skip change} {
             lappend lines "op $device $variable = [format %g [expr {1e-15 * [incr n]}]]"
         }
     }
-    lappend lines "op RCB = 3000" "op RM = 3e5" "op CCB = 1.1e-12" "op CM = 1.8e-13"
+    lappend lines "op RCB = 3000" "op RM = 3e5" "op CCB = 1.1e-12" "op CM = 1.8e-13" "op RS2B = 0" "op xm2b gmb = 2e-5"
     foreach {from to} $change {
         set lines [lmap line $lines {expr {[string match "op $from = *" $line] ? "op $from = $to" : $line}}]
     }
@@ -314,6 +314,17 @@ test model-op-1 {the reader builds each capacitance from PSP's charges as the no
     list [format %.3g [dict get $values Cdg1B]] [format %.3g [dict get $values Cdb1B]] \
         [format %.3g [dict get $values Cgs3B]] [dict get $values RCB] [dict get $values CL]
 } -result {1.1e-14 5e-15 4e-14 3000 2e-12}
+
+# xm2b holds gm 10 fS and gds 11 fS; with gmb 20 uS and RS2B of 4 kOhm its
+# output conductance falls by 1 + (gm + gmb + gds) RS2B = 1.08.
+test model-op-4 {a source resistor under M2B divides its output conductance, and a missing or negative one fails} -body {
+    set plain [dict get [dashpair::model::from_op [op_text {} {}] 2e-12] gds2B]
+    set degenerated [dict get [dashpair::model::from_op [op_text {} {RS2B 4000}] 2e-12] gds2B]
+    set gone [string map {"op RS2B = 0" ""} [op_text {} {}]]
+    list [format %.4g $plain] [format %.6f [expr {$plain / $degenerated}]] \
+        [catch {dashpair::model::from_op $gone 2e-12}] [lindex $::errorCode 2] \
+        [catch {dashpair::model::from_op [op_text {} {RS2B -1}] 2e-12}] [lindex $::errorCode 2]
+} -result {1.1e-14 1.080000 1 RS2B 1 RS2B}
 
 test model-op-2 {a device missing from the operating point, or a garbled value, fails naming it} -body {
     list [catch {dashpair::model::from_op [op_text xm6a {}] 2e-12} message] [lindex $::errorCode 2] \

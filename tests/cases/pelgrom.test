@@ -157,6 +157,58 @@ test pelgrom-scale-2 {doubling every resistor's length scales its sheet and widt
         [close_to [dict get $after length] [expr {0.5 * [dict get $before length]}] 1e-12]
 } -result {ok ok ok}
 
+# ------------------------------------------------------------------------------
+# Source degeneration
+# ------------------------------------------------------------------------------
+# RS2A of 4 kOhm under M2A (gm 155.8 uS) gives D = 1.6232: every term of M2
+# falls by D, and the resistor's sheet error of 1.5 % um / sqrt(l w) moves
+# the current by gm id r / D. Two segments of 7.5 um double the length term
+# against one segment of 15 um.
+set sources {
+    RS7  {w 1 l 22.5 r 6000 segments 3}
+    RS2A {w 1 l 15 r 4000 segments 2}
+    RS2B {w 1 l 15 r 4000 segments 2}
+}
+
+test pelgrom-degeneration-1 {a source resistor divides a device's terms by 1 + gm r and adds its own} -body {
+    set plain [dict get [dashpair::pelgrom::offset $devices] terms M2]
+    set terms [dict get [dashpair::pelgrom::offset $devices $sources] terms M2]
+    set d [expr {1.0 + 155.8e-6 * 4000}]
+    set sheet [expr {sqrt(2) * 155.8e-6 * 14.9e-6 * 4000 / $d * 1.5e-2 / sqrt(15 * 1.006) / 195.4e-6}]
+    set segment [dashpair::pelgrom::resistor_errors {w 1 l 15 r 4000 segments 2}]
+    set whole [dashpair::pelgrom::resistor_errors {w 1 l 15 r 4000}]
+    list [close_to [dict get $terms threshold] [expr {[dict get $plain threshold] / $d}] 1e-12] \
+        [close_to [dict get $terms mobility] [expr {[dict get $plain mobility] / $d}] 1e-12] \
+        [close_to [dict get $terms "source sheet"] $sheet 1e-12] \
+        [close_to [dict get $segment length] [expr {sqrt(2) * [dict get $whole length]}] 1e-12] \
+        [close_to [dict get $segment sheet] [dict get $whole sheet] 1e-12]
+} -result {ok ok ok ok ok}
+
+# With equal drops on the three resistors, M is unchanged and the balance
+# weight 1/(4 k G) stays; the mirror's threshold term falls by its D.
+test pelgrom-degeneration-2 {degenerated M7 and M2 cut the mirror term of the output common mode by D} -body {
+    set loop [dict merge $devices {
+        M2A {type nmos w 12 l 4 ng 6 id 15e-6 gm 150e-6}  M2B {type nmos w 12 l 4 ng 6 id 15e-6 gm 150e-6}
+        M7  {type nmos w 8  l 4 ng 4 id 10e-6 gm 100e-6}
+    }]
+    set d [expr {1.0 + 150e-6 * 4000}]
+    set plain [dict get [dashpair::pelgrom::ocm $loop $resistors 0.6] terms mirror threshold]
+    set found [dashpair::pelgrom::ocm $loop [dict merge $resistors $sources] 0.6]
+    list [close_to [dict get $found terms mirror threshold] [expr {$plain / $d}] 1e-12] \
+        [expr {[dict get $found terms mirror "source sheet"] > 0}] \
+        [close_to [dict get $found groups tail] [dict get [dashpair::pelgrom::ocm $loop $resistors 0.6] groups tail] 1e-12]
+} -result {ok 1 ok}
+
+test pelgrom-degeneration-3 {one side's source resistor missing, or a garbled segment count, is refused} -body {
+    list [message {dashpair::pelgrom::offset $devices [dict remove $sources RS2B]}] \
+        [message {dashpair::pelgrom::ocm $devices [dict merge $resistors [dict remove $sources RS7]] 0.6}] \
+        [message {dashpair::pelgrom::offset $devices [changed $sources RS2A segments 0]}] \
+        [message {dashpair::pelgrom::offset $devices [changed $sources RS2A segments two]}]
+} -result {{pelgrom: sources must be all of RS2A, RS2B or none, got RS2A}\
+ {pelgrom: sources must be all of RS7, RS2A, RS2B or none, got RS2A, RS2B}\
+ {pelgrom: RS2A segments must be a whole number above 0, got '0'}\
+ {pelgrom: RS2A segments must be a whole number above 0, got 'two'}}
+
 test pelgrom-spread-1 {sample mean and sigma} -body {
     set spread [dashpair::pelgrom::spread {1.0 2.0 3.0 4.0}]
     list [dict get $spread mean] [format %.6f [dict get $spread sigma]] [message {dashpair::pelgrom::spread 1.0}]

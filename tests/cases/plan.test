@@ -134,7 +134,7 @@ test plan-netlist-1 {every device of the amplifier is drawn from kit devices, wi
     set ideal [lsearch -all -inline -regexp $body {^[RCLEGFHVI]}]
     set models [lsort -unique [lmap line $body {expr {[regexp {\s(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\s} $line -> model] ? $model : [continue]}}]]
     list $names $ideal $models
-} -result {{XCCA XCCB XCMA XCMB XM1A XM1B XM2A XM2B XM3A XM3B XM4A XM4B XM5 XM6A XM6B XM6C XM7 XM8 XRCA XRCB XRDH XRDR XRDS XRMA XRMB} {} {cap_cmim rppd sg13_lv_nmos sg13_lv_pmos}}
+} -result {{XCCA XCCB XCMA XCMB XM1A XM1B XM2A XM2B XM3A XM3B XM4A XM4B XM5 XM6A XM6B XM6C XM7 XM8 XRCA XRCB XRDH XRDR XRDS XRMA XRMB XRS2A XRS2B XRS7 XRX7} {} {cap_cmim rppd sg13_lv_nmos sg13_lv_pmos}}
 
 # The converged VGS of M1A against a fresh operating point of the netlist.
 test plan-netlist-2 {the converged VGS(M1A) lies within 5 mV of ngspice's on the written netlist} -body {
@@ -156,6 +156,44 @@ test plan-netlist-2 {the converged VGS(M1A) lies within 5 mV of ngspice's on the
 } -result ok
 
 # ------------------------------------------------------------------------------
+# Degeneration of M7 and M2
+# ------------------------------------------------------------------------------
+proc lines_of {text pattern} {
+    lsearch -all -inline -regexp [split $text \n] $pattern
+}
+
+# RS7 of 3 units at I1/2 = 10 uA: the drop the plan reports is 10 uA times
+# three of the 1 x 7.5 um unit, and M7 and M2 are sized with their drains
+# that much under VGS3, which sizing-mirror's device level turns into the
+# same fingers here.
+test plan-degeneration-1 {sources, drain resistor and drop of the degenerated mirror} -body {
+    set unit [dashpair::sizing::segment 1 7.5 $folder/segment]
+    list [lines_of $text {^XM(7|2A|2B)\s}] \
+        [lmap name {RS7 RS2A RS2B RX7} {llength [lines_of $text "^X${name}_\\d+\\s"]}] \
+        [lindex [lines_of $text {^XRS7_1\s}] 0 1] [lindex [lines_of $text {^XRX7_3\s}] 0 2] \
+        [expr {abs([dict get $sized drop] - 10e-6 * 3 * $unit) < 1e-9}]
+} -result {{{XM2A     n1a    d7     s2a    VSS    sg13_lv_nmos w=12u l=2u ng=6} {XM2B     n1b    d7     s2b    VSS    sg13_lv_nmos w=12u l=2u ng=6} {XM7      x7     d7     s7     VSS    sg13_lv_nmos w=8u l=2u ng=4}} {3 2 2 3} s7 x7 1}
+
+test plan-degeneration-2 {without rx the M7 diode takes its drain on its gate, and without rs the mirror stands on VSS} -body {
+    set triple [dashpair::plan::netlist [dashpair::plan::size [dict replace $params rx 0]] x]
+    set plain [dashpair::plan::size [dict replace $params rs 0]]
+    set bare [dashpair::plan::netlist $plain x]
+    list [lindex [lines_of $triple {^XM7\s}] 0] [llength [lines_of $triple {^XRX7_}]] \
+        [llength [lines_of $triple {^XRS7_}]] \
+        [lmap line [lines_of $bare {^XM(7|2A|2B)\s}] {lrange $line 1 4}] [llength [lines_of $bare {^XR(S|X)}]] \
+        [dict get $plain drop] [dict exists [dict get $plain groups] rs]
+} -result {{XM7      d7     d7     s7     VSS    sg13_lv_nmos w=8u l=2u ng=4} 0 3 {{n1a d7 VSS VSS} {n1b d7 VSS VSS} {d7 d7 VSS VSS}} 0 0.0 0}
+
+test plan-degeneration-3 {a source resistance, its unit or the drain switch out of range stops naming it} -body {
+    lmap {name changes} {
+        rs_high  {rs {1.01e5 Ohm}}  rs_neg {rs {-1 Ohm}}  rs_w_thin {rs_w {0.49 um}}
+        rs_l_long {rs_l {50.01 um}} rx_two {rx {2 1}}     rs_unit {rs {6 kOhm}}
+    } {
+        lindex [plan_error [list dashpair::plan::read_params [write_params $name $changes]]] 0
+    }
+} -result {rs rs rs_w rs_l rx rs}
+
+# ------------------------------------------------------------------------------
 # Folding to the core width
 # ------------------------------------------------------------------------------
 proc folded {groups} {
@@ -165,13 +203,14 @@ proc folded {groups} {
     }
 }
 
-# Widths at 90 um: M4 112.12 um in two rows and 64.52 um in four, M7M2
-# 99.68 um in one row, CC 101.39 um in two rows and 77.82 um in three.
+# Widths at 90 um: M4 112.12 um in two rows and 64.52 um in four, CC
+# 101.39 um in two rows and 77.82 um in three. A core of 115 um, past the
+# parameter's range but not the fold's, takes both in two rows.
 test plan-fold-1 {every group takes the fewest rows that fit the core width, and a wider core takes fewer} -body {
-    set unfolded [dict get [dashpair::plan::size [dict replace $params core_w 100]] groups]
+    set unfolded [dict get [dashpair::plan::size [dict replace $params core_w 115]] groups]
     list [folded [dict get $sized groups]] \
         [lmap name {m4 m7m2 cc} {dict get $unfolded $name rows}]
-} -result {{{m5m8 1} {m4 4} {m3 1} {m1 1} {m6 1} {m7m2 3} {rc -} {rm -} {rd -} {cc 3} {cm 1}} {4 1 3}}
+} -result {{{m5m8 1} {m4 4} {m3 1} {m1 1} {m6 1} {rs -} {m7m2 1} {rc -} {rm -} {rd -} {cc 3} {cm 1}} {2 1 2}}
 
 test plan-fold-2 {a group is drawn within the core width at its rows, and no fewer rows would fit} -body {
     set found {}
@@ -196,7 +235,7 @@ test plan-fold-2 {a group is drawn within the core width at its rows, and no few
 test plan-fold-3 {a core just wider than the widest one-row group passes, one just narrower stops naming group, width and core width} -body {
     set groups [dict get $sized groups]
     list [llength [dashpair::plan::fold $groups 86.43]] [plan_error {dashpair::plan::fold $groups 86.41}]
-} -result {22 {core_w {plan: group fdamp_rm is 86.42 um wide at best (its one row), wider than the core width of 86.41 um}}}
+} -result {24 {core_w {plan: group fdamp_rm is 86.42 um wide at best (its one row), wider than the core width of 86.41 um}}}
 
 # M4 is 50.24 um wide in six rows, its narrowest, and the counts are tried
 # in both orders.
@@ -221,7 +260,7 @@ test plan-fold-6 {a core width missing, garbled or just past its range stops nam
     }
 } -result {core_w core_w core_w core_w}
 
-test plan-fold-5 {the sizes file holds the rows and the triple, and the netlist's RDH is the triple's third resistor} -body {
+test plan-fold-5 {the sizes file holds the rows, the triple and the quad, and the netlist draws RDH and RX7 from them} -body {
     foreach path {build/sizes/fdamp.tcl build/netlist/fdamp.spice} {
         if {![file exists $path]} {
             error "$path is missing; run make size first"
@@ -233,8 +272,9 @@ test plan-fold-5 {the sizes file holds the rows and the triple, and the netlist'
     close $handle
     list [dict get $written fdamp_m4 params rows] [dict get $written fdamp_m7m2 params rows] \
         [dict get $written fdamp_rm params segments] \
-        [llength [regexp -all -inline -line {^XRMA_\d+ } $netlist]] [llength [regexp -all -inline -line {^XRDH_\d+ } $netlist]]
-} -result {4 3 {30 30 15} 30 15}
+        [llength [regexp -all -inline -line {^XRMA_\d+ } $netlist]] [llength [regexp -all -inline -line {^XRDH_\d+ } $netlist]] \
+        [dict get $written fdamp_rs params segments] [llength [regexp -all -inline -line {^XRX7_\d+ } $netlist]]
+} -result {4 1 {30 30 15} 30 15 {3 2 2 3} 3}
 
 # ------------------------------------------------------------------------------
 # Printed spread against a mismatch run

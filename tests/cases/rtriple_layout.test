@@ -313,7 +313,7 @@ test rtriple-ring-1 {every triple is enclosed by a closed P+ ring, and the dummy
 # Bad input
 # ------------------------------------------------------------------------------
 test rtriple-input-1 {bad counts name their parameter, just past each limit} -body {
-    lmap changes {{segments {8 8 4 4}} {segments {8 8 0}} {segments {8 8 x}} {segments {8 8 4 4} parallel {1 1 1 1}}
+    lmap changes {{segments {8 8 4 4 4}} {segments {8 8 0}} {segments {8 8 x}} {segments {8 8 4 4 4} parallel {1 1 1 1 1}}
                   {parallel {1 1}} {parallel {1 1 1 1}} {parallel {1 1 0}} {parallel {1 1 3}} {parallel {1 1 5}}
                   {parallel {1 1 a}}} {
         lindex [param_error [list triple_with $changes]] 0
@@ -326,10 +326,10 @@ test rtriple-input-2 {counts on the limits are drawn} -body {
     }
 } -match regexp -result {^\d+ \d+ \d+ \d+$}
 
-test rtriple-input-3 {four counts are refused with the count rule, and the netlist refuses what the layout refuses} -body {
+test rtriple-input-3 {five counts are refused with the count rule, and the netlist refuses what the layout refuses} -body {
     set bad {name x w 0.5 l 5 segments {1 1 2}}
-    list [lindex [param_error {triple_with {segments {8 8 4 4}}}] 1] \
+    list [lindex [param_error {triple_with {segments {8 8 4 4 4}}}] 1] \
         [lindex [param_error [list dashpair::netlist::rpair $bad]] 0] [catch {dashpair::draw::rpair $bad}]
-} -result {{rpair: parameter segments must list two or three counts, A first, got '8 8 4 4'} segments 1}
+} -result {{rpair: parameter segments must list two, three or four counts, A first, got '8 8 4 4 4'} segments 1}
 
 cleanupTests

@@ -55,6 +55,16 @@ test sizing-rpair-2 {a triple is sized from one unit, with each ratio of B and C
     }
 } -result {{8 8 4} {8 16 8} {8 8 4} {8 4 8}}
 
+# The unit of 0.5 x 5 um is about 2.68 kOhm (sizing-rpair-1), so 13.4 kOhm is
+# 5 segments, taken up to 6 for the thirds and to 6 again for the halves.
+test sizing-rpair-3 {a quad takes thirds and halves of A from one unit and is drawn} -body {
+    lmap ratio {{2/3 2/3 1} {3/2 1 1/2}} {
+        set quad [dashpair::sizing::rpair [list name sized w 0.5 l 5 r 13.4e3 ratio $ratio] build/tests/sizing/segment]
+        dashpair::draw::rpair $quad
+        dict get $quad segments
+    }
+} -result {{6 4 4 6} {6 9 6 3}}
+
 test sizing-cpair-1 {cpair_ref's value gives back its units, drawn as cpair_ref is} -body {
     set params [dashpair::sizing::cpair {name cpair_ref unit 10 c 0.6064e-12}]
     list [dict get $params units] \
@@ -78,7 +88,7 @@ test sizing-input-1 {missing or clashing values name their parameter} -body {
         {dashpair::sizing::mirror2 {name x type nmos l 1 finger_w 2 ids 1e-6 vds 0.6 veg 0.1}}
         {dashpair::sizing::rpair {name x w 0.5 l 5 r 0}}
         {dashpair::sizing::rpair {name x w 0.5 l 5 r 1e4 ratio 3}}
-        {dashpair::sizing::rpair {name x w 0.5 l 5 r 1e4 ratio {1 1/2 1}}}
+        {dashpair::sizing::rpair {name x w 0.5 l 5 r 1e4 ratio {1 1/2 1 1}}}
         {dashpair::sizing::rpair {name x w 0.5 l 5 r 1e4 ratio {1 1/3}}}
         {dashpair::sizing::cpair {name x unit 10 c -1e-12}}
     } {

@@ -30,8 +30,11 @@ proc rules {lines} {
 
 # The pairs drawn by a copy of the drawing code with a deliberate-test-bug
 # patch applied.
-proc drawn_with {patch} {
+proc drawn_with {patch {names {}}} {
     global env folder pairs
+    if {![llength $names]} {
+        set names $pairs
+    }
     set copy [file normalize $folder/[file rootname [file tail $patch]]]
     file delete -force $copy
     file mkdir $copy
@@ -41,10 +44,10 @@ proc drawn_with {patch} {
     exec patch -p1 -s -d $copy -i [file normalize $patch]
     # the copy's own package, not one on the caller's library path
     set magic [list env -u TCLLIBPATH PDK=ihp-sg13g2 DASHPAIR_CELLS=$copy/cells/prims.tcl \
-        DASHPAIR_NAMES=$pairs DASHPAIR_BUILD=$copy/build \
+        DASHPAIR_NAMES=$names DASHPAIR_BUILD=$copy/build \
         magic -dnull -noconsole -rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc]
     set failed [catch {exec {*}$magic $copy/scripts/layout.tcl} output]
-    set paths [lmap cell $pairs {string cat $copy/build/gds/ $cell .gds}]
+    set paths [lmap cell $names {string cat $copy/build/gds/ $cell .gds}]
     foreach path $paths {
         if {$failed || ![file exists $path]} {
             error "the patched drawing code did not draw $path: [lrange [split $output \n] end-5 end]"
@@ -62,7 +65,7 @@ set cells $folder/cells.json
 test structure-clean-1 {every primitive as drawn passes} -body {
     set paths [lmap path [lsort [glob build/gds/*.gds]] {set path}]
     list [llength $paths] [check $cells $paths]
-} -result {20 {0 {}}}
+} -result {23 {0 {}}}
 
 # ------------------------------------------------------------------------------
 # Planted layouts
@@ -103,6 +106,22 @@ test structure-fault-6 {the third row of pair_rows4 without its left end dummy f
         [llength [lsearch -all $lines "pair_rows4: dummy fingers at * um: row 3 left end holds 1 dummy fingers, 2 declared"]] \
         [llength [lsearch -all $lines "pair_rows4: fingers at * um: row 3 holds 7 gate fingers, 8 drawn"]]
 } -result {1 {{pair_rows4: dummy fingers} {pair_rows4: fingers}} 2 1 1}
+
+# rquad_ref's counts 3:2:2:3 hold two odd ones, which leave the centre to a
+# dummy segment; rquad_min's 2:2:4:2 need none.
+test structure-fault-7 {a quad without its centre dummy fails its count, and a quad that needs none passes} -body {
+    lassign [check $cells [drawn_with $here/structure/quad_centre.patch {rquad_ref rquad_min}]] failed lines
+    list $failed $lines [lindex [check $cells {build/gds/rquad_ref.gds build/gds/rquad_min.gds}] 0]
+} -match glob -result {1 {{rquad_ref: units at * um: 12 rppd segments, 13 drawn}} 0}
+
+# mirror3_deg's units stand on islands of their own, which the check takes
+# as one row by their band of y. Without the left dummies the end bar ties
+# the first unit's two fingers instead, which leaves 14 of its 16 fingers
+# active; mirror3_ref, on one source, is drawn as before.
+test structure-fault-8 {a mirror on separate sources without its left end dummies fails, and a common-source mirror passes} -body {
+    lassign [check $cells [drawn_with $here/structure/island_dummy.patch {mirror3_deg mirror3_ref}]] failed lines
+    list $failed $lines
+} -match glob -result {1 {{mirror3_deg: fingers at * um: 14 active gate fingers, 16 drawn}}}
 
 # ------------------------------------------------------------------------------
 # Input

@@ -13,57 +13,116 @@
 #
 # units: one role a unit, a device name or "dummy" for a unit tied to the
 # source. drain_net and gate_net map each device to its net; drains and gates
-# list those nets in track order, nearest the active first.
+# list those nets in track order, nearest the active first. With the spec's
+# sources separate, each device has its own source net (source_net maps it):
+# every unit stands on an active island of its own, its two source strips
+# leave upwards on Metal1 to that net's track among the drains', and the
+# end dummies share the source of the unit beside them. A spare unit is an
+# island of two dummy fingers on the source of the unit to its left (to its
+# right at the row's start), its gates tied to its middle strip.
+proc dashpair::draw::spare_source {units index} {
+    for {set at [expr {$index - 1}]} {$at >= 0} {incr at -1} {
+        if {[lindex $units $at] ne "dummy"} {
+            return [lindex $units $at]
+        }
+    }
+    for {set at [expr {$index + 1}]} {$at < [llength $units]} {incr at} {
+        if {[lindex $units $at] ne "dummy"} {
+            return [lindex $units $at]
+        }
+    }
+    error "a row of spare units alone has no source"
+}
+
 proc dashpair::draw::unit_row {spec units drain_net gate_net drains gates} {
     variable rule
     variable size
     set w [dict get $spec w]
     set l [dict get $spec l]
     set dummies [dict get $spec dummies]
+    set separate [expr {[dict exists $spec sources] && [dict get $spec sources] eq "separate"}]
     if {[dict get $spec type] eq "pmos"} {
         lassign {pdiff pdc} diffusion contact
     } else {
         lassign {ndiff ndc} diffusion contact
     }
 
-    # strips and gates from the left; a strip is S, T (tied dummy) or D<device>
-    set sequence [list S]
-    foreach role [lrepeat $dummies dummy] {
-        lappend sequence dummy S
-    }
-    foreach unit $units {
-        if {$unit eq "dummy"} {
-            lappend sequence dummy T dummy S
-        } else {
-            lappend sequence $unit D$unit $unit S
+    # Islands of strips and gates from the left; a strip is S, S<device>
+    # (its own source), T (tied dummy) or D<device>.
+    if {$separate} {
+        set islands {}
+        set last_unit [expr {[llength $units] - 1}]
+        foreach unit $units index [lsearch -all $units *] {
+            if {$unit eq "dummy"} {
+                set owner [spare_source $units $index]
+                lappend islands [list S$owner dummy T$owner dummy S$owner]
+                continue
+            }
+            set source S$unit
+            set island [list $source]
+            if {$index == 0} {
+                foreach role [lrepeat $dummies dummy] {
+                    lappend island dummy $source
+                }
+            }
+            lappend island $unit D$unit $unit $source
+            if {$index == $last_unit} {
+                foreach role [lrepeat $dummies dummy] {
+                    lappend island dummy $source
+                }
+            }
+            lappend islands $island
         }
+    } else {
+        set sequence [list S]
+        foreach role [lrepeat $dummies dummy] {
+            lappend sequence dummy S
+        }
+        foreach unit $units {
+            if {$unit eq "dummy"} {
+                lappend sequence dummy T dummy S
+            } else {
+                lappend sequence $unit D$unit $unit S
+            }
+        }
+        foreach role [lrepeat $dummies dummy] {
+            lappend sequence dummy S
+        }
+        set islands [list $sequence]
     }
-    foreach role [lrepeat $dummies dummy] {
-        lappend sequence dummy S
+    set total [expr {([llength $islands] - 1) * $rule(act_space)}]
+    foreach island $islands {
+        set gate_count [expr {([llength $island] - 1) / 2}]
+        incr total [expr {2 * $size(end_strip) + $gate_count * $l + ($gate_count - 1) * $size(strip)}]
     }
-    set gate_count [expr {([llength $sequence] - 1) / 2}]
-    set total [expr {2 * $size(end_strip) + $gate_count * $l + ($gate_count - 1) * $size(strip)}]
     set left [expr {-$total / 2}]
     set right [expr {$left + $total}]
     set strips {}
     set fingers {}
+    set actives {}
     set x $left
-    set last [expr {[llength $sequence] - 1}]
-    set n 0
-    foreach item $sequence {
-        if {$n % 2} {
-            lappend fingers [list $item $x]
-            set x [expr {$x + $l}]
-        } elseif {$n == 0} {
-            lappend strips [list S [expr {$x + $rule(cont_act) + $rule(cont) / 2}]]
-            set x [expr {$x + $size(end_strip)}]
-        } elseif {$n == $last} {
-            lappend strips [list S [expr {$right - $rule(cont_act) - $rule(cont) / 2}]]
-        } else {
-            lappend strips [list $item [expr {$x + $size(strip) / 2}]]
-            set x [expr {$x + $size(strip)}]
+    foreach island $islands {
+        set start $x
+        set last [expr {[llength $island] - 1}]
+        set n 0
+        foreach item $island {
+            if {$n % 2} {
+                lappend fingers [list $item $x]
+                set x [expr {$x + $l}]
+            } elseif {$n == 0} {
+                lappend strips [list $item [expr {$x + $rule(cont_act) + $rule(cont) / 2}]]
+                set x [expr {$x + $size(end_strip)}]
+            } elseif {$n == $last} {
+                set x [expr {$x + $size(end_strip)}]
+                lappend strips [list $item [expr {$x - $rule(cont_act) - $rule(cont) / 2}]]
+            } else {
+                lappend strips [list $item [expr {$x + $size(strip) / 2}]]
+                set x [expr {$x + $size(strip)}]
+            }
+            incr n
         }
-        incr n
+        lappend actives [list $start $x]
+        set x [expr {$x + $rule(act_space)}]
     }
 
     # track slots
@@ -77,7 +136,7 @@ proc dashpair::draw::unit_row {spec units drain_net gate_net drains gates} {
     set pc_y [expr {($bar_hi + $bar_lo) / 2}]
     set pc_bottom [expr {$pc_y - $rule(cont) / 2 - $rule(m1_end)}]
 
-    set shapes [list [rect $diffusion $left 0 $right $w]]
+    set shapes [lmap active $actives {rect $diffusion [lindex $active 0] 0 [lindex $active 1] $w}]
 
     # gates and the bars of the end dummies
     foreach finger $fingers {
@@ -107,6 +166,21 @@ proc dashpair::draw::unit_row {spec units drain_net gate_net drains gates} {
                 set bottom $pc_bottom
             }
             lappend shapes [via via1 $cx [expr {$w / 2}] [expr {$w - 2 * $size(bus_margin)}]]
+        } elseif {[string match {[ST]?*} $role]} {
+            # a device's own source, up to its track like a drain; a tied
+            # strip of a spare unit takes its gate bar along
+            if {$n == 0 || $n == $end || [string match T* $role]} {
+                set bottom $pc_bottom
+            }
+            if {[string match T* $role]} {
+                lappend shapes [rect poly $gx1 $bar_lo $gx2 $bar_hi]
+                lappend shapes {*}[poly_contact $cx $pc_y]
+            }
+            set top $drain_top
+            set net [dict get $spec source_net [string range $role 1 end]]
+            set ty [expr {$drain_y0 + [lsearch -exact $drains $net] * $pitch}]
+            lappend shapes [via via1 $cx $ty]
+            dict lappend tracks $net $ty $cx
         } elseif {$role eq "T"} {
             # the strip's own Metal1 ties the unit's gate bar to the source bus
             set bottom $pc_bottom
@@ -136,7 +210,9 @@ proc dashpair::draw::unit_row {spec units drain_net gate_net drains gates} {
 
     # Source bus over the active. The vias stop short of its top edge, where
     # the label sits on the symmetry axis.
-    lappend shapes [rect metal2 $left 0 $right $w]
+    if {!$separate} {
+        lappend shapes [rect metal2 $left 0 $right $w]
+    }
     set centres [lmap finger $fingers {list [lindex $finger 0] [expr {[lindex $finger 1] + $l / 2}]}]
     return [dict create shapes $shapes tracks $tracks left $left right $right fingers $centres \
         source [expr {$w / 2}] label_y [expr {$w - $size(bus_margin) / 2}] \
@@ -193,7 +269,9 @@ proc dashpair::draw::unit_block {primitive spec rows drain_net gate_net order} {
                 dict lappend nets $net [{*}$map $y] $x
             }
         }
-        dict lappend nets S [{*}$map [dict get $row source]] 0
+        if {![dict exists $spec sources] || [dict get $spec sources] ne "separate"} {
+            dict lappend nets S [{*}$map [dict get $row source]] 0
+        }
         foreach finger [dict get $row fingers] {
             lappend fingers [list {*}$finger $index [{*}$map [expr {$w / 2}]]]
         }

@@ -8,14 +8,16 @@
 # Required: name, type (nmos or pmos), w (finger width, 1, 2 or 4 um), l (um),
 # units (two-finger units of each device, first device first). Optional: rows,
 # dummies (fingers a row end), diode (1 ties the first drain to its gate),
-# gates (mirror3 only: common, or separate for the first device), ring_width
-# and ring_pitch (um).
+# gates (mirror3 only: common, or separate for the first device), sources
+# (common, or separate: a source net S1, S2, S3 a device, each unit on an
+# active island of its own, for source resistors outside the group),
+# ring_width and ring_pitch (um).
 proc dashpair::draw::mirror_spec {primitive params} {
     variable size
     set devices [expr {$primitive eq "mirror2" ? 2 : 3}]
-    set defaults [dict create rows 1 dummies 2 diode 0 \
+    set defaults [dict create rows 1 dummies 2 diode 0 sources common \
         ring_width [expr {$size(ring) / 1000.0}] ring_pitch [expr {$size(ring_pitch) / 1000.0}]]
-    set keys {name type w l units rows dummies diode ring_width ring_pitch}
+    set keys {name type w l units rows dummies diode sources ring_width ring_pitch}
     if {$devices == 3} {
         dict set defaults gates common
         lappend keys gates
@@ -47,6 +49,7 @@ proc dashpair::draw::mirror_spec {primitive params} {
     dict set spec dummies [count $primitive dummies [dict get $params dummies]]
     dict set spec diode [choice $primitive diode [dict get $params diode] {0 1}]
     dict set spec gates [expr {$devices == 3 ? [choice $primitive gates [dict get $params gates] {common separate}] : "common"}]
+    dict set spec sources [choice $primitive sources [dict get $params sources] {common separate}]
     dict set spec ring_width [nm $primitive ring_width [dict get $params ring_width]]
     dict set spec ring_pitch [nm $primitive ring_pitch [dict get $params ring_pitch]]
 
@@ -64,10 +67,15 @@ proc dashpair::draw::mirror_spec {primitive params} {
     }
     set drains [lmap name $names {expr {[string match D* [dict get $drain_net $name]] ? [dict get $drain_net $name] : [continue]}}]
     set gates [lsort -unique [dict values $gate_net]]
+    set source_net [dict create]
+    foreach name $names {
+        dict set source_net $name [expr {[dict get $spec sources] eq "separate" ? "S$name" : "S"}]
+    }
     dict set spec devices $names
     dict set spec drain_net $drain_net
     dict set spec gate_net $gate_net
-    dict set spec ports [concat $drains $gates S B]
+    dict set spec source_net $source_net
+    dict set spec ports [concat $drains $gates [lsort -unique [dict values $source_net]] B]
     return $spec
 }
 
@@ -81,6 +89,9 @@ proc dashpair::draw::mirror {primitive params} {
     set names [dict get $spec devices]
     set grid [centroid_grid $primitive $names [dict get $spec units] [dict get $spec rows]]
     set drain_order [lmap name $names {dict get $spec drain_net $name}]
+    if {[dict get $spec sources] eq "separate"} {
+        lappend drain_order {*}[lmap name $names {dict get $spec source_net $name}]
+    }
     set gate_order [lsort -unique [dict values [dict get $spec gate_net]]]
     set rows {}
     set turn 0
@@ -91,7 +102,8 @@ proc dashpair::draw::mirror {primitive params} {
         lappend rows [dict create units $units drains $drains gates $gates]
         set turn [expr {($turn + 1) % [llength $drain_order]}]
     }
-    set order [concat S [lsearch -all -inline -not -regexp [dict get $spec ports] {^(G|G1|S|B)$}] $gate_order]
+    set order [concat [expr {[dict get $spec sources] eq "separate" ? {} : "S"}] \
+        [lsearch -all -inline -not -regexp [dict get $spec ports] {^(G|G1|S|B)$}] $gate_order]
     set layout [unit_block $primitive $spec $rows [dict get $spec drain_net] [dict get $spec gate_net] $order]
     dict set layout grid $grid
     return $layout

@@ -20,7 +20,7 @@ namespace eval dashpair::draw {
 # Parameters
 # ------------------------------------------------------------------------------
 # Required: name, w and l (um) of the unit segment, segments (of each
-# resistor, A then B, and C for a triple). Optional: parallel (strings of each
+# resistor, A then B, C for a triple and D for a quad). Optional: parallel (strings of each
 # resistor, each of segments/parallel units in series), dummies (segments at
 # each end), ring_width and ring_pitch (um).
 proc dashpair::draw::rpair_spec {params} {
@@ -28,8 +28,8 @@ proc dashpair::draw::rpair_spec {params} {
     variable resistor
     set defaults [dict create parallel {1 1} dummies 1 \
         ring_width [expr {$size(ring) / 1000.0}] ring_pitch [expr {$size(ring_pitch) / 1000.0}]]
-    if {[dict exists $params segments] && ![catch {llength [dict get $params segments]} length] && $length == 3} {
-        dict set defaults parallel {1 1 1}
+    if {[dict exists $params segments] && ![catch {llength [dict get $params segments]} length] && $length in {3 4}} {
+        dict set defaults parallel [lrepeat $length 1]
     }
     set params [dict merge $defaults $params]
     need rpair $params {name w l segments parallel dummies ring_width ring_pitch}
@@ -46,10 +46,10 @@ proc dashpair::draw::rpair_spec {params} {
     }
     dict set spec l $l
     set segments [dict get $params segments]
-    if {[catch {llength $segments} length] || $length ni {2 3}} {
-        fail rpair segments "must list two or three counts, A first, got '$segments'"
+    if {[catch {llength $segments} length] || $length ni {2 3 4}} {
+        fail rpair segments "must list two, three or four counts, A first, got '$segments'"
     }
-    set sides [lrange {A B C} 0 $length-1]
+    set sides [lrange {A B C D} 0 $length-1]
     dict set spec sides $sides
     foreach key {segments parallel} {
         set values [dict get $params $key]

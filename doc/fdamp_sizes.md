@@ -10,20 +10,20 @@ The table below is the reference's Table 1 for this kit, at tt, 27 °C and 1.2 V
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | M1A | pmos | 80 | 1 | 20 | 0.367 | 0.303 | 188 | 10.01 |
 | M1B | pmos | 80 | 1 | 20 | 0.367 | 0.303 | 188 | 10.01 |
-| M2A | nmos | 12 | 4 | 6 | 0.381 | 0.363 | 179 | 14.95 |
-| M2B | nmos | 12 | 4 | 6 | 0.381 | 0.363 | 179 | 14.95 |
-| M3A | nmos | 48 | 2 | 12 | 0.363 | 0.597 | 426 | 99.39 |
-| M3B | nmos | 48 | 2 | 12 | 0.363 | 0.597 | 426 | 99.39 |
-| M4A | pmos | 160 | 2 | 40 | 0.509 | 0.603 | 424 | 100.46 |
-| M4B | pmos | 160 | 2 | 40 | 0.509 | 0.603 | 424 | 100.46 |
+| M2A | nmos | 12 | 2 | 6 | 0.349 | 0.303 | 149 | 15.02 |
+| M2B | nmos | 12 | 2 | 6 | 0.349 | 0.303 | 149 | 15.02 |
+| M3A | nmos | 48 | 2 | 12 | 0.363 | 0.600 | 429 | 99.37 |
+| M3B | nmos | 48 | 2 | 12 | 0.363 | 0.600 | 429 | 99.37 |
+| M4A | pmos | 160 | 2 | 40 | 0.509 | 0.600 | 421 | 100.45 |
+| M4B | pmos | 160 | 2 | 40 | 0.509 | 0.600 | 421 | 100.45 |
 | M5 | pmos | 32 | 2 | 8 | 0.509 | 0.533 | 354 | 20.02 |
-| M6A | pmos | 8 | 2 | 4 | 0.504 | 0.407 | 230 | 4.94 |
-| M6B | pmos | 8 | 2 | 4 | 0.504 | 0.407 | 230 | 4.94 |
-| M6C | pmos | 16 | 2 | 8 | 0.505 | 0.390 | 212 | 10.02 |
-| M7 | nmos | 8 | 4 | 4 | 0.381 | 0.381 | 197 | 10.02 |
-| M8 | pmos | 32 | 2 | 8 | 0.509 | 0.430 | 250 | 19.90 |
+| M6A | pmos | 12 | 1 | 6 | 0.427 | 0.331 | 194 | 5.01 |
+| M6B | pmos | 12 | 1 | 6 | 0.427 | 0.331 | 194 | 5.01 |
+| M6C | pmos | 24 | 1 | 12 | 0.428 | 0.285 | 148 | 9.98 |
+| M7 | nmos | 8 | 2 | 4 | 0.349 | 0.289 | 134 | 9.98 |
+| M8 | pmos | 32 | 2 | 8 | 0.509 | 0.506 | 327 | 20.00 |
 
-The VBP diode, drawn in every bench and fed by 10 µA, is an sg13_lv_pmos of 16 µm × 2 µm with 4 fingers. The passives are given in the table below, with the units and value of each device of a group in the group's order (RCA and RCB, RMA, RMB and RDH, RDS and RDR, CCA and CCB, CMA and CMB).
+The VBP diode, drawn in every bench and fed by 10 µA, is an sg13_lv_pmos of 16 µm × 2 µm with 4 fingers. M7, M2A and M2B stand on the source resistors RS7, RS2A and RS2B, which drop VR = 59.9 mV each at the sized currents (tt, 27 °C), and M7 and M2 are sized with their drains at VGS(M3) − VR. RX7, equal to RS7, lies between the M7 gate and its drain, so that M7's drain sits VR below its gate as the drains of M2A and M2B sit VR below VGS(M3). The passives are given in the table below, with the units and value of each device of a group in the group's order (RCA and RCB, RMA, RMB and RDH, RDS and RDR, CCA and CCB, CMA and CMB, RS7, RS2A and RS2B, then RX7).
 
 | group | unit (µm) | units | value |
 | --- | --- | --- | --- |
@@ -32,6 +32,7 @@ The VBP diode, drawn in every bench and fed by 10 µA, is an sg13_lv_pmos of 16 
 | fdamp_rd | 0.5 × 20 rppd | 12, 12 | 123.6 kΩ, 123.6 kΩ |
 | fdamp_cc | 10 × 10 cap_cmim | 8 | 1.213 pF |
 | fdamp_cm | 7 × 7 cap_cmim | 2 | 0.149 pF |
+| fdamp_rs | 1 × 7.5 rppd | 3, 2, 2, 3 | 6.0 kΩ, 4.0 kΩ, 4.0 kΩ, 6.0 kΩ |
 
 Each group is folded into the fewest rows whose drawing, ring included, fits the core width of 90 µm, so that the bands of the twin groups stack as low as they can. The drawn sizes are given in the table below.
 
@@ -41,14 +42,15 @@ Each group is folded into the fewest rows whose drawing, ring included, fits the
 | fdamp_m4 | pair | 4 | 64.52 | 28.40 | 1832 |
 | fdamp_m3 | pair | 1 | 68.46 | 8.47 | 580 |
 | fdamp_m1 | pair | 1 | 63.02 | 8.95 | 564 |
-| fdamp_m6 | mirror3 | 1 | 49.90 | 7.55 | 377 |
-| fdamp_m7m2 | mirror3 | 3 | 50.72 | 18.27 | 927 |
+| fdamp_m6 | mirror3 | 1 | 43.70 | 7.55 | 330 |
+| fdamp_rs | rpair | 1 | 22.52 | 19.08 | 430 |
+| fdamp_m7m2 | mirror3 | 1 | 59.76 | 8.27 | 494 |
 | fdamp_rc | rpair | 1 | 22.52 | 9.98 | 225 |
 | fdamp_rm | rpair | 1 | 86.42 | 30.38 | 2625 |
 | fdamp_rd | rpair | 1 | 30.32 | 27.98 | 848 |
 | fdamp_cc | cpair | 3 | 77.82 | 50.59 | 3937 |
 | fdamp_cm | cpair | 1 | 42.22 | 14.51 | 613 |
-| total |  |  |  |  | 12944 |
+| total |  |  |  |  | 12895 |
 
 ## 2 Corners
 
@@ -56,45 +58,68 @@ The tables below give each corner and supply. Gains, unity-gain frequency and ma
 
 | corner | gain (dB) | stages (dB) | UGF (MHz) | PM (°) | PM, CC/2 (°) | PM, RC = 0 (°) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt/1.08 | 60.98 / 60.98 | 31.6 + 29.3 | 27.40 / 26.84 | 69.9 / 71.2 | 39.1 / 42.0 | 46.0 / 47.1 |
-| tt/1.2 | 61.59 / 61.59 | 31.7 + 29.9 | 27.66 / 27.09 | 69.8 / 71.1 | 38.9 / 41.7 | 45.7 / 46.8 |
-| ss_hot/1.08 | 60.03 / 60.03 | 31.4 + 28.6 | 21.18 / 20.81 | 72.3 / 73.3 | 42.8 / 45.3 | 48.3 / 49.2 |
-| ss_hot/1.2 | 60.67 / 60.67 | 31.5 + 29.2 | 21.38 / 21.00 | 72.2 / 73.2 | 42.5 / 45.1 | 48.0 / 48.9 |
-| ff_cold/1.08 | 61.96 / 61.96 | 31.8 + 30.1 | 38.03 / 37.06 | 66.2 / 68.0 | 34.3 / 37.5 | 42.6 / 43.9 |
-| ff_cold/1.2 | 62.57 / 62.57 | 31.9 + 30.7 | 38.43 / 37.44 | 66.1 / 67.9 | 34.1 / 37.3 | 42.4 / 43.6 |
-| sf/1.08 | 60.59 / 60.59 | 31.3 + 29.3 | 27.42 / 26.86 | 69.8 / 71.1 | 39.0 / 41.9 | 45.8 / 46.9 |
-| sf/1.2 | 61.23 / 61.23 | 31.4 + 29.8 | 27.67 / 27.11 | 69.7 / 71.0 | 38.8 / 41.6 | 45.5 / 46.6 |
-| fs/1.08 | 61.21 / 61.21 | 31.8 + 29.4 | 27.38 / 26.82 | 70.1 / 71.4 | 39.3 / 42.1 | 46.2 / 47.3 |
-| fs/1.2 | 61.80 / 61.81 | 31.8 + 30.0 | 27.66 / 27.08 | 69.9 / 71.3 | 39.0 / 41.9 | 45.9 / 47.0 |
-| ss_cold/1.08 | 62.55 / 62.55 | 32.5 + 30.0 | 35.43 / 34.38 | 78.2 / 79.9 | 44.2 / 47.3 | 48.0 / 48.9 |
-| ss_cold/1.2 | 63.16 / 63.16 | 32.6 + 30.6 | 35.98 / 34.89 | 78.0 / 79.7 | 43.9 / 47.1 | 47.7 / 48.6 |
-| ff_hot/1.08 | 59.30 / 59.30 | 30.5 + 28.8 | 24.29 / 23.83 | 61.4 / 62.8 | 33.4 / 36.3 | 43.0 / 44.3 |
-| ff_hot/1.2 | 59.92 / 59.92 | 30.6 + 29.3 | 24.47 / 24.00 | 61.2 / 62.7 | 33.2 / 36.1 | 42.8 / 44.1 |
-| ss_hot_bcs/1.08 | 59.87 / 59.87 | 31.4 + 28.5 | 23.74 / 23.31 | 61.5 / 62.8 | 33.8 / 36.6 | 43.2 / 44.5 |
-| ss_hot_bcs/1.2 | 60.49 / 60.49 | 31.5 + 29.0 | 23.93 / 23.50 | 61.3 / 62.7 | 33.6 / 36.4 | 42.9 / 44.2 |
-| ff_cold_wcs/1.08 | 62.09 / 62.09 | 31.8 + 30.3 | 36.80 / 35.60 | 77.8 / 79.6 | 43.4 / 46.8 | 47.9 / 48.9 |
-| ff_cold_wcs/1.2 | 62.71 / 62.71 | 31.9 + 30.8 | 37.31 / 36.07 | 77.6 / 79.5 | 43.2 / 46.5 | 47.7 / 48.6 |
+| tt/1.08 | 61.21 / 61.21 | 31.9 + 29.4 | 27.40 / 26.85 | 69.8 / 71.2 | 39.0 / 41.9 | 45.9 / 47.0 |
+| tt/1.2 | 61.90 / 61.90 | 32.0 + 29.9 | 27.66 / 27.10 | 69.7 / 71.0 | 38.8 / 41.7 | 45.7 / 46.7 |
+| ss_hot/1.08 | 59.87 / 59.87 | 31.2 + 28.7 | 21.17 / 20.80 | 72.2 / 73.3 | 42.7 / 45.3 | 48.2 / 49.2 |
+| ss_hot/1.2 | 60.59 / 60.59 | 31.4 + 29.2 | 21.37 / 20.99 | 72.1 / 73.2 | 42.5 / 45.1 | 48.0 / 48.9 |
+| ff_cold/1.08 | 62.61 / 62.61 | 32.5 + 30.2 | 38.04 / 37.08 | 66.1 / 68.0 | 34.2 / 37.4 | 42.5 / 43.8 |
+| ff_cold/1.2 | 63.30 / 63.30 | 32.6 + 30.7 | 38.45 / 37.47 | 65.9 / 67.8 | 33.9 / 37.2 | 42.3 / 43.5 |
+| sf/1.08 | 60.61 / 60.61 | 31.3 + 29.3 | 27.41 / 26.86 | 69.7 / 71.0 | 39.0 / 41.8 | 45.8 / 46.8 |
+| sf/1.2 | 61.36 / 61.36 | 31.5 + 29.8 | 27.67 / 27.11 | 69.6 / 70.9 | 38.7 / 41.6 | 45.5 / 46.6 |
+| fs/1.08 | 61.61 / 61.61 | 32.2 + 29.4 | 27.39 / 26.83 | 70.0 / 71.3 | 39.1 / 42.0 | 46.1 / 47.2 |
+| fs/1.2 | 62.27 / 62.27 | 32.3 + 30.0 | 27.66 / 27.10 | 69.8 / 71.2 | 38.9 / 41.8 | 45.9 / 46.9 |
+| ss_cold/1.08 | 63.37 / 63.37 | 33.3 + 30.0 | 35.47 / 34.42 | 78.1 / 79.8 | 44.0 / 47.2 | 47.9 / 48.9 |
+| ss_cold/1.2 | 64.08 / 64.08 | 33.5 + 30.6 | 36.03 / 34.94 | 77.9 / 79.6 | 43.7 / 46.9 | 47.6 / 48.5 |
+| ff_hot/1.08 | 58.98 / 58.98 | 30.2 + 28.8 | 24.26 / 23.82 | 61.3 / 62.8 | 33.4 / 36.3 | 43.0 / 44.3 |
+| ff_hot/1.2 | 59.68 / 59.69 | 30.3 + 29.3 | 24.44 / 23.99 | 61.2 / 62.6 | 33.2 / 36.1 | 42.8 / 44.1 |
+| ss_hot_bcs/1.08 | 59.33 / 59.33 | 30.8 + 28.5 | 23.70 / 23.29 | 61.4 / 62.8 | 33.8 / 36.6 | 43.3 / 44.5 |
+| ss_hot_bcs/1.2 | 60.04 / 60.04 | 31.0 + 29.1 | 23.90 / 23.48 | 61.3 / 62.7 | 33.6 / 36.4 | 42.9 / 44.2 |
+| ff_cold_wcs/1.08 | 63.18 / 63.18 | 32.9 + 30.3 | 36.86 / 35.67 | 77.6 / 79.5 | 43.2 / 46.6 | 47.8 / 48.8 |
+| ff_cold_wcs/1.2 | 63.89 / 63.89 | 33.0 + 30.9 | 37.38 / 36.15 | 77.4 / 79.4 | 43.0 / 46.4 | 47.6 / 48.5 |
 
-| corner | CM PM, drain (°) | CM PM, gate (°) | CM crossover (MHz) | M7 pole / crossover | M5, M8 headroom (mV) | gm1/ID | IDD (µA) | OCM error (mV) | σ offset (mV) | σ OCM (mV) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt/1.08 | 85.3 | 66.5 | 4.66 | 4.28 | 234, 157 | 22.3 | 250.0 | -2.99 | 0.70 | 3.27 |
-| tt/1.2 | 85.3 | 66.3 | 4.69 | 4.27 | 354, 250 | 22.3 | 250.9 | -3.13 | 0.70 | 3.30 |
-| ss_hot/1.08 | 88.8 | 69.2 | 3.83 | 4.44 | 202, 104 | 19.2 | 249.6 | -3.75 | 0.69 | 3.15 |
-| ss_hot/1.2 | 88.9 | 69.0 | 3.85 | 4.44 | 322, 197 | 19.1 | 250.4 | -3.63 | 0.69 | 3.18 |
-| ff_cold/1.08 | 81.0 | 63.3 | 5.86 | 4.11 | 275, 222 | 27.4 | 250.6 | -2.31 | 0.70 | 3.42 |
-| ff_cold/1.2 | 80.9 | 63.1 | 5.89 | 4.10 | 394, 315 | 27.3 | 251.6 | -2.59 | 0.70 | 3.45 |
-| sf/1.08 | 85.0 | 66.3 | 4.68 | 4.30 | 259, 183 | 22.3 | 250.4 | -2.73 | 0.70 | 3.24 |
-| sf/1.2 | 85.0 | 66.1 | 4.71 | 4.29 | 379, 276 | 22.3 | 251.3 | -2.90 | 0.70 | 3.27 |
-| fs/1.08 | 85.6 | 66.7 | 4.65 | 4.26 | 210, 133 | 22.4 | 249.6 | -3.27 | 0.70 | 3.29 |
-| fs/1.2 | 85.6 | 66.5 | 4.67 | 4.26 | 330, 225 | 22.3 | 250.5 | -3.36 | 0.70 | 3.32 |
-| ss_cold/1.08 | 88.7 | 69.0 | 5.15 | 4.72 | 179, 123 | 27.3 | 248.8 | -2.06 | 0.69 | 3.37 |
-| ss_cold/1.2 | 88.6 | 68.8 | 5.18 | 4.72 | 299, 216 | 27.2 | 249.9 | -2.23 | 0.69 | 3.41 |
-| ff_hot/1.08 | 80.3 | 62.6 | 4.46 | 3.76 | 303, 210 | 19.4 | 251.1 | -3.91 | 0.70 | 3.15 |
-| ff_hot/1.2 | 80.3 | 62.4 | 4.49 | 3.74 | 423, 303 | 19.4 | 251.9 | -4.06 | 0.70 | 3.18 |
-| ss_hot_bcs/1.08 | 81.7 | 63.9 | 4.39 | 3.89 | 202, 104 | 19.2 | 249.6 | -3.77 | 0.69 | 3.15 |
-| ss_hot_bcs/1.2 | 81.7 | 63.7 | 4.41 | 3.88 | 322, 197 | 19.1 | 250.4 | -3.65 | 0.69 | 3.18 |
-| ff_cold_wcs/1.08 | 87.6 | 68.0 | 5.17 | 4.64 | 275, 222 | 27.4 | 250.6 | -2.29 | 0.70 | 3.42 |
-| ff_cold_wcs/1.2 | 87.5 | 67.8 | 5.20 | 4.63 | 394, 315 | 27.3 | 251.6 | -2.57 | 0.70 | 3.45 |
+| corner | CM PM, drain (°) | CM PM, gate (°) | CM crossover (MHz) | M7 pole / crossover | M5, M8 headroom (mV) | gm1/ID | IDD (µA) | OCM error (mV) | σ offset (mV) | σ OCM (mV) | OCM margin (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt/1.08 | 89.9 | 68.5 | 7.41 | 6.29 | 234, 233 | 22.3 | 250.1 | -0.23 | 0.78 | 2.64 | 9.48 |
+| tt/1.2 | 89.7 | 68.2 | 7.49 | 6.23 | 354, 327 | 22.3 | 250.9 | -0.47 | 0.78 | 2.68 | 9.85 |
+| ss_hot/1.08 | 93.3 | 71.1 | 6.04 | 6.66 | 202, 191 | 19.2 | 249.7 | -0.12 | 0.81 | 2.70 | 9.57 |
+| ss_hot/1.2 | 93.0 | 70.7 | 6.12 | 6.59 | 322, 285 | 19.1 | 250.5 | -0.32 | 0.81 | 2.74 | 9.89 |
+| ff_cold/1.08 | 85.7 | 65.3 | 9.38 | 5.87 | 275, 285 | 27.4 | 250.7 | -0.44 | 0.73 | 2.56 | 9.39 |
+| ff_cold/1.2 | 85.5 | 65.0 | 9.47 | 5.82 | 394, 378 | 27.3 | 251.7 | -0.68 | 0.73 | 2.60 | 9.77 |
+| sf/1.08 | 90.0 | 68.6 | 7.35 | 6.39 | 259, 259 | 22.3 | 250.5 | -0.57 | 0.78 | 2.64 | 9.80 |
+| sf/1.2 | 89.7 | 68.2 | 7.46 | 6.32 | 379, 352 | 22.3 | 251.3 | -0.72 | 0.78 | 2.67 | 10.08 |
+| fs/1.08 | 90.0 | 68.5 | 7.43 | 6.21 | 210, 209 | 22.4 | 249.7 | -0.02 | 0.78 | 2.65 | 9.30 |
+| fs/1.2 | 89.8 | 68.2 | 7.50 | 6.17 | 330, 302 | 22.3 | 250.6 | -0.30 | 0.78 | 2.69 | 9.71 |
+| ss_cold/1.08 | 92.0 | 70.5 | 8.30 | 6.44 | 179, 188 | 27.3 | 248.9 | -0.87 | 0.73 | 2.56 | 9.83 |
+| ss_cold/1.2 | 91.7 | 70.2 | 8.39 | 6.39 | 299, 281 | 27.2 | 250.0 | -1.16 | 0.73 | 2.60 | 10.25 |
+| ff_hot/1.08 | 86.6 | 65.8 | 6.92 | 5.89 | 303, 295 | 19.4 | 251.2 | 0.55 | 0.81 | 2.68 | 9.94 |
+| ff_hot/1.2 | 86.4 | 65.4 | 7.00 | 5.83 | 423, 388 | 19.4 | 251.9 | 0.34 | 0.81 | 2.72 | 9.86 |
+| ss_hot_bcs/1.08 | 87.9 | 66.9 | 6.80 | 6.15 | 202, 191 | 19.2 | 249.7 | 0.47 | 0.81 | 2.70 | 9.92 |
+| ss_hot_bcs/1.2 | 87.6 | 66.5 | 6.88 | 6.10 | 322, 285 | 19.1 | 250.5 | 0.21 | 0.81 | 2.74 | 9.78 |
+| ff_cold_wcs/1.08 | 91.0 | 69.7 | 8.35 | 6.25 | 275, 285 | 27.4 | 250.7 | -0.93 | 0.73 | 2.56 | 9.88 |
+| ff_cold_wcs/1.2 | 90.8 | 69.4 | 8.44 | 6.20 | 394, 378 | 27.3 | 251.7 | -1.12 | 0.73 | 2.60 | 10.21 |
+
+The OCM margin is abs(OCM error) + 3.5 σ OCM, the budget's margin line. The table below splits the systematic OCM error by its cause (`dashpair::pelgrom::ocm_systematic`): each matched device whose drain sits at another voltage than its reference's carries gds times the difference, divided by 1 + gm r on a source resistor, with the weight the Pelgrom sum gives its current. The mirror term holds M2A and M2B against M7, the group term M6A and M6B against M6C, and the tail term M8 against M5; the last columns give the drain voltages behind the mirror and group terms and the OCM error of the operating point.
+
+| corner | mirror (mV) | group (mV) | tail (mV) | model (mV) | simulated (mV) | VDS M2A, M7 (V) | VDS M6A, M6C (V) | VDS M8, M5 (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt/1.08 | 0.88 | -0.97 | -0.01 | -0.09 | -0.23 | 0.305, 0.289 | 0.303, 0.260 | 0.413, 0.414 |
+| tt/1.2 | 0.78 | -0.92 | -0.22 | -0.36 | -0.47 | 0.303, 0.289 | 0.331, 0.285 | 0.506, 0.533 |
+| ss_hot/1.08 | 1.30 | -1.05 | -0.13 | 0.13 | -0.12 | 0.325, 0.304 | 0.293, 0.249 | 0.396, 0.407 |
+| ss_hot/1.2 | 1.17 | -0.98 | -0.32 | -0.12 | -0.32 | 0.323, 0.304 | 0.321, 0.275 | 0.489, 0.527 |
+| ff_cold/1.08 | 0.52 | -0.98 | 0.10 | -0.36 | -0.44 | 0.288, 0.277 | 0.303, 0.260 | 0.436, 0.425 |
+| ff_cold/1.2 | 0.44 | -0.93 | -0.12 | -0.61 | -0.68 | 0.287, 0.277 | 0.331, 0.286 | 0.529, 0.545 |
+| sf/1.08 | 0.85 | -1.21 | -0.00 | -0.36 | -0.57 | 0.326, 0.310 | 0.257, 0.213 | 0.437, 0.438 |
+| sf/1.2 | 0.75 | -1.11 | -0.20 | -0.56 | -0.72 | 0.325, 0.311 | 0.285, 0.239 | 0.531, 0.558 |
+| fs/1.08 | 0.92 | -0.82 | -0.01 | 0.08 | -0.02 | 0.285, 0.268 | 0.347, 0.304 | 0.389, 0.391 |
+| fs/1.2 | 0.81 | -0.79 | -0.23 | -0.21 | -0.30 | 0.283, 0.269 | 0.375, 0.330 | 0.482, 0.510 |
+| ss_cold/1.08 | 0.42 | -1.22 | 0.11 | -0.69 | -0.87 | 0.360, 0.351 | 0.316, 0.262 | 0.339, 0.331 |
+| ss_cold/1.2 | 0.33 | -1.16 | -0.17 | -1.00 | -1.16 | 0.358, 0.351 | 0.344, 0.287 | 0.433, 0.451 |
+| ff_hot/1.08 | 1.47 | -0.79 | -0.07 | 0.61 | 0.55 | 0.252, 0.230 | 0.277, 0.245 | 0.496, 0.504 |
+| ff_hot/1.2 | 1.34 | -0.74 | -0.23 | 0.38 | 0.34 | 0.251, 0.230 | 0.305, 0.271 | 0.589, 0.624 |
+| ss_hot_bcs/1.08 | 1.39 | -0.73 | -0.13 | 0.53 | 0.47 | 0.337, 0.313 | 0.293, 0.263 | 0.396, 0.407 |
+| ss_hot_bcs/1.2 | 1.26 | -0.69 | -0.32 | 0.25 | 0.21 | 0.335, 0.314 | 0.321, 0.288 | 0.489, 0.527 |
+| ff_cold_wcs/1.08 | 0.46 | -1.28 | 0.10 | -0.73 | -0.93 | 0.277, 0.267 | 0.302, 0.247 | 0.436, 0.425 |
+| ff_cold_wcs/1.2 | 0.37 | -1.21 | -0.12 | -0.95 | -1.12 | 0.275, 0.268 | 0.330, 0.273 | 0.529, 0.545 |
 
 ## 3 Budget
 
@@ -102,29 +127,30 @@ Each line of the budget is held at its worst corner and supply, or on the sizes,
 
 | line | figure | limit | worst at | value |
 | --- | --- | --- | --- | --- |
-| dc_gain | gain_db | ≥ 57 | ff_hot/1.08 | 59.3 |
-| phase_margin | pm_deg | ≥ 60 | ff_hot/1.2 | 61.2 |
-| unity_gain_ss_hot | ugf_mhz | ≥ 18 | ss_hot/1.08 | 21.18 |
+| dc_gain | gain_db | ≥ 57 | ff_hot/1.08 | 58.98 |
+| phase_margin | pm_deg | ≥ 60 | ff_hot/1.2 | 61.15 |
+| unity_gain_ss_hot | ugf_mhz | ≥ 18 | ss_hot/1.08 | 21.17 |
 | supply_current | idd_ua | ≤ 280 | ff_hot/1.2 | 251.9 |
 | gm1_id | gm1_id | ≥ 18 | ss_hot/1.2 | 19.15 |
-| cm_phase_margin | cm_pm_deg | ≥ 55 | ff_hot/1.2 | 80.28 |
-| cm_phase_margin_gate | cm_gate_pm_deg | ≥ 55 | ff_hot/1.2 | 62.36 |
-| m7_pole | m7_ratio | ≥ 3 | ff_hot/1.2 | 3.742 |
+| cm_phase_margin | cm_pm_deg | ≥ 55 | ff_cold/1.2 | 85.53 |
+| cm_phase_margin_gate | cm_gate_pm_deg | ≥ 55 | ff_cold/1.2 | 65.03 |
+| m7_pole | m7_ratio | ≥ 3 | ff_cold/1.2 | 5.819 |
 | m5_headroom | m5_headroom_mv | ≥ 50 | ss_cold/1.08 | 179 |
-| m8_headroom | m8_headroom_mv | ≥ 50 | ss_cold/1.08 | 123.2 |
-| offset_sigma | offset_sigma_mv | ≤ 2.3 | ff_cold_wcs/1.08 | 0.704 |
-| ocm_sigma | ocm_sigma_mv | ≤ 5 | ff_cold/1.2 | 3.454 |
-| saturation | saturation_mv | ≥ 0 | ff_hot/1.2 | 89.6 |
+| m8_headroom | m8_headroom_mv | ≥ 50 | ss_cold/1.08 | 187.6 |
+| offset_sigma | offset_sigma_mv | ≤ 2.3 | ss_hot_bcs/1.08 | 0.8128 |
+| ocm_sigma | ocm_sigma_mv | ≤ 5 | ss_hot/1.2 | 2.736 |
+| ocm_margin | ocm_margin_mv | ≤ 12 | ss_cold/1.2 | 10.25 |
+| saturation | saturation_mv | ≥ 0 | ff_hot/1.2 | 48.05 |
 | i2_low | i2_ua | ≥ 45 | static/- | 100 |
 | i2_high | i2_ua | ≤ 110 | static/- | 100 |
 | rm | rm_kohm | ≥ 200 | static/- | 308.9 |
 | divider_ratio | k | ≤ 0.6 | static/- | 0.4444 |
 | divider_leg | divider_leg_ua | ≤ 5 | static/- | 2.158 |
-| m2_length | l2_um | ≥ 2 | static/- | 4 |
-| m2_area | m2_area_um2 | ≥ 16 | static/- | 48 |
-| m7_area | m7_area_um2 | ≥ 16 | static/- | 32 |
+| m2_length | l2_um | ≥ 2 | static/- | 2 |
+| m2_area | m2_area_um2 | ≥ 16 | static/- | 24 |
+| m7_area | m7_area_um2 | ≥ 16 | static/- | 16 |
 | input_pair_area | m1_area_um2 | ≥ 20 | static/- | 80 |
-| footprints | footprints_um2 | ≤ 13000 | static/- | 1.294e+04 |
+| footprints | footprints_um2 | ≤ 13000 | static/- | 1.289e+04 |
 
 ## 4 Offset and common-mode spread
 
@@ -133,20 +159,46 @@ The Pelgrom sums at tt, 27 °C and 1.2 V (`tcl/dashpair/pelgrom.tcl`) are split 
 | figure | group | σ (mV) |
 | --- | --- | --- |
 | offset | M1 | 0.371 |
-| offset | M2 | 0.563 |
-| offset | M6 | 0.188 |
-| offset | total | 0.700 |
-| output common mode | mirror | 2.690 |
-| output common mode | group | 1.280 |
-| output common mode | tail | 0.928 |
-| output common mode | divider | 1.072 |
-| output common mode | total | 3.299 |
+| offset | M2 | 0.602 |
+| offset | M6 | 0.327 |
+| offset | total | 0.779 |
+| output common mode | mirror | 1.862 |
+| output common mode | group | 1.477 |
+| output common mode | tail | 0.614 |
+| output common mode | divider | 1.078 |
+| output common mode | total | 2.681 |
 
-The 40 mismatch samples of the closed-loop offset bench at tt, 27 °C and 1.08 V (seeds 1 to 40, `dashpair::pelgrom::monte_carlo`) give the figures below, against the Pelgrom sum printed for tt/1.08 in section 2.
+The 40 mismatch samples of the closed-loop offset bench at tt, 27 °C and 1.08 V (seeds 1 to 40, `dashpair::pelgrom::monte_carlo`) give the figures below, against the Pelgrom sum and the OCM error printed for tt/1.08 in section 2. The bench holds the differential loop closed, so each sample's output common mode is read at balance.
 
 | figure | 40 samples | Pelgrom sum |
 | --- | --- | --- |
-| σ of offset (mV) | 0.613 | 0.700 |
-| mean of offset (mV) | -0.062 | 0 |
-| abs(mean) + 3σ (mV) | 1.900 | 2.100 |
-| ratio of σ | 0.88 |  |
+| σ of offset (mV) | 0.668 | 0.781 |
+| mean of offset (mV) | -0.091 | 0 |
+| abs(mean) + 3σ of offset (mV) | 2.094 | 2.342 |
+| ratio of σ of offset | 0.86 |  |
+| σ of OCM error (mV) | 2.588 | 2.643 |
+| mean of OCM error (mV) | -0.164 | -0.233 |
+| abs(mean) + 3.5σ of OCM error (mV) | 9.222 | 9.484 |
+| ratio of σ of OCM error | 0.98 |  |
+
+## 5 Output common-mode attempts
+
+The tables below are copied from `doc/fdamp_ocm_attempts.md`, which `make study-ocm` (`scripts/ocm_study.tcl`) wrote from `fdamp/ocm_attempts.tcl` on its last run, outside CI. Each attempt is `fdamp/params.tcl` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is; the second table gives the worst figure of the margin line and of the lines it must not break, with the corner where it falls, and names every line past its limit. The chosen attempt is the parameters this file was sized from when both runs saw the same `fdamp/params.tcl`.
+
+| attempt | changes | what it tries |
+| --- | --- | --- |
+| before | rs = 0, l2 = 4, l6 = 2, veg6 = 0.15 | the sizing before the margin line: no degeneration, M7 and M2 of L = 4 um, the M6 group of L = 2 um at 0.15 V overdrive |
+| larger_mirror | rs = 0, l2 = 4, l6 = 2, veg6 = 0.15, fw2 = 4 | M7 and M2 twice the area by 4 um fingers, the cut of the mirror term by area that finding L4 weighs |
+| degenerated | rs = 6e3, rx = 0, l2 = 4, l6 = 2, veg6 = 0.15 | M7, M2A and M2B on source resistors of 3:2:2 units, 60 mV each, drains left where they were |
+| drain_matched | rs = 6e3, rx = 1, l2 = 4, l6 = 2, veg6 = 0.15 | as degenerated, with RX7 equal to RS7 between the M7 gate and drain, so that VDS7 falls by VR as VDS2 does |
+| fast_loop | rs = 6e3, rx = 1, l2 = 4, l6 = 1, veg6 = 0.08 | as drain_matched, with the M6 group of L = 1 um at 0.08 V: a larger gm6 cuts every weight of the balance and raises the loop's crossover |
+| chosen | none | as fast_loop, with M7 and M2 of L = 2 um at 16 and 24 um2, whose smaller gates raise the M7-node pole above the faster loop: the parameters of fdamp/params.tcl |
+
+| attempt | OCM margin (mV) | OCM error (mV) | σ OCM (mV) | M7 pole / crossover | CM PM, drain (°) | CM PM, gate (°) | gain (dB) | PM (°) | VDS − VDSsat (mV) | footprints (µm²) | lines past their limit |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| before | 15.21 (ff_hot/1.2), fails | -4.06 to -2.06 | 3.15 to 3.46 | 3.74 (ff_hot/1.2) | 80.3 (ff_hot/1.2) | 62.4 (ff_hot/1.2) | 59.30 (ff_hot/1.08) | 61.2 (ff_hot/1.2) | 90 (ff_hot/1.2) | 12944 (static/-) | ocm_margin |
+| larger_mirror | 16.92 (ss_hot/1.2), fails | 4.04 to 6.44 | 2.96 to 3.25 | 2.72 (ff_hot/1.2), fails | 75.2 (ff_hot/1.2) | 58.0 (ff_hot/1.2) | 57.97 (ff_hot/1.08) | 61.2 (ff_hot/1.2) | 74 (ff_hot/1.08) | 13249 (static/-), fails | m7_pole, ocm_margin, footprints |
+| degenerated | 18.37 (ss_hot/1.08), fails | -9.28 to -6.22 | 2.53 to 2.64 | 3.65 (ff_hot/1.2) | 78.7 (ff_hot/1.2) | 60.9 (ff_hot/1.2) | 60.52 (ff_hot/1.08) | 61.0 (ff_hot/1.2) | 34 (ff_hot/1.2) | 13763 (static/-), fails | ocm_margin, footprints |
+| drain_matched | 14.86 (ss_hot/1.08), fails | -5.79 to -3.54 | 2.52 to 2.63 | 3.55 (ff_hot/1.2) | 77.9 (ff_hot/1.2) | 60.4 (ff_hot/1.2) | 60.51 (ff_hot/1.08) | 61.0 (ff_hot/1.2) | 33 (ff_hot/1.2) | 13924 (static/-), fails | ocm_margin, footprints |
+| fast_loop | 12.61 (ff_hot/1.08), fails | -4.77 to -2.56 | 2.17 to 2.29 | 2.54 (ff_hot/1.2), fails | 74.1 (ff_cold/1.2) | 54.8 (ff_cold/1.2), fails | 59.84 (ff_hot/1.08) | 61.0 (ff_hot/1.2) | 32 (ff_hot/1.08) | 13877 (static/-), fails | cm_phase_margin_gate, m7_pole, ocm_margin, footprints |
+| chosen | 10.25 (ss_cold/1.2) | -1.16 to 0.55 | 2.56 to 2.74 | 5.82 (ff_cold/1.2) | 85.5 (ff_cold/1.2) | 65.0 (ff_cold/1.2) | 58.98 (ff_hot/1.08) | 61.2 (ff_hot/1.2) | 48 (ff_hot/1.2) | 12895 (static/-) | none |
