@@ -70,11 +70,20 @@ proc changed_params {base changes path} {
 # The worst figure of every line and whether it holds.
 proc lines_held {lines figures} {
     set result {}
-    foreach line $lines {
-        lassign $line name key kind limit corners
-        lassign [dashpair::plan::worst $figures $key $kind $corners] corner value
-        set holds [expr {$kind eq "min" ? $value >= $limit : $value <= $limit}]
-        dict set result $name [dict create key $key kind $kind limit $limit corner $corner value $value holds $holds]
+    foreach line [dashpair::plan::judge $lines $figures] {
+        lassign $line name key kind limit corner value past
+        dict set result $name [dict create key $key kind $kind limit $limit corner $corner value $value holds [expr {!$past}]]
+    }
+    return $result
+}
+
+# The range over the corners of each group's share of the systematic error,
+# in mV.
+proc shares {figures} {
+    set result {}
+    foreach group {mirror group tail} {
+        set values [lmap {corner values} $figures {expr {1000 * [dict get $values systematic shares $group]}}]
+        dict set result $group [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
     }
     return $result
 }
@@ -107,7 +116,7 @@ dict for {name entry} $attempts {
     dict set results $name [dict create held $held drop [dict get $sized drop] \
         errors [list [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors]] \
         sigmas [list [tcl::mathfunc::min {*}$sigmas] [tcl::mathfunc::max {*}$sigmas]] \
-        mirror [dict get $static static/- m7_area_um2]]
+        shares [shares $figures]]
     puts "ocm_study: $name sized and run"
 }
 
@@ -152,6 +161,16 @@ dict for {name result} $results {
         [figure $held dc_gain] [figure $held phase_margin %.1f] [figure $held saturation %.0f] \
         [figure $held footprints %.0f] [expr {[llength $failing] ? [join $failing {, }] : "none"}]]]
 }
+lappend lines "" "The third table splits each attempt's systematic error by its cause, as section 2 of the sizes report does for the chosen one (\`dashpair::pelgrom::ocm_systematic\`): the range over the corners of the mirror term (M2A and M2B against M7), the group term (M6A and M6B against M6C) and the tail term (M8 against M5)." "" \
+    [row {attempt "mirror (mV)" "group (mV)" "tail (mV)"}] [row [lrepeat 4 ---]]
+dict for {name result} $results {
+    if {[dict exists $result failed]} {
+        lappend lines [row [concat $name [lrepeat 3 "not judged"]]]
+        continue
+    }
+    lappend lines [row [list $name {*}[lmap group {mirror group tail} {format "%.2f to %.2f" {*}[dict get $result shares $group]}]]]
+}
+
 set handle [open doc/fdamp_ocm_attempts.md w]
 puts $handle [join $lines \n]
 close $handle

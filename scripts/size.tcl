@@ -231,7 +231,7 @@ if {[file readable doc/fdamp_ocm_attempts.md]} {
         puts stderr "size: doc/fdamp_ocm_attempts.md holds no table"
         exit 1
     }
-    lappend lines "The tables below are copied from \`doc/fdamp_ocm_attempts.md\`, which \`make study-ocm\` (\`scripts/ocm_study.tcl\`) wrote from \`fdamp/ocm_attempts.tcl\` on its last run, outside CI. Each attempt is \`fdamp/params.tcl\` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is; the second table gives the worst figure of the margin line and of the lines it must not break, with the corner where it falls, and names every line past its limit. The chosen attempt is the parameters this file was sized from when both runs saw the same \`fdamp/params.tcl\`." "" \
+    lappend lines "The tables below are copied from \`doc/fdamp_ocm_attempts.md\`, which \`make study-ocm\` (\`scripts/ocm_study.tcl\`) wrote from \`fdamp/ocm_attempts.tcl\` on its last run, outside CI. Each attempt is \`fdamp/params.tcl\` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is; the second table gives the worst figure of the margin line and of the lines it must not break, with the corner where it falls, and names every line past its limit; the third splits each attempt's systematic error by cause. The chosen attempt is the parameters this file was sized from when both runs saw the same \`fdamp/params.tcl\`." "" \
         {*}[lrange $study $first end]
 } else {
     lappend lines "\`make study-ocm\` has not written \`doc/fdamp_ocm_attempts.md\`, so no attempt is recorded here."

@@ -528,15 +528,29 @@ proc dashpair::plan::worst {figures key kind corners} {
 # their worst corner and figure, and stops at the first line past its limit.
 proc dashpair::plan::hold {lines figures} {
     set held {}
-    foreach line $lines {
-        lassign $line name key kind limit corners
-        lassign [worst $figures $key $kind $corners] corner value
-        set past [expr {$kind eq "min" ? $value < $limit : $value > $limit}]
+    foreach line [judge $lines $figures] {
+        lassign $line name key kind limit corner value past
         if {$past} {
             return -code error -errorcode [list DASHPAIR BUDGET $name] \
                 "plan: budget line $name fails at $corner: $key is [format %.4g $value], [expr {$kind eq "min" ? "at least" : "at most"}] $limit"
         }
-        lappend held [list $name $key $kind $limit $corner $value]
+        lappend held [lrange $line 0 5]
     }
     return $held
+}
+
+# Every line with its worst corner and figure, and 1 where that figure is
+# past the limit, without stopping: for a study of several sizings.
+proc dashpair::plan::judge {lines figures} {
+    set judged {}
+    foreach line $lines {
+        lassign $line name key kind limit corners
+        if {$kind ni {min max}} {
+            fail $name "must be a min or a max line, got '$kind'"
+        }
+        lassign [worst $figures $key $kind $corners] corner value
+        set past [expr {$kind eq "min" ? $value < $limit : $value > $limit}]
+        lappend judged [list $name $key $kind $limit $corner $value $past]
+    }
+    return $judged
 }

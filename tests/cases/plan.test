@@ -120,6 +120,14 @@ test plan-budget-3 {a figure missing at a corner, a garbled one, or no corner na
         [lindex [plan_error {dashpair::plan::worst {a/1.2 {x 1}} x min {z/1.2}}] 0]
 } -result {x x x}
 
+# The study of several sizings judges every line and goes on past a failing
+# one; the margin line is a max line like the supply current's.
+test plan-budget-4 {judging marks a line just past its limit, of either kind, and goes on; a line of no kind stops} -body {
+    set lines {{dc_gain gain_db min 58.01 {}} {supply_current idd_ua max 252.01 {}} {ocm_margin idd_ua max 251.99 {}}}
+    list [lmap line [dashpair::plan::judge $lines $figures] {list [lindex $line 0] [lindex $line 6]}] \
+        [lindex [plan_error {dashpair::plan::judge {{odd gain_db most 1 {}}} $figures}] 1]
+} -result {{{dc_gain 1} {supply_current 0} {ocm_margin 1}} {plan: odd must be a min or a max line, got 'most'}}
+
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------

@@ -49,7 +49,7 @@ proc message {script} {
 }
 
 # ------------------------------------------------------------------------------
-# Weights by hand
+# Weights against a hand calculation
 # ------------------------------------------------------------------------------
 # M2A's drain 10 mV above M7's adds gds 10 mV = 20 nA to M2A, whose weight is
 # the balance. M7's drain 10 mV above both M2 drains counts against each of

@@ -293,7 +293,7 @@ The sizing procedures (`tcl/dashpair/sizing.tcl`) return the dictionary that eac
 | unity-gain frequency | 27.1 MHz | 27.66 MHz | 2.0 % | printed |
 | phase margin | 71.04° | 69.69° | 1.35° | 5° |
 
-How the operating point feeds the model, and the three readings tried before this one passed, are recorded in `doc/model_terms.md`. Before the model took RS2B, the degenerated netlist read 57.81 dB in the model against 61.90 dB in AC at tt, 1.2 V, because RS2B raises M2B's output resistance; `model-op-4` in `tests/cases/model.test` checks the division by hand, and a missing or negative RS2B fails. The tests in `tests/cases/model.test` compare the coded Ad(jω) with a numerical solution of the half-circuit's nodal matrix at three frequencies within 0.1 %, show that each text's doubtful term misses it, check the DC gain against gm1B·gm3B/(G01·G03), fit synthetic responses of the model at RC = 0, 1/gm3 and 1.5/gm3 within 1 %, and make a missing device, a garbled value and a response without a unity-gain crossing fail. The `model_pole_x2` fault of `signoff run signoff/prims.toml` doubles C03 in a copy of the model and is caught on the pole lines.
+How the operating point feeds the model, and the three readings tried before this one passed, are recorded in `doc/model_terms.md`. Before the model took RS2B, the degenerated netlist read 57.81 dB in the model against 61.90 dB in AC at tt, 1.2 V, because RS2B raises M2B's output resistance; `model-op-4` in `tests/cases/model.test` checks the division against a hand calculation, and a missing or negative RS2B fails. The tests in `tests/cases/model.test` compare the coded Ad(jω) with a numerical solution of the half-circuit's nodal matrix at three frequencies within 0.1 %, show that each text's doubtful term misses it, check the DC gain against gm1B·gm3B/(G01·G03), fit synthetic responses of the model at RC = 0, 1/gm3 and 1.5/gm3 within 1 %, and make a missing device, a garbled value and a response without a unity-gain crossing fail. The `model_pole_x2` fault of `signoff run signoff/prims.toml` doubles C03 in a copy of the model and is caught on the pole lines.
 
 ## 11 Sizing plan
 
@@ -311,7 +311,7 @@ The circuit that reaches it has three changes, each against a cause that the siz
 - **Matched drains.** The drop lowers M2's VDS by VR but not the M7 diode's, which alone moved the systematic error to −6.2 mV to −9.3 mV. RX7, equal to RS7, lies between the M7 gate and its drain, so M7's drain sits VR under its gate as M2's drains sit VR under VGS3. M7's VDS is then 0.23 V at ff 85 °C and 1.2 V, 48 mV over VDSsat, the least of any device at any corner. The four resistors are one group, `fdamp_rs`, drawn by `rpair` as a quad of 3:2:2:3 units of 1 µm × 7.5 µm in exact common centroid, and the mirror `fdamp_m7m2` is drawn on separate sources.
 - **A faster loop on smaller gates.** M7 and M2 are drawn at L = 2 µm, 16 µm² and 24 µm² (the budget's floor of 16 µm² holds), which halves the gate area on the M7 node; the pole's room then goes to the M6 group at L = 1 µm and 0.08 V of overdrive, whose larger gm cuts every weight of the balance. Its lower VGS also brings the M6 source t6 down to the M1 source t1, so M8's drain sits where M5's does.
 
-The sizes report splits the systematic error by its cause (`dashpair::pelgrom::ocm_systematic`): each matched device whose drain sits at another voltage than its reference's carries gds times the difference, divided by 1 + gm·r on a source resistor, with the weight of the Pelgrom sum. On this commit the mirror term (M2A and M2B against M7) reads +0.33 mV to +1.47 mV, because M7 at its least of two units is less dense than M3 and its drain sits 7 mV to 24 mV below M2's; the group term (M6A and M6B against M6C) reads −0.69 mV to −1.28 mV, because RX7 leaves M6C's drain VR above the first-stage outputs; and the tail term (M8 against M5) reads −0.32 mV to +0.11 mV, where it read −1.05 mV to −2.75 mV before. Their sum is within 0.25 mV of the simulated error at every point. `tests/cases/systematic.test` checks each weight by hand, in both senses, and on the trial netlist holds M2A's and M2B's drains, then M8's, at their references' voltages by ideal sources in a copy: the error moves by +1.51 mV and +1.06 mV against the model's −1.53 mV and −1.22 mV shares, within the test's 30 %.
+The sizes report splits the systematic error by its cause (`dashpair::pelgrom::ocm_systematic`): each matched device whose drain sits at another voltage than its reference's carries gds times the difference, divided by 1 + gm·r on a source resistor, with the weight of the Pelgrom sum. On this commit the mirror term (M2A and M2B against M7) reads +0.33 mV to +1.47 mV, because M7 at its least of two units is less dense than M3 and its drain sits 7 mV to 24 mV below M2's; the group term (M6A and M6B against M6C) reads −0.69 mV to −1.28 mV, because RX7 leaves M6C's drain VR above the first-stage outputs; and the tail term (M8 against M5) reads −0.32 mV to +0.11 mV, where it read −2.75 mV to −0.93 mV before. Their sum is within 0.25 mV of the simulated error at every point. `tests/cases/systematic.test` checks each weight against a hand calculation, in both senses, and on the trial netlist holds M2A's and M2B's drains, then M8's, at their references' voltages by ideal sources in a copy: the error moves by +1.51 mV and +1.06 mV against the model's −1.53 mV and −1.22 mV shares, within the test's 30 %.
 
 `make study-ocm`, outside CI, sizes and runs the attempts of `fdamp/ocm_attempts.tcl` at every corner and writes `doc/fdamp_ocm_attempts.md`, which `make size` copies into section 5 of the sizes report. Its run on this commit gives the figures below.
 
@@ -323,6 +323,8 @@ The sizes report splits the systematic error by its cause (`dashpair::pelgrom::o
 | drain_matched: with RX7 | 14.86 | 3.55 | 60.4 | ocm_margin, footprints |
 | fast_loop: with M6 of L = 1 µm at 0.08 V | 12.61 | 2.54 | 54.8 | cm_phase_margin_gate, m7_pole, ocm_margin, footprints |
 | chosen: with M7 and M2 of L = 2 µm | 10.25 | 5.82 | 65.0 | none |
+
+The study's third table splits each attempt's systematic error by cause, which shows what each change removes. Degeneration alone moves the mirror term from −2.43 mV to −0.61 mV out to −7.32 mV to −4.05 mV, because M2's drains fall by VR and M7's does not; RX7 brings it back to −2.79 mV to −0.85 mV and moves the group term from about −0.3 mV to about −1.5 mV, because M6C's drain now sits VR above the first-stage outputs; the faster M6 group takes the tail term from −2.75 mV to −0.93 mV down to −0.31 mV to +0.11 mV; and the shorter mirror leaves the mirror term at +0.33 mV to +1.47 mV, where M7's lower density against M3 offsets the group term.
 
 A sixth attempt, the degenerated and matched mirror at L = 2 µm with the M6 group left at L = 2 µm and 0.15 V, found no operating point at ss 85 °C and 1.08 V without ngspice's gmin stepping failing first, which the corner runs refuse, so it was not judged and is left out of the list.
 

@@ -183,7 +183,7 @@ The 40 mismatch samples of the closed-loop offset bench at tt, 27 °C and 1.08 V
 
 ## 5 Output common-mode attempts
 
-The tables below are copied from `doc/fdamp_ocm_attempts.md`, which `make study-ocm` (`scripts/ocm_study.tcl`) wrote from `fdamp/ocm_attempts.tcl` on its last run, outside CI. Each attempt is `fdamp/params.tcl` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is; the second table gives the worst figure of the margin line and of the lines it must not break, with the corner where it falls, and names every line past its limit. The chosen attempt is the parameters this file was sized from when both runs saw the same `fdamp/params.tcl`.
+The tables below are copied from `doc/fdamp_ocm_attempts.md`, which `make study-ocm` (`scripts/ocm_study.tcl`) wrote from `fdamp/ocm_attempts.tcl` on its last run, outside CI. Each attempt is `fdamp/params.tcl` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is; the second table gives the worst figure of the margin line and of the lines it must not break, with the corner where it falls, and names every line past its limit; the third splits each attempt's systematic error by cause. The chosen attempt is the parameters this file was sized from when both runs saw the same `fdamp/params.tcl`.
 
 | attempt | changes | what it tries |
 | --- | --- | --- |
@@ -202,3 +202,14 @@ The tables below are copied from `doc/fdamp_ocm_attempts.md`, which `make study-
 | drain_matched | 14.86 (ss_hot/1.08), fails | -5.79 to -3.54 | 2.52 to 2.63 | 3.55 (ff_hot/1.2) | 77.9 (ff_hot/1.2) | 60.4 (ff_hot/1.2) | 60.51 (ff_hot/1.08) | 61.0 (ff_hot/1.2) | 33 (ff_hot/1.2) | 13924 (static/-), fails | ocm_margin, footprints |
 | fast_loop | 12.61 (ff_hot/1.08), fails | -4.77 to -2.56 | 2.17 to 2.29 | 2.54 (ff_hot/1.2), fails | 74.1 (ff_cold/1.2) | 54.8 (ff_cold/1.2), fails | 59.84 (ff_hot/1.08) | 61.0 (ff_hot/1.2) | 32 (ff_hot/1.08) | 13877 (static/-), fails | cm_phase_margin_gate, m7_pole, ocm_margin, footprints |
 | chosen | 10.25 (ss_cold/1.2) | -1.16 to 0.55 | 2.56 to 2.74 | 5.82 (ff_cold/1.2) | 85.5 (ff_cold/1.2) | 65.0 (ff_cold/1.2) | 58.98 (ff_hot/1.08) | 61.2 (ff_hot/1.2) | 48 (ff_hot/1.2) | 12895 (static/-) | none |
+
+The third table splits each attempt's systematic error by its cause, as section 2 of the sizes report does for the chosen one (`dashpair::pelgrom::ocm_systematic`): the range over the corners of the mirror term (M2A and M2B against M7), the group term (M6A and M6B against M6C) and the tail term (M8 against M5).
+
+| attempt | mirror (mV) | group (mV) | tail (mV) |
+| --- | --- | --- | --- |
+| before | -2.43 to -0.61 | -0.43 to -0.13 | -2.75 to -0.93 |
+| larger_mirror | 4.32 to 7.22 | 0.61 to 1.15 | -2.83 to -0.95 |
+| degenerated | -7.32 to -4.05 | -1.72 to -1.17 | -2.73 to -0.92 |
+| drain_matched | -2.79 to -0.85 | -1.73 to -1.18 | -2.75 to -0.93 |
+| fast_loop | -1.91 to -0.57 | -2.32 to -1.54 | -0.31 to 0.11 |
+| chosen | 0.33 to 1.47 | -1.28 to -0.69 | -0.32 to 0.11 |
