@@ -332,9 +332,10 @@ still open.
 3 Runs
 ======
 
-The latest stage times on two cores, from the commit that adds the
-resistor triple and the folded pairs (477 s in all), are given in section 1
-of the README. The earlier runs follow.
+The latest stage times on two cores, from the commit that splits the
+output common-mode attempts by cause (517 s in all), are given in section 1
+of the README; the commit that adds the resistor triple and the folded pairs
+took 477 s. The earlier runs follow.
 
 The CI time of R6 was measured with ``.ci/run`` on a fresh clone under
 ``taskset -c 0,1`` at the commit that adds the stretch benches and the
@@ -378,4 +379,5 @@ benches.
      - 50 s
 
 Outside CI, ``make yield`` (200 samples at tt, 1.08 V) took 46 s and
-``make crossings`` 27 s on eight cores.
+``make crossings`` 27 s on eight cores at that commit; with the margin work,
+``make yield`` at both supplies took 81 s and ``make crossings`` 33 s.

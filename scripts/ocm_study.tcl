@@ -77,17 +77,6 @@ proc lines_held {lines figures} {
     return $result
 }
 
-# The range over the corners of each group's share of the systematic error,
-# in mV.
-proc shares {figures} {
-    set result {}
-    foreach group {mirror group tail} {
-        set values [lmap {corner values} $figures {expr {1000 * [dict get $values systematic shares $group]}}]
-        dict set result $group [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
-    }
-    return $result
-}
-
 # An attempt whose runs fail is reported with the reason, and judges nothing.
 set results {}
 dict for {name entry} $attempts {
@@ -116,7 +105,7 @@ dict for {name entry} $attempts {
     dict set results $name [dict create held $held drop [dict get $sized drop] \
         errors [list [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors]] \
         sigmas [list [tcl::mathfunc::min {*}$sigmas] [tcl::mathfunc::max {*}$sigmas]] \
-        shares [shares $figures]]
+        shares [dashpair::plan::shares $figures]]
     puts "ocm_study: $name sized and run"
 }
 

@@ -464,6 +464,30 @@ proc dashpair::plan::static_figures {sized params parts} {
     return [list $static $footprints $area]
 }
 
+# The least and greatest share of each cause of the systematic error over
+# the corners, in mV, as {mirror {least greatest} group ... tail ...}.
+proc dashpair::plan::shares {figures} {
+    if {![dict size $figures]} {
+        fail shares "have no corner to range over"
+    }
+    set result {}
+    foreach group {mirror group tail} {
+        set values {}
+        dict for {corner values_at} $figures {
+            if {![dict exists $values_at systematic shares $group]} {
+                fail shares "have no $group term at $corner"
+            }
+            set value [dict get $values_at systematic shares $group]
+            if {![string is double -strict $value] || $value != $value} {
+                fail shares "hold a $group term that is not a number at $corner: '$value'"
+            }
+            lappend values [expr {1000 * $value}]
+        }
+        dict set result $group [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+    return $result
+}
+
 # ------------------------------------------------------------------------------
 # Budget
 # ------------------------------------------------------------------------------

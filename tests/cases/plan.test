@@ -128,6 +128,18 @@ test plan-budget-4 {judging marks a line just past its limit, of either kind, an
         [lindex [plan_error {dashpair::plan::judge {{odd gain_db most 1 {}}} $figures}] 1]
 } -result {{{dc_gain 1} {supply_current 0} {ocm_margin 1}} {plan: odd must be a min or a max line, got 'most'}}
 
+test plan-shares-1 {each cause's least and greatest share over unequal corners, in both orders, in mV} -body {
+    set a {systematic {shares {mirror 0.001 group -0.002 tail 0.0}}}
+    set b {systematic {shares {mirror -0.0005 group 0.001 tail 0.0003}}}
+    list [dashpair::plan::shares [dict create a/1.2 $a b/1.2 $b]] [dashpair::plan::shares [dict create b/1.2 $b a/1.2 $a]]
+} -result [lrepeat 2 {mirror {-0.5 1.0} group {-2.0 1.0} tail {0.0 0.3}}]
+
+test plan-shares-2 {no corner, a missing term or a garbled one stops} -body {
+    list [lindex [plan_error {dashpair::plan::shares {}}] 1] \
+        [lindex [plan_error {dashpair::plan::shares {a/1.2 {systematic {shares {mirror 0 group 0}}}}}] 1] \
+        [lindex [plan_error {dashpair::plan::shares {a/1.2 {systematic {shares {mirror x group 0 tail 0}}}}}] 1]
+} -result {{plan: shares have no corner to range over} {plan: shares have no tail term at a/1.2} {plan: shares hold a mirror term that is not a number at a/1.2: 'x'}}
+
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------

@@ -15,18 +15,18 @@ Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `i
 
 `make png` draws a picture of each reference cell (`pair_ref`, `pair_rows4`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `rtriple_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI, `make study-ocm` runs the attempts at the output common-mode margin line of section 11, `make yield` runs the 200-sample yields of section 13, and `make crossings` runs the crossing corners of section 12. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
 
-The stage times below are from `.ci/run` on a fresh clone of the commit that adds the resistor triple and the folded pairs, with an empty HOME and under `taskset -c 0,1`, against the plan's budget of 50 minutes on two cores. The whole run took 477 s.
+The stage times below are from `.ci/run` on a fresh clone of the commit that splits the output common-mode attempts by cause (d1a34ae), with an empty HOME and under `taskset -c 0,1`, against the plan's budget of 50 minutes on two cores. The whole run took 517 s; the commit before it, which brings the margin line, took 496 s.
 
 | stage | two cores |
 |---|---|
 | install | 0 s |
-| build, with `make lut` and `make size` | 43 s |
+| build, with `make lut` and `make size` | 40 s |
 | `make size` within the build | 28 s |
-| tests | 184 s |
+| tests | 213 s |
 | `make check-structure` | 2 s |
-| `make check-model` | 1 s |
-| `signoff run signoff/prims.toml` | 57 s |
-| `signoff run signoff/fdamp.toml` | 190 s |
+| `make check-model` | 2 s |
+| `signoff run signoff/prims.toml` | 58 s |
+| `signoff run signoff/fdamp.toml` | 202 s |
 
 ## 2 Tools
 
