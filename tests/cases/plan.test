@@ -213,6 +213,22 @@ test plan-degeneration-3 {a source resistance, its unit or the drain switch out 
     }
 } -result {rs rs rs_w rs_l rx rs}
 
+# The netlist's segments gathered into the resistors the Pelgrom sums take:
+# RS7 of three 1 x 7.5 um segments, and RX7, which sets only a drain
+# voltage, left out.
+test plan-parts-1 {the source resistors come from their segments at their own unit, and a missing netlist stops} -body {
+    set path $folder/parts.spice
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    set parts [dashpair::plan::parts $path $params $folder/parts]
+    set unit [dashpair::sizing::segment 1 7.5 $folder/segment]
+    set rs7 [dict get $parts resistors RS7]
+    list [dict get $rs7 segments] [dict get $rs7 l] [expr {abs([dict get $rs7 r] - 3 * $unit) < 1e-6}] \
+        [lsort [dict keys [dict get $parts resistors]]] \
+        [lindex [plan_error {dashpair::plan::parts $folder/none.spice $params $folder/parts}] 0]
+} -result {3 22.5 1 {RDH RDR RDS RMA RMB RS2A RS2B RS7} netlist}
+
 # ------------------------------------------------------------------------------
 # Folding to the core width
 # ------------------------------------------------------------------------------
