@@ -12,6 +12,14 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ih
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 KLAYOUT := klayout -zz
 
+# nproc obeys OMP_NUM_THREADS, which is 1 here, so the count is taken without it.
+CORES   := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
+# A plain make runs a job a core; -jN on the command line takes precedence.
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(CORES)
+endif
+
 CELLS   := cells/prims.tcl
 PRIMS   := pair_ref pair_min pair_max pair_rows4 pair_rows6 mirror2_ref mirror2_min mirror2_max mirror3_ref mirror3_min mirror3_max mirror3_deg \
            rpair_ref rpair_min rpair_max rtriple_ref rtriple_min rtriple_max rquad_ref rquad_min cpair_ref cpair_min cpair_max
@@ -22,7 +30,7 @@ BENCHES := pair pair_rows4 mirror2 mirror3 rpair rtriple cpair ac dc offset cmlo
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table yield crossings study-ocm
+.PHONY: all layouts netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table yield crossings study-ocm study-footprints
 
 all: layouts netlists benches lut size
 
@@ -61,12 +69,10 @@ LUT_TYPES   := nmos pmos
 LUT_LENGTHS := 0.13 0.3 0.5 1 2 4
 LUT_FINGERS := 1 2 4
 LUT_TABLES  := $(foreach type,$(LUT_TYPES),$(foreach l,$(LUT_LENGTHS),$(foreach w,$(LUT_FINGERS),build/lut/$(type)_l$(l)_w$(w).tsv)))
-# nproc obeys OMP_NUM_THREADS, which is 1 here, so the count is taken without it.
-LUT_JOBS    ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-# One ngspice run a table, LUT_JOBS of them side by side
-lut:
-	@$(MAKE) --no-print-directory -j$(LUT_JOBS) $(LUT_TABLES)
+# One ngspice run a table, in its own folder; every target that needs the
+# tables names them, so that each is built by this one rule.
+lut: $(LUT_TABLES)
 
 build/lut/%.tsv: sweeps/op_sweep.tcl sweeps/op_sweep.spice tcl/dashpair/lut.tcl
 	@mkdir -p build/lut
@@ -75,12 +81,16 @@ build/lut/%.tsv: sweeps/op_sweep.tcl sweeps/op_sweep.spice tcl/dashpair/lut.tcl
 # ------------------------------------------------------------------------------
 # Amplifier sizing
 # ------------------------------------------------------------------------------
-SIZE_JOBS ?= $(LUT_JOBS)
+SIZE_JOBS ?= $(CORES)
+STUDIES   := $(wildcard doc/fdamp_ocm_attempts.md doc/fdamp_footprint_attempts.md)
 
-# The plan, its netlist and doc/fdamp_sizes.md, from the corner runs
+# The plan, its netlist and doc/fdamp_sizes.md, from the corner runs. The
+# plan reads the budget rows of signoff/pending and copies the studies'
+# tables, and it moves its files into place only when every line is judged.
 size: build/size.stamp
 
-build/size.stamp: fdamp/params.tcl $(PACKAGE) scripts/size.tcl $(LUT_TABLES)
+build/size.stamp: fdamp/params.tcl signoff/pending $(STUDIES) $(PACKAGE) scripts/size.tcl $(LUT_TABLES)
+	@rm -f $@
 	@start=$$(date +%s); tclsh scripts/size.tcl fdamp/params.tcl $(SIZE_JOBS); status=$$?; \
 		echo "stage time size: $$(( $$(date +%s) - start )) s"; exit $$status
 	@touch $@
@@ -108,11 +118,9 @@ check-structure: layouts
 			-rd gds="$(PRIMS:%=build/gds/%.gds)"; status=$$?; \
 		echo "stage time check-structure: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# The model against ngspice AC, on the sized netlist once the plan writes it
-MODEL_NETLIST := $(firstword $(wildcard build/netlist/fdamp.spice) tests/cases/fdamp_trial.spice)
-
-check-model:
-	@start=$$(date +%s); tclsh scripts/check_model.tcl $(MODEL_NETLIST); status=$$?; \
+# The model against ngspice AC, on the netlist of the last good sizing run
+check-model: build/size.stamp
+	@start=$$(date +%s); tclsh scripts/check_model.tcl build/netlist/fdamp.spice; status=$$?; \
 		echo "stage time check-model: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: all
@@ -147,11 +155,25 @@ area-table: signoff
 study-ocm: $(LUT_TABLES)
 	tclsh scripts/ocm_study.tcl fdamp/params.tcl fdamp/ocm_attempts.tcl $(SIZE_JOBS)
 
+# The attempts at the group footprint line, each sized and run at every
+# corner; make size copies the tables into doc/fdamp_sizes.md
+study-footprints: $(LUT_TABLES)
+	tclsh scripts/footprint_study.tcl fdamp/params.tcl fdamp/footprint_attempts.tcl $(SIZE_JOBS)
+
 # Parametric yield of the sized schematic over 200 mismatch samples at tt,
-# at 1.08 V and at 1.2 V
+# at 1.08 V and at 1.2 V, reported in doc/fdamp_yield.md. signoff empties
+# its run folder each time, so each supply runs in its own under build/yield.
+YIELD_JOBS ?= $(CORES)
+
 yield: all
-	signoff sim signoff/fdamp.toml yield --schematic --samples 200 --at vdd=1.08
-	signoff sim signoff/fdamp.toml yield --schematic --samples 200 --at vdd=1.2
+	@start=$$(date +%s); samples=200; \
+	for vdd in 1.08 1.2; do \
+		signoff sim -j $(YIELD_JOBS) --out build/yield/vdd_$$vdd signoff/fdamp.toml yield \
+			--schematic --samples $$samples --at vdd=$$vdd || exit 1; \
+	done; \
+	tclsh scripts/yield_report.tcl signoff/fdamp.limits.toml fdamp $$samples doc/fdamp_yield.md \
+		build/yield/vdd_1.08 build/yield/vdd_1.2; status=$$?; \
+	echo "stage time yield: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Each block's benches once at the crossing corners: ss -40 C, ff 85 C, and
 # passives at bcs against ss devices and at wcs against ff devices, each at

@@ -19,9 +19,9 @@ the runs named in the last column as these are built.
 2 Findings
 ==========
 
-The table below gives the state of each finding on this commit. "Not built
-yet" means that the covering test or run does not exist, and the finding is
-still open.
+The table below gives the state of each finding, and each figure of a run
+in it names the commit of that run. "Not built yet" means that the covering
+test or run does not exist, and the finding is still open.
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +45,12 @@ still open.
        ``fdamp:spec:dc_gain`` row on the extracted amplifier at every CI
        corner and both supplies; the crossing run at ff 85 °C, 1.08 V.
        ``make size`` holds 57 dB at every corner and supply of
-       ``doc/fdamp_sizes.md``: the worst is 59.3 dB at ff 85 °C, 1.08 V,
-       with M2 and M7 at L = 4 µm, M3 and M4 at 2 µm, gm1/ID ≥ 19.1 and
-       RM of 309 kΩ. ``signoff run signoff/fdamp.toml`` meets dc_gain on
-       the schematic with 60.03 dB at ss_hot, 1.08 V, and ``make
-       crossings`` with 59.30 dB at ff 85 °C, 1.08 V.
+       ``doc/fdamp_sizes.md``: on 1085b69 the worst is 58.98 dB at
+       ff 85 °C, 1.08 V, with M2 and M7 at L = 2 µm, M3 and M4 at 2 µm,
+       gm1/ID ≥ 19.1 and RM of 309 kΩ. On 1085b69 ``signoff run
+       signoff/fdamp.toml`` meets dc_gain on the schematic with 59.87 dB
+       at ss_hot, 1.08 V, and ``make crossings`` with 58.98 dB at
+       ff 85 °C, 1.08 V.
      - sizing plan built, the row met on the schematic; the extracted row
        waits for the layout
    * - R2
@@ -62,9 +63,9 @@ still open.
      - sizing-plan test predicting 18 MHz or more at ss_hot; the
        ``fdamp:spec:unity_gain_freq`` row at every corner, extracted.
        ``make size`` holds 18 MHz at ss 85 °C, 1.08 V on the AC of the
-       sized netlist: 21.2 MHz, with the model's 20.8 MHz beside it.
-       ``signoff run signoff/fdamp.toml`` meets unity_gain_freq on the
-       schematic with 21.18 MHz at ss_hot, 1.08 V.
+       sized netlist: 21.2 MHz on 1085b69, with the model's 20.8 MHz
+       beside it. ``signoff run signoff/fdamp.toml`` on 1085b69 meets
+       unity_gain_freq on the schematic with 21.17 MHz at ss_hot, 1.08 V.
      - sizing plan built, the row met on the schematic; the extracted row
        waits for the layout
    * - R3
@@ -82,20 +83,20 @@ still open.
        of 2 µm × 4 µm, 32 µm² of gate for M7 and 48 µm² for each M2) is
        drawn and passes drc, lvs, pex and ``mirror3_ratio_error`` in
        ``signoff run signoff/prims.toml``.
-     - mirror sizing built and signed off. ``make size`` prints the
-       Pelgrom sums at every corner, with the source resistors of M7 and
-       M2 (σ of offset 0.78 mV, σ of output common mode 2.68 mV at tt,
-       1.2 V), and compares them with the 40 closed-loop samples it runs
+     - mirror sizing built and signed off. On 1085b69 ``make size``
+       prints the Pelgrom sums at every corner, with the source resistors
+       of M7 and M2 (σ of offset 0.78 mV, σ of output common mode 2.68 mV
+       at tt, 1.2 V), and compares them with the 40 closed-loop samples it runs
        at tt, 1.08 V (0.67 mV and 2.59 mV against 0.78 mV and 2.64 mV);
        ``plan-mismatch-1`` in ``tests/cases/plan.test`` holds the sums
-       within 30 % of 40 samples at 1.2 V. On the schematic,
-       ``signoff run signoff/fdamp.toml`` meets input_offset with
-       −2.33 mV (mean and 3σ of 40 samples, tt, 1.08 V) and
+       within 30 % of 40 samples at 1.2 V. On the schematic, the
+       ``signoff run signoff/fdamp.toml`` of 1085b69 meets input_offset
+       with −2.33 mV (mean and 3σ of 40 samples, tt, 1.08 V) and
        ocm_error_mismatch with −4.62 mV (tt, 1.2 V, sample 2), read at
-       balance. Over 200 samples at tt (``make yield``) the output
-       common-mode error lies within −9.42 mV to +6.48 mV at 1.08 V and
-       −9.69 mV to +6.39 mV at 1.2 V (finding L4); the extracted rows wait
-       for the layout.
+       balance. Over 200 samples at tt (``make yield`` on 1085b69) the
+       output common-mode error lies within −9.42 mV to +6.48 mV at
+       1.08 V and −9.69 mV to +6.39 mV at 1.2 V (finding L4); the
+       extracted rows wait for the layout.
    * - R4
      - the phase-margin row passes the rc_shorted and cc_halved faults: with
        p2 ≥ 2.5 × UGF, RC = 0 leaves about 60° to 63° and CC halved 56° to
@@ -108,12 +109,13 @@ still open.
        stays as a listed miss; the design is not weakened to catch it.
      - the ``cc_halved`` and ``rc_shorted`` fault entries of
        ``signoff/fdamp.toml``; the three margins printed at every corner.
-       ``doc/fdamp_sizes.md`` gives them from AC with the model's beside:
-       nominal at least 61.2°, with CC halved at most 44.2° and with
-       RC = 0 at most 48.3°, so both faults would fail a 55° row.
-     - built on the schematic: in ``signoff run signoff/fdamp.toml`` the
-       cc_halved fault reaches 34.1° and rc_shorted 42.4° on the
-       phase_margin row, and both are caught
+       ``doc/fdamp_sizes.md`` gives them from AC with the model's beside.
+       On 1085b69 the margin is at least 61.2° nominal, at most 44.0° with
+       CC halved and at most 48.2° with RC = 0, so both faults would fail
+       a 55° row.
+     - built on the schematic: in ``signoff run signoff/fdamp.toml`` on
+       1085b69 the cc_halved fault reaches 33.9° and rc_shorted 42.3° on
+       the phase_margin row, and both are caught
    * - R5
      - the model and ngspice compare unlike quantities: the 135° phase
        frequency is 0.57 × p2 at RC = 0 and 11 × p2 at RC = 1.5/gm3, so a
@@ -126,10 +128,10 @@ still open.
      - fit tests on synthetic transfer functions with known roots at RC = 0,
        1/gm3 and 1.5/gm3 (``model-fit-1`` in ``tests/cases/model.test``);
        ``make check-model`` passing on the sized netlist of ``make size``
-       (poles within 9.8 %, phase margins 1.32° apart, after the three
-       readings of the operating point recorded in ``doc/model_terms.md``)
-       and failing on the pole lines with C03 doubled, the
-       ``model_pole_x2`` fault of ``signoff run signoff/prims.toml``
+       (on 1085b69 poles within 9.3 %, phase margins 1.35° apart, after
+       the three readings of the operating point recorded in
+       ``doc/model_terms.md``) and failing on the pole lines with C03
+       doubled, the ``model_pole_x2`` fault of ``signoff run signoff/prims.toml``
      - built
    * - R6
      - CI does not fit 60 minutes on a 2-core machine: 27 minutes on 8 cores
@@ -187,11 +189,11 @@ still open.
        array where the rules allow.
      - a ``[[goal]]`` on ``fdamp.area_um2``; the area table of the resistor
        and capacitor pairs, ``doc/area_table.md``, written by ``make
-       area-table`` from ``signoff run signoff/prims.toml``. It gives
-       6.56 µm² per kΩ for rpair_ref (0.5 µm × 5 µm segments) and
-       3,219 µm² per pF for cpair_max, whose 1.21 pF a side of 10 µm units
-       takes 7,809 µm², 1.66 times the 4,700 µm² estimated above. Each row
-       of units carries its own 4.7 µm wiring channel.
+       area-table`` from ``signoff run signoff/prims.toml``. Its run on
+       484e735 gives 6.56 µm² per kΩ for rpair_ref (0.5 µm × 5 µm
+       segments) and 3,219 µm² per pF for cpair_max, whose 1.21 pF a side
+       of 10 µm units takes 7,809 µm², 1.66 times the 4,700 µm² estimated
+       above. Each row of units carries its own 4.7 µm wiring channel.
      - area table built; the MIM pair is larger than the plan's estimate,
        and the goal on the block's area is not built yet; the 12,000 µm²
        line became the footprint line of L3
@@ -217,12 +219,13 @@ still open.
      - serious
      - The I2 window is 45 µA to 110 µA with at most 280 µA in all, and
        the budgets are held on AC at every corner.
-     - ``make size``: at every corner and supply of ``doc/fdamp_sizes.md``
-       the gain is at least 59.3 dB and the margin at least 61.2° with
-       I2 = 100 µA, and every device keeps VDS − VDSsat of 89 mV or more
-       (the line ``saturation``). ``signoff run signoff/fdamp.toml``
-       meets dc_gain (60.03 dB, ss_hot, 1.08 V) and phase_margin (66.09°,
-       ff_cold, 1.2 V) on the schematic
+     - ``make size`` on 1085b69: at every corner and supply of
+       ``doc/fdamp_sizes.md`` the gain is at least 58.98 dB and the margin
+       at least 61.2° with I2 = 100 µA, and every device keeps
+       VDS − VDSsat of 48 mV or more (the line ``saturation``).
+       ``signoff run signoff/fdamp.toml`` on 1085b69 meets dc_gain
+       (59.87 dB, ss_hot, 1.08 V) and phase_margin (65.95°, ff_cold,
+       1.2 V) on the schematic
      - sizing plan built
    * - R12
      - the common-mode loop of a probe sizing had about 28° of phase
@@ -232,27 +235,29 @@ still open.
        broken at the M6C drain, with the M7-node pole at least 3 × the
        crossover. The break at the drain leaves the path through M6A and
        M6B closed, so its return ratio is the M7 path's alone (9.3 dB at
-       DC); the plan also holds the whole loop, broken at the M6C gate,
-       at 55°.
-     - ``make size``: at the drain break at least 85.5°, the M7-node pole
-       at least 5.82 × the crossover, and at the gate break at least 65.0°
-       (ff −40 °C, 1.2 V), with M7 and M2 degenerated and at L = 2 µm and
-       the M6 group at L = 1 µm (finding L4); before that change, 80.3°,
-       3.74 × and 62.4° (ff 85 °C, 1.2 V). ``corners-loop-3`` in ``tests/cases/corners.test``
-       compares the gate break's margin with the overshoot of a VOCM step
-       on the trial sizing; ``corners-loop-4`` shows the drain break's
-       15° gap and is a listed miss. No remedy was needed, so none that
-       costs gain or common-mode error was taken.
+       DC on c8f69a0); the plan also holds the whole loop, broken at the
+       M6C gate, at 55°.
+     - ``make size`` on 1085b69: at the drain break at least 85.5°, the
+       M7-node pole at least 5.82 × the crossover, and at the gate break at
+       least 65.0° (ff −40 °C, 1.2 V), with M7 and M2 degenerated and at
+       L = 2 µm and the M6 group at L = 1 µm (finding L4); before that
+       change, 80.3°, 3.74 × and 62.4° (ff 85 °C, 1.2 V) in the before
+       attempt of ``make study-ocm`` on 1085b69. ``corners-loop-3`` in
+       ``tests/cases/corners.test`` compares the gate break's margin with
+       the overshoot of a VOCM step on the trial sizing; ``corners-loop-4``
+       shows the drain break's 15° gap there (c8f69a0) and is a listed
+       miss. No remedy was needed, so none that costs gain or common-mode
+       error was taken.
      - sizing plan built; the stretch row cm_phase_margin, from
        ``tb_cmloop.sch`` in ``signoff run signoff/fdamp.toml``, reads
-       67.42° at worst (ff_cold, 1.2 V)
+       67.42° at worst (ff_cold, 1.2 V) on 1085b69
    * - R13
      - the M5 and M8 headroom line sat below their own saturation voltage
      - moderate
      - The line is VDS − VDSsat ≥ 50 mV at ss −40 °C, 1.08 V.
-     - ``make size``: 179 mV for M5 and 123 mV for M8 at ss −40 °C,
-       1.08 V; ``plan-budget-1`` in ``tests/cases/plan.test`` tests a line
-       just inside and just past its limit
+     - ``make size`` on 1085b69: 179 mV for M5 and 188 mV for M8 at
+       ss −40 °C, 1.08 V; ``plan-budget-1`` in ``tests/cases/plan.test``
+       tests a line just inside and just past its limit
      - built
 
    * - L1
@@ -265,8 +270,8 @@ still open.
        (30:30:15), and the rpair primitive takes a third resistor.
      - ``rtriple_ref``, ``rtriple_min`` and ``rtriple_max`` signed off in
        ``signoff/prims.toml``, with the triple bench held by a goal to
-       ±0.1 % (+0.0046 % at worst, extracted); ``make size`` sizes
-       ``fdamp_rm`` as 30:30:15 and writes RDH as its third resistor
+       ±0.1 % (+0.0046 % at worst, extracted, on 484e735); ``make size``
+       sizes ``fdamp_rm`` as 30:30:15 and writes RDH as its third resistor
        (``plan-fold-5`` in ``tests/cases/plan.test``)
      - triple built; the block's LVS and its extracted output common mode
        come with its layout
@@ -287,7 +292,8 @@ still open.
        fewest rows that fit the core width, and the pair takes four and six
        rows.
      - ``make size``: each group folded to the 90 µm core width, and the
-       footprint line at 12,944 µm² against 13,000 µm²
+       footprints at 12,895 µm² against the line's 13,000 µm² on 1085b69
+       (12,944 µm² on 484e735)
        (``plan-fold-1`` to ``plan-fold-4`` in ``tests/cases/plan.test``);
        ``pair_rows4`` and ``pair_rows6`` signed off in
        ``signoff/prims.toml``
@@ -307,12 +313,12 @@ still open.
        sources; M7 and M2 at L = 2 µm, and the M6 group at L = 1 µm and
        0.08 V, whose faster loop spends the pole's room.
      - ``make size`` holding the margin line, σ ≤ 5 mV and the loop's lines
-       at all 18 points: margin 10.25 mV at worst (ss −40 °C, 1.2 V),
-       σ 2.56 mV to 2.74 mV, systematic −1.16 mV to +0.55 mV split by cause
-       (``tests/cases/systematic.test``, which also compares the mirror and
-       tail shares with ideal-drain simulations); ``make study-ocm`` with
-       five attempts besides the chosen one; ``make yield`` on the
-       schematic, 200 samples at each supply, all passing, the OCM error
+       at all 18 points on 1085b69: margin 10.25 mV at worst (ss −40 °C,
+       1.2 V), σ 2.56 mV to 2.74 mV, systematic −1.16 mV to +0.55 mV
+       split by cause (``tests/cases/systematic.test``, which also
+       compares the mirror and tail shares with ideal-drain simulations);
+       ``make study-ocm`` with five attempts besides the chosen one;
+       ``make yield`` on the schematic, 200 samples at each supply, all passing, the OCM error
        within −9.69 mV to +6.48 mV; the dc bench reads each sample at
        balance (``fdamp-dc-bench-9`` and ``-10``)
      - met on the schematic; the row is dropped from ``signoff/pending``.
@@ -326,26 +332,26 @@ still open.
        and in its netlist writer of the copy, so that the faulty copy passes
        LVS.
      - the fault's run with LVS clean and input_offset near the schematic's
-       30.5 mV
+       30.7 mV (1085b69)
      - not built yet; comes with the block's layout
 
 3 Runs
 ======
 
-The latest stage times on two cores, from the commit that splits the
-output common-mode attempts by cause (517 s in all), are given in section 1
-of the README; the commit that adds the resistor triple and the folded pairs
-took 477 s. The earlier runs follow.
+The latest stage times on two cores, from d1a34ae, which splits the output
+common-mode attempts by cause (517 s in all), are given in section 13 of the
+README. 484e735, which adds the resistor triple and the folded pairs, took
+477 s. The earlier runs follow.
 
 The CI time of R6 was measured with ``.ci/run`` on a fresh clone under
-``taskset -c 0,1`` at the commit that adds the stretch benches and the
-yield run, and on all eight cores of this machine one commit later, which
-adds only the crossing runs outside CI. The stage times are given in the
-table below. The whole run took 407 s on two cores and 232 s on eight,
-against the budget of 50 minutes on two. The tests run one file at a
-time, so that stage gains little from more cores. The amplifier's
-sign-off grew from 50 s to 180 s on two cores with the six stretch
-benches.
+``taskset -c 0,1`` at a46f42a, the README commit after the stretch benches
+and the yield run of bb4fb09, and on all eight cores of this machine at
+93721cc, which adds only the crossing runs outside CI. The stage times are
+given in the table below. The whole run took 407 s on two cores and 232 s
+on eight, against the budget of 50 minutes on two. The tests run one file
+at a time, so that stage gains little from more cores. The amplifier's
+sign-off grew from 50 s on two cores at 5f55da9 (recorded in e539613) to
+180 s with the six stretch benches.
 
 .. list-table::
    :header-rows: 1
@@ -378,6 +384,7 @@ benches.
      - 180 s
      - 50 s
 
-Outside CI, ``make yield`` (200 samples at tt, 1.08 V) took 46 s and
-``make crossings`` 27 s on eight cores at that commit; with the margin work,
-``make yield`` at both supplies took 81 s and ``make crossings`` 33 s.
+Outside CI, on eight cores, ``make yield`` (200 samples at tt, 1.08 V)
+took 46 s in the run recorded in a46f42a and ``make crossings`` 27 s on
+93721cc. With the margin work, on 1085b69, ``make yield`` at both supplies
+took 81 s and ``make crossings`` 33 s.

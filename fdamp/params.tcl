@@ -45,7 +45,7 @@ param rc         3e3      Ohm
 param rc_w       1        um
 param rc_l       2        um
 param cc         1.1e-12  F
-param cc_unit    10       um
+param cc_unit    14.2     um
 param cc_ring    0        1
 param rm         300e3    Ohm
 param rm_w       0.5      um
@@ -60,6 +60,9 @@ param rs_l       7.5      um
 param rx         1        1
 
 # ------------------------------------------------------------------------------
-# Floorplan: width of the band in which every group is folded
+# Floorplan: width of the band in which every group is folded, and the rows
+# of CC and M4 where they are not left to the fold (0)
 # ------------------------------------------------------------------------------
 param core_w     90       um
+param cc_rows    0        1
+param m4_rows    0        1

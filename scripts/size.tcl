@@ -1,20 +1,40 @@
 # ==============================================================================
 # size.tcl : size the amplifier, write its netlist and sizes report
 # ==============================================================================
-# Usage: tclsh scripts/size.tcl PARAMS [JOBS [netlist]]
-# Writes build/sizes/fdamp.tcl, one primitive dictionary a matched group in
-# the cell file's form, build/netlist/fdamp.spice, and doc/fdamp_sizes.md
-# from the corner runs of that netlist. A budget line past its limit stops
-# with an error that names the line, the corner and the figure. With the
-# word netlist, it stops once the netlist is written, as the planted faults
-# need.
+# Usage: tclsh scripts/size.tcl ?-out DIR? ?-pending FILE? PARAMS ?JOBS ?netlist??
+# Writes DIR/build/sizes/fdamp.tcl, one primitive dictionary a matched group
+# in the cell file's form, DIR/build/netlist/fdamp.spice and
+# DIR/doc/fdamp_sizes.md from the corner runs of that netlist. DIR is the
+# project's root unless given. A budget line past its limit stops with an
+# error that names the line, the corner and the figure, unless the pending
+# list holds its row unbuilt:budget:LINE; then it is printed as unmet.
+#
+# Everything is written into a run folder first and moved into place only
+# once every line is judged, so a failed run leaves the last good sizes,
+# netlist and report as they were. With the word netlist, it stops once the
+# netlist is written, as the planted faults need.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require dashpair
 cd $root
 
+proc stop {message} {
+    puts stderr "size: $message"
+    exit 1
+}
+
+set out .
+set pending signoff/pending
+while {[string match -* [lindex $argv 0]]} {
+    set argv [lassign $argv option value]
+    switch -- $option {
+        -out     {set out $value}
+        -pending {set pending $value}
+        default  {set argv [list]; break}
+    }
+}
 if {[llength $argv] < 1 || [llength $argv] > 3 || ([llength $argv] == 3 && [lindex $argv 2] ne "netlist")} {
-    puts stderr "usage: size.tcl PARAMS [JOBS [netlist]]"
+    puts stderr "usage: size.tcl ?-out DIR? ?-pending FILE? PARAMS ?JOBS ?netlist??"
     exit 2
 }
 lassign $argv params_path jobs stop
@@ -22,20 +42,26 @@ if {$jobs eq ""} {
     set jobs 4
 }
 
+# One run folder for the whole run, and another for the netlist alone, so
+# that both can run side by side
+set run [file join $out build size [expr {$stop eq "netlist" ? "netlist_run" : "run"}]]
+file delete -force $run
+file mkdir $run
+set commit [dashpair::report::commit]
+
 if {[catch {
     set params [dashpair::plan::read_params $params_path]
-    set sized [dashpair::plan::size $params]
+    set listed [expr {$stop eq "netlist" ? {} : [dashpair::plan::listed $pending]}]
+    set sized [dashpair::plan::size $params {} $run/sizing]
 } message]} {
-    puts stderr "size: $message"
-    exit 1
+    stop $message
 }
 puts "size: VGS(M1A) settled at [format %.4f [lindex [dict get $sized history] end]] V in [dict get $sized passes] passes"
 
 # ------------------------------------------------------------------------------
 # Sizes and netlist
 # ------------------------------------------------------------------------------
-file mkdir build/sizes build/netlist
-set handle [open build/sizes/fdamp.tcl w]
+set handle [open $run/fdamp.tcl w]
 puts $handle "# fdamp : matched groups written by make size (scripts/size.tcl) from $params_path"
 dict for {group dictionary} [dict get $sized groups] {
     set name [dict get $dictionary name]
@@ -47,48 +73,79 @@ dict for {group dictionary} [dict get $sized groups] {
     puts $handle "}"
 }
 close $handle
-set handle [open build/netlist/fdamp.spice w]
+set handle [open $run/fdamp.spice w]
 puts $handle [dashpair::plan::netlist $sized $params_path]
 puts $handle ".end"
 close $handle
-puts "size: wrote build/sizes/fdamp.tcl and build/netlist/fdamp.spice"
+
+# Files of the run and where each one lands
+set installed [list $run/fdamp.tcl [file join $out build sizes fdamp.tcl] \
+    $run/fdamp.spice [file join $out build netlist fdamp.spice]]
+proc install {installed} {
+    foreach {from to} $installed {
+        file mkdir [file dirname $to]
+        file rename -force $from $to
+    }
+}
 if {$stop eq "netlist"} {
+    install $installed
+    puts "size: wrote build/sizes/fdamp.tcl and build/netlist/fdamp.spice"
     exit 0
+}
+set netlist $run/fdamp.spice
+
+# ------------------------------------------------------------------------------
+# Lines of the sizes, before any corner is run
+# ------------------------------------------------------------------------------
+if {[catch {
+    set parts [dashpair::plan::parts $netlist $params $run]
+    lassign [dashpair::plan::static_figures $sized $params $parts] static footprints area
+    set static_held [dashpair::plan::hold $dashpair::plan::static_lines $static $listed]
+} message]} {
+    stop $message
 }
 
 # ------------------------------------------------------------------------------
 # Corners, offset and common-mode spread
 # ------------------------------------------------------------------------------
-if {[catch {dashpair::corners::run build/netlist/fdamp.spice build/size/corners $jobs} figures]} {
-    puts stderr "size: $figures"
-    exit 1
+if {[catch {dashpair::corners::run $netlist $run/corners $jobs} figures]} {
+    stop $figures
 }
 
 if {[catch {
-    set parts [dashpair::plan::parts build/netlist/fdamp.spice $params build/size]
     set figures [dashpair::plan::derive $parts $figures]
-    lassign [dashpair::plan::static_figures $sized $params $parts] static footprints area
-    set held [concat [dashpair::plan::hold $dashpair::plan::corner_lines $figures] \
-        [dashpair::plan::hold $dashpair::plan::static_lines $static]]
+    set held [concat [dashpair::plan::hold $dashpair::plan::corner_lines $figures $listed] $static_held]
 } message]} {
-    puts stderr "size: $message"
-    exit 1
+    stop $message
 }
 set sizes [dict get $parts sizes]
 set resistors [dict get $parts resistors]
 set segment [dict get $parts segment]
 lassign [dashpair::plan::spread $parts [dict get $figures tt/1.2 devices] [expr {[dict get $params vdd] / 2}]] offset ocm
 set groups [dict get $sized groups]
-puts "size: every budget line holds"
+set unmet {}
+foreach line $held {
+    lassign $line name key kind limit corner value past
+    if {$past} {
+        lappend unmet $name
+        puts "size: budget line $name is unmet at $corner: $key is [dashpair::plan::figure $value], [expr {$kind eq "min" ? "at least" : "at most"}] $limit; $pending lists unbuilt:budget:$name"
+    }
+}
+if {[llength $unmet]} {
+    puts "size: every other budget line holds"
+} else {
+    puts "size: every budget line holds"
+}
 
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 proc row {cells} {
-    return "| [join $cells { | }] |"
+    dashpair::report::row $cells
 }
 set lines [list "# fdamp sizes" "" \
-    "This file is generated by \`make size\` (\`scripts/size.tcl\` and \`tcl/dashpair/plan.tcl\`) from \`$params_path\`; do not edit it. Every figure is from that run: the sizes from the device tables at tt and 27 °C, and the rest from one ngspice operating point and AC analysis of \`build/netlist/fdamp.spice\` at each corner and supply (\`tcl/dashpair/corners.tcl\`), with the model's figures of equations (1) to (17) beside the AC ones. VGS(M1A) settled at [format %.4f [lindex [dict get $sized history] end]] V after [dict get $sized passes] passes." "" \
+    "This file is generated by \`make size\` (\`tclsh scripts/size.tcl $params_path\`, with \`tcl/dashpair/plan.tcl\`) at commit $commit; do not edit it." "" \
+    "Every figure is from that run: the sizes from the device tables at tt and 27 °C, and the rest from one ngspice operating point and AC analysis of \`build/netlist/fdamp.spice\` at each corner and supply (\`tcl/dashpair/corners.tcl\`), with the model's figures of equations (1) to (17) beside the AC ones. VGS(M1A) settled at [format %.4f [lindex [dict get $sized history] end]] V after [dict get $sized passes] passes." "" \
     "## 1 Devices" "" \
     "The table below is the reference's Table 1 for this kit, at tt, 27 °C and 1.2 V. Voltages are magnitudes." "" \
     [row {device type "W (µm)" "L (µm)" fingers "VGS (V)" "VDS (V)" "VDS − VDSsat (mV)" "ID (µA)"}] [row [lrepeat 9 ---]]]
@@ -118,8 +175,8 @@ foreach group $passives {
     set dictionary [dict get $groups $group]
     if {[dict exists $dictionary segments]} {
         set unit [switch -- $group {
-            rc {dashpair::sizing::segment [dict get $params rc_w] [dict get $params rc_l] build/size/segment_rc}
-            rs {dashpair::sizing::segment [dict get $params rs_w] [dict get $params rs_l] build/size/segment_rs}
+            rc {dashpair::sizing::segment [dict get $params rc_w] [dict get $params rc_l] $run/segment_rc}
+            rs {dashpair::sizing::segment [dict get $params rs_w] [dict get $params rs_l] $run/segment_rs}
             default {set segment}
         }]
         lappend lines [row [list [dict get $dictionary name] "[dict get $dictionary w] × [dict get $dictionary l] rppd" \
@@ -174,11 +231,12 @@ dict for {corner values} $figures {
 }
 
 lappend lines "" "## 3 Budget" "" \
-    "Each line of the budget is held at its worst corner and supply, or on the sizes, as the table below gives. A line past its limit stops \`make size\`. The line cm_phase_margin_gate is the project's own addition: the break at the M6C drain leaves the path through M6A and M6B closed, so the whole loop is held at the M6C gate too." "" \
-    [row {line figure limit "worst at" value}] [row [lrepeat 5 ---]]
+    "Each line of the budget is held at its worst corner and supply, or on the sizes, as the table below gives. A line past its limit stops \`make size\`, unless \`$pending\` holds its row unbuilt:budget:LINE; such a line is judged, printed as unmet and left open until it is met, when its row must be dropped. The line cm_phase_margin_gate is the project's own addition: the break at the M6C drain leaves the path through M6A and M6B closed, so the whole loop is held at the M6C gate too." "" \
+    [row {line figure limit "worst at" value state}] [row [lrepeat 6 ---]]
 foreach line $held {
-    lassign $line name key kind limit corner value
-    lappend lines [row [list $name $key "[expr {$kind eq "min" ? "≥" : "≤"}] $limit" $corner [format %.4g $value]]]
+    lassign $line name key kind limit corner value past
+    lappend lines [row [list $name $key "[expr {$kind eq "min" ? "≥" : "≤"}] $limit" $corner [dashpair::plan::figure $value] \
+        [expr {$past ? "unmet, listed in \`$pending\`" : "holds"}]]]
 }
 
 lappend lines "" "## 4 Offset and common-mode spread" "" \
@@ -198,9 +256,8 @@ set seeds {}
 for {set seed 1} {$seed <= 40} {incr seed} {
     lappend seeds $seed
 }
-if {[catch {dashpair::pelgrom::monte_carlo build/netlist/fdamp.spice $seeds build/size/mismatch 1.08} samples]} {
-    puts stderr "size: $samples"
-    exit 1
+if {[catch {dashpair::pelgrom::monte_carlo $netlist $seeds $run/mismatch 1.08} samples]} {
+    stop $samples
 }
 set mean [expr {1000 * [dict get $samples offset mean]}]
 set sigma [expr {1000 * [dict get $samples offset sigma]}]
@@ -220,24 +277,54 @@ lappend lines "" "The 40 mismatch samples of the closed-loop offset bench at tt,
     [row [list "abs(mean) + 3.5σ of OCM error (mV)" [format %.3f [expr {abs($ocm_mean) + 3.5 * $ocm_sigma}]] [format %.3f [dict get $figures tt/1.08 ocm_margin_mv]]]] \
     [row [list "ratio of σ of OCM error" [format %.2f [expr {$ocm_sigma / $ocm_printed}]] ""]]
 
-# The attempts at the margin line, as make study-ocm last wrote them
-lappend lines "" "## 5 Output common-mode attempts" ""
-if {[file readable doc/fdamp_ocm_attempts.md]} {
-    set handle [open doc/fdamp_ocm_attempts.md]
+# ------------------------------------------------------------------------------
+# Studies
+# ------------------------------------------------------------------------------
+# The tables of a study as its make target last wrote them, and the commit
+# it names in its first lines
+proc study_tables {path} {
+    if {![file readable $path]} {
+        return {}
+    }
+    set handle [open $path]
     set study [split [string trimright [read $handle]] \n]
     close $handle
     set first [lsearch -glob $study |*]
     if {$first < 0} {
-        puts stderr "size: doc/fdamp_ocm_attempts.md holds no table"
-        exit 1
+        stop "$path holds no table"
     }
-    lappend lines "The tables below are copied from \`doc/fdamp_ocm_attempts.md\`, which \`make study-ocm\` (\`scripts/ocm_study.tcl\`) wrote from \`fdamp/ocm_attempts.tcl\` on its last run, outside CI. Each attempt is \`fdamp/params.tcl\` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is; the second table gives the worst figure of the margin line and of the lines it must not break, with the corner where it falls, and names every line past its limit; the third splits each attempt's systematic error by cause. The chosen attempt is the parameters this file was sized from when both runs saw the same \`fdamp/params.tcl\`." "" \
-        {*}[lrange $study $first end]
+    if {![regexp {at commit (\S+?)[;.,]?\s} [join [lrange $study 0 $first] \n] -> made]} {
+        set made "a commit it does not name"
+    }
+    return [list $made [lrange $study $first end]]
+}
+
+lappend lines "" "## 5 Output common-mode attempts" ""
+set study [study_tables doc/fdamp_ocm_attempts.md]
+if {[llength $study]} {
+    lassign $study made tables
+    lappend lines "The tables below are copied from \`doc/fdamp_ocm_attempts.md\`, which \`make study-ocm\` (\`scripts/ocm_study.tcl\`) wrote from \`fdamp/ocm_attempts.tcl\` on its last run at $made, outside CI. Each attempt is \`fdamp/params.tcl\` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is; the second table gives the worst figure of the margin line and of the lines it must not break, with the corner where it falls, and names every line past its limit; the third splits each attempt's systematic error by cause. The attempt named chosen is the parameters of that commit." "" \
+        {*}$tables
 } else {
     lappend lines "\`make study-ocm\` has not written \`doc/fdamp_ocm_attempts.md\`, so no attempt is recorded here."
 }
 
-set handle [open doc/fdamp_sizes.md w]
+lappend lines "" "## 6 Footprint attempts" ""
+set study [study_tables doc/fdamp_footprint_attempts.md]
+if {[llength $study]} {
+    lassign $study made tables
+    lappend lines "The tables below are copied from \`doc/fdamp_footprint_attempts.md\`, which \`make study-footprints\` (\`scripts/footprint_study.tcl\`) wrote from \`fdamp/footprint_attempts.tcl\` on its last run at $made, outside CI. Each attempt is that commit's \`fdamp/params.tcl\` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is. The second table gives the drawn footprint of each group that an attempt changes and their sum, and the third gives every budget line's worst figure with the corner where it falls, marking each line past its limit." "" \
+        {*}$tables
+} else {
+    lappend lines "\`make study-footprints\` has not written \`doc/fdamp_footprint_attempts.md\`, so no attempt is recorded here."
+}
+
+# ------------------------------------------------------------------------------
+# Install
+# ------------------------------------------------------------------------------
+set handle [open $run/fdamp_sizes.md w]
 puts $handle [join $lines \n]
 close $handle
-puts "size: wrote doc/fdamp_sizes.md"
+lappend installed $run/fdamp_sizes.md [file join $out doc fdamp_sizes.md]
+install $installed
+puts "size: wrote build/sizes/fdamp.tcl, build/netlist/fdamp.spice and doc/fdamp_sizes.md"

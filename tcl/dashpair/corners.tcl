@@ -427,9 +427,11 @@ proc dashpair::corners::start {job} {
     close $handle
     write [file join $folder deck.spice] $deck\n
 
+    # stderr is kept apart from the buffered stdout, as in dashpair::sim::run,
+    # and follows it in the output
     set here [pwd]
     cd $folder
-    set failed [catch {open |[::list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.spice 2>@1] r} channel]
+    set failed [catch {open |[::list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.spice 2> stderr.txt] r} channel]
     cd $here
     if {$failed} {
         fail "$label: ngspice did not start: $channel"
@@ -453,6 +455,12 @@ proc dashpair::corners::collect {channel} {
     set job [dict get $entry job]
     set output $state(output,$channel)
     unset state(output,$channel)
+    set errors [file join [dict get $job folder] stderr.txt]
+    if {[file exists $errors]} {
+        set handle [open $errors]
+        append output \n [read $handle]
+        close $handle
+    }
     write [file join [dict get $job folder] run.log] $output
     set problem [trouble $output]
     if {$problem eq {} && $failed && [lindex [dict get $options -errorcode] 0] ne "NONE"} {

@@ -29,7 +29,8 @@ namespace eval dashpair::plan {
         k       1    {range 0.05 0.95}
         rs      Ohm  {range 0 1e5}        rs_w    um   {range 0.5 10}
         rs_l    um   {range 0.5 50}       rx      1    {list 0 1}
-        core_w  um   {range 20 100}
+        core_w  um   {range 20 100}       cc_rows 1    {list 0 1 2 3 4 5 6 7 8}
+        m4_rows 1    {list 0 1 2 4 6}
     }
 
     # row counts each primitive can be folded into, fewest first
@@ -49,67 +50,121 @@ proc dashpair::plan::fail {name message} {
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
-# The file is Tcl with one "param NAME VALUE UNIT" a line.
+# The file is Tcl with one "param NAME VALUE UNIT" a line. It is evaluated a
+# whole command at a time, so that every key refused carries the line its
+# command starts on.
 proc dashpair::plan::read_params {path} {
     variable schema
     if {![file exists $path]} {
         fail parameters "file $path is missing"
     }
-    variable collected [dict create]
-    set interpreter [interp create -safe]
-    interp alias $interpreter param {} dashpair::plan::collect
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set failed [catch {$interpreter eval $text} message options]
-    interp delete $interpreter
-    if {$failed} {
-        if {[lindex [dict get $options -errorcode] 0] eq "DASHPAIR"} {
-            return -options $options $message
-        }
+    if {[catch {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+    } message]} {
         fail parameters "file $path cannot be read: $message"
     }
-    set found $collected
+
+    # commands in file order
+    variable collected [dict create]
+    set interpreter [interp create -safe]
+    set command {}
+    set number 0
+    set failed 0
+    foreach line [split $text \n] {
+        incr number
+        if {$command eq {}} {
+            set start $number
+        }
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        interp alias $interpreter param {} dashpair::plan::collect $path $start
+        set failed [evaluate $interpreter $command]
+        set command {}
+        if {$failed} {
+            break
+        }
+    }
+
+    # an unclosed brace or quote runs to the end of the file
+    if {!$failed && $command ne {}} {
+        set failed [evaluate $interpreter $command]
+    }
+    if {$failed} {
+        lassign [$interpreter eval {list $message [dict get $options -errorcode] [dict get $options -errorline]}] \
+            message code offset
+        interp delete $interpreter
+        if {[lindex $code 0] eq "DASHPAIR"} {
+            return -code error -errorcode $code $message
+        }
+        fail parameters "file $path cannot be read: $message ($path line [expr {$start + $offset - 1}])"
+    }
+    interp delete $interpreter
+
+    # keys the file left out
     foreach {name unit allowed} $schema {
-        if {![dict exists $found $name]} {
+        if {![dict exists $collected $name]} {
             fail $name "is missing from $path"
         }
-        lassign [dict get $found $name] value given
-        if {$given ne $unit} {
-            fail $name "must be given in $unit, got '$given'"
-        }
-        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-            fail $name "must be a number, got '$value'"
-        }
-        lassign $allowed kind
-        if {$kind eq "range"} {
-            lassign $allowed kind low high
-            if {$value < $low || $value > $high} {
-                fail $name "must lie within $low to $high $unit, got $value"
-            }
-        } elseif {[lsearch -real [lrange $allowed 1 end] $value] < 0} {
-            fail $name "must be one of the tabulated values [join [lrange $allowed 1 end] {, }] $unit, got $value"
-        }
     }
-    set names [lmap {name unit allowed} $schema {set name}]
-    foreach name [dict keys $found] {
-        if {$name ni $names} {
-            fail $name "is not a parameter of the plan"
-        }
-    }
-    return [dict map {name entry} $found {lindex $entry 0}]
+    return $collected
 }
 
-proc dashpair::plan::collect {args} {
+# The catch is made inside the safe interpreter, because only there does
+# the error line count from the start of the command.
+proc dashpair::plan::evaluate {interpreter command} {
+    return [expr {[$interpreter eval [list catch $command message options]] == 1}]
+}
+
+# One param command, judged as it is read.
+proc dashpair::plan::collect {path line args} {
+    variable schema
     variable collected
+    set place "($path line $line)"
     if {[llength $args] != 3} {
-        fail [lindex $args 0] "must be given as 'param NAME VALUE UNIT'"
+        set name [lindex $args 0]
+        if {$name eq {}} {
+            set name parameters
+        }
+        fail $name "must be given as 'param NAME VALUE UNIT' $place"
     }
-    lassign $args name value unit
+    lassign $args name value given
+
+    # known and given once
+    set allowed {}
+    foreach {key unit values} $schema {
+        if {$key eq $name} {
+            set allowed $values
+            break
+        }
+    }
+    if {$allowed eq {}} {
+        fail $name "is not a parameter of the plan $place"
+    }
     if {[dict exists $collected $name]} {
-        fail $name "is given twice"
+        fail $name "is given twice $place"
     }
-    dict set collected $name [list $value $unit]
+
+    # unit, number and allowed values
+    if {$given ne $unit} {
+        fail $name "must be given in $unit, got '$given' $place"
+    }
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        fail $name "must be a number, got '$value' $place"
+    }
+    lassign $allowed kind
+    if {$kind eq "range"} {
+        lassign $allowed kind low high
+        if {$value < $low || $value > $high} {
+            fail $name "must lie within $low to $high $unit, got $value $place"
+        }
+    } elseif {[lsearch -real [lrange $allowed 1 end] $value] < 0} {
+        fail $name "must be one of the tabulated values [join [lrange $allowed 1 end] {, }] $unit, got $value $place"
+    }
+    dict set collected $name $value
 }
 
 # ------------------------------------------------------------------------------
@@ -157,8 +212,8 @@ proc dashpair::plan::loop {params {start {}}} {
 # RS2B of 3:2:2 units, rs being RS7, so that each drops the same VR; their
 # drains then sit VR lower, at VGS3 - VR for M2. With rx, RX7, equal to
 # RS7, lies between the M7 gate and its drain, so that M7's drain sits VR
-# under its gate as M2's does.
-proc dashpair::plan::size {params {start {}}} {
+# under its gate as M2's does. The unit segments are simulated in FOLDER.
+proc dashpair::plan::size {params {start {}} {folder build/sizing}} {
     set result [loop $params $start]
     dict with params {}
     set answers [dict get $result answers]
@@ -179,8 +234,8 @@ proc dashpair::plan::size {params {start {}}} {
     set drop 0.0
     if {$rs > 0} {
         set ratio [expr {$rx ? {2/3 2/3 1} : {2/3 2/3}}]
-        dict set groups rs [dashpair::sizing::rpair [list name fdamp_rs w $rs_w l $rs_l r $rs ratio $ratio]]
-        set unit [dashpair::sizing::segment $rs_w $rs_l build/sizing/segment_rs]
+        dict set groups rs [dashpair::sizing::rpair [list name fdamp_rs w $rs_w l $rs_l r $rs ratio $ratio] $folder/segment_rs]
+        set unit [dashpair::sizing::segment $rs_w $rs_l $folder/segment_rs]
         set drop [expr {$i1 / 2 * [lindex [dict get $groups rs segments] 0] * $unit}]
     }
     dict set result drop $drop
@@ -191,10 +246,10 @@ proc dashpair::plan::size {params {start {}}} {
     dict set answers m7 $m7
 
     # passives; RDH is half of RM, drawn from its unit in one triple
-    dict set groups rc [dashpair::sizing::rpair [list name fdamp_rc w $rc_w l $rc_l r $rc]]
-    dict set groups rm [dashpair::sizing::rpair [list name fdamp_rm w $rm_w l $rm_l r $rm ratio {1 1/2}]]
+    dict set groups rc [dashpair::sizing::rpair [list name fdamp_rc w $rc_w l $rc_l r $rc] $folder/segment_rc]
+    dict set groups rm [dashpair::sizing::rpair [list name fdamp_rm w $rm_w l $rm_l r $rm ratio {1 1/2}] $folder/segment_rm]
     set rds [expr {$k / (1 - $k) * $rm / 2}]
-    dict set groups rd [dashpair::sizing::rpair [list name fdamp_rd w $rm_w l $rm_l r $rds]]
+    dict set groups rd [dashpair::sizing::rpair [list name fdamp_rd w $rm_w l $rm_l r $rds] $folder/segment_rm]
     dict set groups cc [dashpair::sizing::cpair [list name fdamp_cc unit $cc_unit c $cc dummies $cc_ring]]
     dict set groups cm [dashpair::sizing::cpair [list name fdamp_cm unit $cm_unit c $cm dummies $cm_ring]]
 
@@ -202,7 +257,7 @@ proc dashpair::plan::size {params {start {}}} {
     set tail_units [lindex [dict get $groups m5m8 units] 0]
     set diode_units [expr {max(1, round($tail_units * $iref / $i1))}]
     dict set result diode [list w [expr {2 * $diode_units * $fw5}] l $l5 ng [expr {2 * $diode_units}]]
-    dict set result groups [fold $groups $core_w]
+    dict set result groups [fold $groups $core_w [dict create cc $cc_rows m4 $m4_rows]]
     dict set result answers $answers
     return $result
 }
@@ -231,12 +286,20 @@ proc dashpair::plan::width {primitive group} {
 
 # Each group takes the fewest rows whose drawing fits the core width, because
 # twin groups stack in bands whose heights add up. Counts that a primitive
-# cannot place in a given number of rows are passed over.
-proc dashpair::plan::fold {groups core_w} {
+# cannot place in a given number of rows are passed over. FIXED maps a group
+# to the one count it must take, 0 leaving it free.
+proc dashpair::plan::fold {groups core_w {fixed {}}} {
     variable folds
     dict for {name group} $groups {
         set primitive [primitive $group]
         set counts [dict get $folds $primitive]
+        if {[dict exists $fixed $name] && [dict get $fixed $name] != 0} {
+            set rows [dict get $fixed $name]
+            if {$rows ni $counts} {
+                fail ${name}_rows "must be one of [join $counts {, }] for the $primitive of [dict get $group name], got $rows"
+            }
+            set counts [list $rows]
+        }
         set narrowest {}
         if {![llength $counts]} {
             set narrowest [list [width $primitive $group] "its one row"]
@@ -520,7 +583,7 @@ namespace eval dashpair::plan {
         {m2_area              m2_area_um2     min 16     {}}
         {m7_area              m7_area_um2     min 16     {}}
         {input_pair_area      m1_area_um2     min 20     {}}
-        {footprints           footprints_um2  max 13000  {}}
+        {footprints           footprints_um2  max 12000  {}}
     }
 }
 
@@ -548,19 +611,49 @@ proc dashpair::plan::worst {figures key kind corners} {
     return $found
 }
 
+# A budget figure as printed: four digits, or whole units from 10,000 up,
+# where four digits would hide the units digit.
+proc dashpair::plan::figure {value} {
+    format [expr {abs($value) >= 1e4 ? "%.0f" : "%.4g"}] $value
+}
+
 # Each line is {name key min|max limit corners}; returns the lines with
-# their worst corner and figure, and stops at the first line past its limit.
-proc dashpair::plan::hold {lines figures} {
+# their worst corner and figure, and 1 where the figure is past the limit.
+# A line past its limit stops unless LISTED names it. A listed line that
+# holds stops too, because its pending row must then be dropped.
+proc dashpair::plan::hold {lines figures {listed {}}} {
     set held {}
     foreach line [judge $lines $figures] {
         lassign $line name key kind limit corner value past
-        if {$past} {
+        set bound "[expr {$kind eq "min" ? "at least" : "at most"}] $limit"
+        if {$past && $name ni $listed} {
             return -code error -errorcode [list DASHPAIR BUDGET $name] \
-                "plan: budget line $name fails at $corner: $key is [format %.4g $value], [expr {$kind eq "min" ? "at least" : "at most"}] $limit"
+                "plan: budget line $name fails at $corner: $key is [figure $value], $bound"
         }
-        lappend held [lrange $line 0 5]
+        if {!$past && $name in $listed} {
+            return -code error -errorcode [list DASHPAIR BUDGET $name] \
+                "plan: budget line $name holds at $corner ($key is [figure $value], $bound), so its row unbuilt:budget:$name must leave signoff/pending"
+        }
+        lappend held [concat [lrange $line 0 5] $past]
     }
     return $held
+}
+
+# The budget lines that the pending list holds as unmet, one row
+# unbuilt:budget:NAME each. A row that names no line of the plan stops.
+proc dashpair::plan::listed {path} {
+    variable corner_lines
+    variable static_lines
+    set names [lmap line [concat $corner_lines $static_lines] {lindex $line 0}]
+    set listed {}
+    dict for {key reason} [dashpair::pending::read $path] {
+        if {![regexp {^unbuilt:budget:(.*)$} $key -> name]} continue
+        if {$name ni $names} {
+            fail pending "row $key of $path names no budget line of the plan"
+        }
+        lappend listed $name
+    }
+    return $listed
 }
 
 # Every line with its worst corner and figure, and 1 where that figure is

@@ -47,9 +47,18 @@ proc dashpair::sim::run {deck folder} {
     puts $handle $deck
     close $handle
 
+    # ngspice's stdout is buffered in a pipe and its stderr is not, so a
+    # warning merged into one stream can land inside a printed figure. The
+    # two are kept apart and the warnings follow the output.
     set here [pwd]
     cd $folder
-    set failed [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.spice 2>@1} output options]
+    file delete stderr.txt
+    set failed [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.spice 2> stderr.txt} output options]
+    if {[file exists stderr.txt]} {
+        set handle [open stderr.txt]
+        append output \n [read $handle]
+        close $handle
+    }
     cd $here
     set handle [open [file join $folder run.log] w]
     puts $handle $output

@@ -9,7 +9,7 @@ namespace eval dashpair::yield {
 # ------------------------------------------------------------------------------
 # The specification is TOML, which Tcl has no reader for, so Python's tomllib
 # reads it. Every row of CELL that is not a stretch row comes back as a dict
-# of name, figure, min and max, with "" for a missing bound.
+# of name, figure, min, max and unit, with "" for a missing bound or unit.
 proc dashpair::yield::rows {path cell} {
     if {![file readable $path]} {
         error "yield: the limits file $path is missing"
@@ -22,17 +22,17 @@ for row in spec:
     if row.get("stretch") or row.get("cell") != sys.argv[2]:
         continue
     bounds = [repr(float(row[key])) if key in row else "-" for key in ("min", "max")]
-    print(row["name"], row["figure"], *bounds)
+    print(row["name"], row["figure"], *bounds, row.get("unit", ""))
 }
     if {[catch {exec python3 -c $script $path $cell 2>@1} output]} {
         error "yield: $path could not be read: [lindex [split $output \n] end]"
     }
     set found {}
     foreach line [split $output \n] {
-        if {[llength $line] != 4} {
+        # The unit is the rest of the line, so it may hold spaces.
+        if {![regexp {^(\S+) (\S+) (\S+) (\S+) ?(.*)$} $line -> name figure low high unit]} {
             error "yield: unexpected line from the limits reader: '$line'"
         }
-        lassign $line name figure low high
         if {![regexp {^[a-z0-9_]+\.[a-z0-9_]+$} $figure]} {
             error "yield: row $name has no BENCH.NAME figure: '$figure'"
         }
@@ -40,7 +40,7 @@ for row in spec:
             error "yield: row $name has neither min nor max"
         }
         lappend found [dict create name $name figure $figure \
-            min [expr {$low eq "-" ? "" : $low}] max [expr {$high eq "-" ? "" : $high}]]
+            min [expr {$low eq "-" ? "" : $low}] max [expr {$high eq "-" ? "" : $high}] unit $unit]
     }
     if {[llength $found] == 0} {
         error "yield: $path holds no binding row for $cell"

@@ -69,6 +69,130 @@ test plan-params-2 {a missing file, an unknown parameter and a parameter given t
         [lindex [plan_error [list dashpair::plan::read_params $twice]] 0]
 } -result {parameters colour k}
 
+# A copy of the parameter file with the line of one key replaced by text,
+# which may span lines or name another key.
+proc replace_param {name key text} {
+    set path [write_params $name {}]
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set index [lsearch -regexp $lines "^param\\s+$key\\s"]
+    if {$index < 0} {
+        error "no line of $key in $path"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle [join [lreplace $lines $index $index $text] \n]
+    close $handle
+    return $path
+}
+
+# The error of reading a parameter file, with its path shown as FILE and
+# the line number of a line matching pattern as LINE; which picks among
+# several matching lines.
+proc params_error {path pattern {which 0}} {
+    set lines {}
+    if {[file isfile $path]} {
+        set handle [open $path]
+        set lines [split [read $handle] \n]
+        close $handle
+    }
+    set numbers {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp $pattern $line]} {
+            lappend numbers $number
+        }
+    }
+    lassign [plan_error [list dashpair::plan::read_params $path]] code message
+    return [list $code [string map [list "$path line [lindex $numbers $which]" "FILE line LINE" $path FILE] $message]]
+}
+
+test plan-params-3 {a misspelt key is refused by its own name at its line, never as the key it stands for} -body {
+    params_error [replace_param misspelt veg6 "param veg66 0.08 V"] {^param\s+veg66\s}
+} -result {veg66 {plan: veg66 is not a parameter of the plan (FILE line LINE)}}
+
+test plan-params-4 {a key given twice is refused at its second line} -body {
+    set path [write_params twice_line {}]
+    set handle [open $path a]
+    puts $handle "param k 0.4 1"
+    close $handle
+    params_error $path {^param\s+k\s} end
+} -result {k {plan: k is given twice (FILE line LINE)}}
+
+test plan-params-5 {a wrong unit, a non-number, a value past either end of a range or off the table, and a malformed line stop at their line} -body {
+    lmap {name key text} {
+        unit      rc   {param rc 3 kOhm}
+        number    i2   {param i2 1.0.0e-4 A}
+        nan       i1   {param i1 NaN A}
+        low       k    {param k 0.0499 1}
+        high      k    {param k 0.9501 1}
+        negative  veg1 {param veg1 -0.1001 V}
+        table     l1   {param l1 0.7 um}
+        short     vdd  {param vdd 1.2}
+        long      vicm {param vicm 0.3 V V}
+        bare      vocm {param}
+    } {
+        params_error [replace_param $name $key $text] [expr {$name eq "bare" ? {^param\s*$} : "^param\\s+$key\\s"}]
+    }
+} -result {{rc {plan: rc must be given in Ohm, got 'kOhm' (FILE line LINE)}}\
+    {i2 {plan: i2 must be a number, got '1.0.0e-4' (FILE line LINE)}}\
+    {i1 {plan: i1 must be a number, got 'NaN' (FILE line LINE)}}\
+    {k {plan: k must lie within 0.05 to 0.95 1, got 0.0499 (FILE line LINE)}}\
+    {k {plan: k must lie within 0.05 to 0.95 1, got 0.9501 (FILE line LINE)}}\
+    {veg1 {plan: veg1 must lie within -0.1 to 0.4 V, got -0.1001 (FILE line LINE)}}\
+    {l1 {plan: l1 must be one of the tabulated values 0.13, 0.3, 0.5, 1, 2, 4 um, got 0.7 (FILE line LINE)}}\
+    {vdd {plan: vdd must be given as 'param NAME VALUE UNIT' (FILE line LINE)}}\
+    {vicm {plan: vicm must be given as 'param NAME VALUE UNIT' (FILE line LINE)}}\
+    {parameters {plan: parameters must be given as 'param NAME VALUE UNIT' (FILE line LINE)}}}
+
+test plan-params-6 {values at both ends of a range and on the table are taken} -body {
+    lmap {name changes} {
+        at_low   {k {0.05 1}  veg1 {-0.1 V}}
+        at_high  {k {0.95 1}  veg1 {0.4 V}}
+        on_table {l1 {0.13 um} fw1 {1 um}}
+    } {
+        set read [dashpair::plan::read_params [write_params $name $changes]]
+        lmap key [dict keys $changes] {dict get $read $key}
+    }
+} -result {{0.05 -0.1} {0.95 0.4} {0.13 1}}
+
+test plan-params-7 {a missing key is refused with the file and no line} -body {
+    params_error [write_params missing_file {} {veg1}] {^$}
+} -result {veg1 {plan: veg1 is missing from FILE}}
+
+test plan-params-8 {of two faults the one earlier in the file is reported, in both orders} -body {
+    set early [replace_param early_unknown vdd "param vdd2 1.2 V"]
+    set handle [open $early a]
+    puts $handle "param rc 3 kOhm"
+    close $handle
+    set late [replace_param late_unknown rc "param rc 3 kOhm"]
+    set handle [open $late a]
+    puts $handle "param vdd2 1.2 V"
+    close $handle
+    list [params_error $early {^param\s+vdd2\s}] [params_error $late {^param\s+rc\s}]
+} -result {{vdd2 {plan: vdd2 is not a parameter of the plan (FILE line LINE)}} {rc {plan: rc must be given in Ohm, got 'kOhm' (FILE line LINE)}}}
+
+test plan-params-9 {a command split by backslashes stops at its first line, and lines after it keep their numbers} -body {
+    set split [replace_param split_unit rc "param rc \\\n    3e3 \\\n    kOhm"]
+    set after [replace_param split_before vdd "# vdd is given over two lines \{\nparam vdd \\\n    1.2 V"]
+    set handle [open $after]
+    set text [read $handle]
+    close $handle
+    set handle [open $after w]
+    puts -nonewline $handle [regsub -line {^param\s+k\s.*$} $text "param k 0.96 1"]
+    close $handle
+    list [params_error $split {^param\s+rc\s}] [params_error $after {^param\s+k\s}] \
+        [dict get [dashpair::plan::read_params [replace_param split_good vdd "param vdd \\\n    1.2 V"]] vdd]
+} -result {{rc {plan: rc must be given in Ohm, got 'kOhm' (FILE line LINE)}} {k {plan: k must lie within 0.05 to 0.95 1, got 0.96 (FILE line LINE)}} 1.2}
+
+test plan-params-10 {a missing file, a folder, an unknown command and an unclosed brace stop as parameters} -body {
+    list [params_error $folder/none.tcl {^$}] \
+        [lindex [plan_error {dashpair::plan::read_params $folder}] 0] \
+        [params_error [replace_param not_tcl vicm "parm vicm 0.3 V"] {^parm\s}] \
+        [params_error [replace_param unclosed vicm "param vicm \{0.3 V"] {^param\s+vicm\s}]
+} -result {{parameters {plan: parameters file FILE is missing}} parameters {parameters {plan: parameters file FILE cannot be read: invalid command name "parm" (FILE line LINE)}} {parameters {plan: parameters file FILE cannot be read: missing close-brace (FILE line LINE)}}}
+
 # ------------------------------------------------------------------------------
 # Loop
 # ------------------------------------------------------------------------------
@@ -239,14 +363,14 @@ proc folded {groups} {
     }
 }
 
-# Widths at 90 um: M4 112.12 um in two rows and 64.52 um in four, CC
-# 101.39 um in two rows and 77.82 um in three. A core of 115 um, past the
-# parameter's range but not the fold's, takes both in two rows.
+# Widths at 90 um: M4 112.12 um in two rows and 64.52 um in four, CC of
+# 14.2 um units 71.0 um in two rows. A core of 115 um, past the parameter's
+# range but not the fold's, takes M4 in two rows.
 test plan-fold-1 {every group takes the fewest rows that fit the core width, and a wider core takes fewer} -body {
     set unfolded [dict get [dashpair::plan::size [dict replace $params core_w 115]] groups]
     list [folded [dict get $sized groups]] \
         [lmap name {m4 m7m2 cc} {dict get $unfolded $name rows}]
-} -result {{{m5m8 1} {m4 4} {m3 1} {m1 1} {m6 1} {rs -} {m7m2 1} {rc -} {rm -} {rd -} {cc 3} {cm 1}} {2 1 2}}
+} -result {{{m5m8 1} {m4 4} {m3 1} {m1 1} {m6 1} {rs -} {m7m2 1} {rc -} {rm -} {rd -} {cc 2} {cm 1}} {2 1 2}}
 
 test plan-fold-2 {a group is drawn within the core width at its rows, and no fewer rows would fit} -body {
     set found {}
@@ -295,6 +419,19 @@ test plan-fold-6 {a core width missing, garbled or just past its range stops nam
         lindex [plan_error [list dashpair::plan::read_params [write_params $name $changes $drop]]] 0
     }
 } -result {core_w core_w core_w core_w}
+
+# CC of 14.2 um units takes two rows when free and four when held there; M4
+# in six rows is 50.24 um wide.
+test plan-fold-7 {a group held to a row count takes it, a count its primitive cannot place or the core cannot hold stops} -body {
+    set groups [dict get $sized groups]
+    set held [dashpair::plan::fold $groups 90 {cc 4 m4 6 rm 0}]
+    list [dict get $held cc rows] [dict get $held m4 rows] [dict get $held m1 rows] \
+        [lindex [plan_error {dashpair::plan::fold $groups 90 {m4 3}}] 0] \
+        [plan_error {dashpair::plan::fold $groups 50 {m4 6}}] \
+        [lmap {name changes} {cc_odd {cc_rows {9 1}} m4_odd {m4_rows {3 1}} m4_unit {m4_rows {4 um}}} {
+            lindex [plan_error [list dashpair::plan::read_params [write_params $name $changes]]] 0
+        }]
+} -result {4 6 1 m4_rows {core_w {plan: group fdamp_m4 is 50.24 um wide at best (6 rows), wider than the core width of 50 um}} {cc_rows m4_rows m4_rows}}
 
 test plan-fold-5 {the sizes file holds the rows, the triple and the quad, and the netlist draws RDH and RX7 from them} -body {
     foreach path {build/sizes/fdamp.tcl build/netlist/fdamp.spice} {

@@ -163,9 +163,18 @@ test yield-sample-1 {the nominal amplifier passes and gives the AC bench's own f
         [bench::close_to [dashpair::sim::figure $output ac_pm_deg] [dashpair::sim::figure $direct pm_deg] 0.01]
 } -result {0 1 ok ok}
 
-# CCA and CCB at half their units, as the cc_halved fault plants them
+# CCA and CCB at half their units, as the cc_halved fault plants them: the
+# units above half of CCA's count are left out of both
 test yield-sample-2 {a copy with CC halved fails on phase margin and names the row} -body {
-    set path [netlist_with cc_half {^XCC[AB]_[5-8] .*$} {}]
+    set units [llength [regexp -all -inline -line {^XCCA_\d+ } [bench::read_text $netlist]]]
+    if {$units < 2} {
+        error "the netlist holds $units units of CCA"
+    }
+    set upper {}
+    for {set unit [expr {$units / 2 + 1}]} {$unit <= $units} {incr unit} {
+        lappend upper $unit
+    }
+    set path [netlist_with cc_half "^XCC\[AB\]_([join $upper |]) .*\$" {}]
     lassign [run_script $folder/cc_half $nominal $path] failed output
     list $failed [dashpair::sim::figure $output pass] [regexp -line {^yield: row phase_margin fails at } $output]
 } -result {0 0 1}

@@ -1,36 +1,59 @@
 # dashpair-cells
 
-dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It also sizes `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout, and signs off its schematic; its layout is still to be drawn. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied.
+dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim), and the sizing plan of `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied. The primitives are signed off on their extracted layout. The amplifier is sized and signed off on its schematic, and its layout is still to be drawn.
 
-The common-centroid pair in one, two, four or six rows, the two- and three-device mirrors on a common source or on a source a device, the resistor pair, triple and quad and the MIM capacitor pair are built so far, each in its guard ring, with the device tables, the device level and the primitive sizing procedures. The transfer-function model, its check against ngspice, the amplifier's sizing plan with every matched group folded to the block's core width, its testbenches and the sign-off of its sized schematic are built too. The amplifier's layout and the rows that wait for it are listed in `signoff/pending`.
+## 1 Use
 
-## 1 Commands
+Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `ihp-sg13g2`, and the Makefile sets `PDK=ihp-sg13g2` for every tool. The times are those of `.ci/run` on two cores on d1a34ae (section 13), and the time of `make test` is the sum of its stages there.
 
-Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `ihp-sg13g2`, and the Makefile sets `PDK=ihp-sg13g2` for every tool.
+| command | what it does | two cores | report |
+|---|---|---|---|
+| `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd with KLayout, writes the netlists into `build/netlist`, and netlists the testbenches into `build/benches` | 40 s | the sizes report `doc/fdamp_sizes.md` |
+| `make test` | runs the Tcl tests (closing line `N passed, N failed`), the structure check, the model check, `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` | 477 s | `build/signoff/prims/report.json` and `build/signoff/fdamp/report.json` |
 
-| command | what it does |
-|---|---|
-| `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd to its GDS with KLayout, writes their netlists into `build/netlist`, and netlists the xschem testbenches into `build/benches` |
-| `make test` | runs the Tcl tests (`tests/all.tcl`, closing line `N passed, N failed`), the structure check, the model check, `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` |
+`signoff` is the sign-off command of the machine, and the project needs it beside Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout, and Tcl 8.6 with tcltest. It runs the kit's KLayout DRC deck, extracts each layout with Magic, compares it with its netlist, extracts its parasitics and simulates the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`. The primitives end in `SIGNOFF PASS`, and the amplifier ends in `SIGNOFF OPEN` because its rows wait for its layout.
 
-`make png` draws a picture of each reference cell (`pair_ref`, `pair_rows4`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `rtriple_ref`, `cpair_ref`) into `build/png` with `klayout -zz`. `make study-wiring` and `make area-table` run the studies of sections 7 and 6 outside CI, `make study-ocm` runs the attempts at the output common-mode margin line of section 11, `make yield` runs the 200-sample yields of section 13, and `make crossings` runs the crossing corners of section 12. `.ci/run` is the CI script: it checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
+To resize the amplifier, edit `fdamp/params.tcl` and run `make size`. The plan sizes every device and matched group again, runs every corner and supply, and rewrites `doc/fdamp_sizes.md` with the sizes, the corner figures and every budget line at its worst corner. A budget line past its limit stops `make size` with the line, its corner and its figure. `make test` then signs off the new sizes. Section 10 describes the plan.
 
-The stage times below are from `.ci/run` on a fresh clone of the commit that splits the output common-mode attempts by cause (d1a34ae), with an empty HOME and under `taskset -c 0,1`, against the plan's budget of 50 minutes on two cores. The whole run took 517 s; the commit before it, which brings the margin line, took 496 s.
+## 2 Specification
 
-| stage | two cores |
-|---|---|
-| install | 0 s |
-| build, with `make lut` and `make size` | 40 s |
-| `make size` within the build | 28 s |
-| tests | 213 s |
-| `make check-structure` | 2 s |
-| `make check-model` | 2 s |
-| `signoff run signoff/prims.toml` | 58 s |
-| `signoff run signoff/fdamp.toml` | 202 s |
+The table below gives every binding and stretch row of the locked specification, `signoff/fdamp.limits.toml` for the amplifier and `signoff/prims.limits.toml` for the primitives. Each row is given with its limit, the view it is met on, its worst figure over the five corners at 1.08 V and 1.2 V, and the commit of the run that gave that figure.
 
-## 2 Tools
+| row | kind | limit | met on | worst | at | run |
+|---|---|---|---|---|---|---|
+| dc_gain | binding | ≥ 55 dB | schematic | 59.87 dB | ss_hot, 1.08 V | 1085b69 |
+| unity_gain_freq | binding | ≥ 15 MHz | schematic | 21.17 MHz | ss_hot, 1.08 V | 1085b69 |
+| phase_margin | binding | ≥ 55° | schematic | 65.95° | ff_cold, 1.2 V | 1085b69 |
+| ocm_error | binding | ±15 mV | schematic | −0.73 mV | sf, 1.2 V | 1085b69 |
+| ocm_error_mismatch | binding, 40 samples | ±15 mV | schematic | −4.62 mV | tt, 1.2 V, sample 2 | 1085b69 |
+| input_offset | binding, 40 samples | ±10 mV, mean and 3σ | schematic | −2.33 mV | tt, 1.08 V | 1085b69 |
+| supply_current | binding | ≤ 300 µA | schematic | 251.7 µA | ff_cold, 1.2 V | 1085b69 |
+| output_swing | stretch | ≥ 1.2 V | schematic | 1.300 V | ss_hot, 1.08 V | 1085b69 |
+| input_noise | stretch | ≤ 100 µV | schematic | 72.24 µV | ss_hot, 1.08 V | 1085b69 |
+| cmrr | stretch, 40 samples | ≥ 60 dB | schematic | 83.32 dB | tt, 1.2 V, sample 33 | 1085b69 |
+| psrr | stretch, 40 samples | ≥ 50 dB | schematic | 85.50 dB | tt, 1.08 V, sample 2 | 1085b69 |
+| cds_settling | stretch | ≤ 500 ns | schematic | 307.6 ns | ss_hot, 1.08 V | recorded in a46f42a |
+| cm_phase_margin | stretch | ≥ 55° | schematic | 67.42° | ff_cold, 1.2 V | 1085b69 |
+| parametric_yield | stretch, 40 samples | ≥ 0.95 | schematic | 1.0 | tt, both supplies | recorded in a46f42a |
+| pair_offset | binding | ±100 µV | extracted `pair_ref` | 11.4 µV to 11.6 µV | not recorded | 4b184e3 |
+| mirror2_ratio_error | binding | ±0.5 % | extracted `mirror2_ref` | −0.0056 % | ff_cold, 1.2 V | 677a158 |
+| mirror3_ratio_error | binding | ±0.5 % | extracted `mirror3_ref` | −0.056 % | ff_cold, 1.08 V | 677a158 |
+| rpair_ratio_error | binding | ±0.1 % | extracted `rpair_ref` | +0.00000051 % | ff_cold | 484e735 |
+| cpair_ratio_error | binding | ±0.2 % | extracted `cpair_ref` | +0.00044 % | ff_cold, 1.08 V | 0146758 |
 
-The project needs Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout, Tcl 8.6 with tcltest, and `signoff`, the sign-off command of the machine. `signoff` runs the kit's KLayout DRC deck, extracts each layout with Magic, compares it with its netlist, extracts its parasitics and simulates the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list. The primitives of `signoff/prims.toml` end in `SIGNOFF PASS`; `signoff/fdamp.toml` ends in `SIGNOFF OPEN`, because the amplifier's rows wait for its layout.
+The cds_settling and parametric_yield figures were written in a46f42a, the README commit that follows the benches of bb4fb09, and were not written again when 1085b69 changed the circuit. The pair's figure is the range over the ten points, because the corner of its worst was not recorded. The project holds two cells that no locked row names in stretch rows of its own, each gated by a `[[goal]]` at the limit of its nearest primitive: pair_rows4_offset reads 0 µV to 0.1 µV on the extracted `pair_rows4` and rtriple_ratio_error +0.0046 % at worst (ff_cold) on the extracted `rtriple_ref`, both on 484e735.
+
+`signoff/prims.toml` ends in `SIGNOFF PASS`, but these checks of the primitives are still open in `signoff/pending`:
+
+- **Cut shapes.** A sliver contact or a resized Vmim cut passes the kit's DRC deck, LVS and the structure check, so no check run here catches one yet.
+- **Antenna.** The kit's antenna deck is not run on the layouts.
+- **LU.b and wide-line spacing.** The project's own measurements of these two rules are not written yet.
+
+Every amplifier row is met on the schematic only. Its seven binding rows stay in `signoff/pending` until the layout is drawn and extracted. The pending list also holds the whole block's cell, the `mirror_net_open` fault, and the LEF, Verilog-A, datasheet and CACE views, none of which is built yet.
+
+`make yield`, outside CI, runs the yield bench on 200 mismatch samples at tt at each supply. On 1085b69 all 200 passed at each supply, and the output common-mode error lay between −9.42 mV and +6.48 mV at 1.08 V and between −9.69 mV and +6.39 mV at 1.2 V.
+
+The studies behind these figures have documents of their own: [Wiring study of the reference cells](doc/wiring_study.md), [fdamp output common-mode margin](doc/fdamp_ocm_margin.md), and [fdamp crossing corners and parametric yield](doc/fdamp_crossings.md), which also holds the yield run. The review findings and their state are in [Design review findings](doc/design_review.rst).
 
 ## 3 Pair primitive
 
@@ -70,13 +93,14 @@ The cells signed off in `signoff/prims.toml` are these five. The grid of a folde
 | `pair_rows4` | pmos, 8 fingers a side of 4 µm × 2 µm, four rows, 2 dummies a row end | A B / A B / B A / B A |
 | `pair_rows6` | nmos, 16 fingers a side of 2 µm × 0.5 µm, six rows, 1 dummy a row end, joined gates | 0 A B / A B A / B A B / B A B / A B A / B A 0 |
 
-The pair bench (`xschem/tb_pair.sch`) holds both drains at VDD/2 and the source at VDD, sweeps the common gate, and prints `vos_uv`, the gate voltage difference at which each side carries 10 µA. In `signoff run signoff/prims.toml` on the extracted `pair_ref`, `vos_uv` lies between 11.4 µV and 11.6 µV over the five corners at 1.08 V and 1.2 V, against a limit of ±100 µV. The residue comes from the source strips. The outer A fingers share their strips with dummies that carry no current, so A sees less source resistance than B. Section 7 gives the wiring study that shows it.
 
-The same bench drawn round `pair_rows4` (`xschem/tb_pair_rows4.sch`) measures the folded pair. No locked row names that cell, so `signoff/prims.toml` holds it in a stretch row of the project's own, `pair_rows4_offset`, and a `[[goal]]` on that row's worst figure at the pair's limit of ±100 µV gates it. In `signoff run signoff/prims.toml -v` on this commit, on the extracted cell, `vos_uv` lies between 0 µV and 0.1 µV over the five corners at 1.08 V and 1.2 V, which is the resolution of the bench's interpolation. Every row ends in an A unit at one end and a B unit at the other, so the strips shared with the dummies no longer favour one device. The bench's measurement is that of `tb_pair.sch`; `tests/cases/pair_rows4_bench.test` reads the matched schematic as zero, planted offsets of +105 µV at 1.2 V and −105 µV at 1.08 V within 1 µV, and fails a bench without the pair, with another cell's netlist or with a file missing. Each run of this bench takes 8 s to 15 s against 0.3 s for `pair_ref`, because ngspice steps gmin at most points of the sweep for these wider devices under the bench's tight tolerances; it converges at every point.
+The pair bench (`xschem/tb_pair.sch`) holds both drains at VDD/2 and the source at VDD, sweeps the common gate, and prints `vos_uv`, the gate voltage difference at which each side carries 10 µA. On the extracted `pair_ref`, `vos_uv` lies between 11.4 µV and 11.6 µV over the five corners at 1.08 V and 1.2 V on 4b184e3, against a limit of ±100 µV. The residue comes from the source strips. The outer A fingers share their strips with dummies that carry no current, so A sees less source resistance than B, as section 2 of the [Wiring study of the reference cells](doc/wiring_study.md) shows.
+
+The same bench drawn round `pair_rows4` (`xschem/tb_pair_rows4.sch`) measures the folded pair in the project's own row `pair_rows4_offset`, which a `[[goal]]` holds to the pair's ±100 µV (section 2). In `signoff run signoff/prims.toml -v` on 484e735, on the extracted cell, `vos_uv` lies between 0 µV and 0.1 µV over the five corners at 1.08 V and 1.2 V, which is the resolution of the bench's interpolation. Every row ends in an A unit at one end and a B unit at the other, so the strips shared with the dummies no longer favour one device. The bench's measurement is that of `tb_pair.sch`; `tests/cases/pair_rows4_bench.test` reads the matched schematic as zero, planted offsets of +105 µV at 1.2 V and −105 µV at 1.08 V within 1 µV, and fails a bench without the pair, with another cell's netlist or with a file missing. On 484e735 each run of this bench took 8 s to 15 s against 0.3 s for `pair_ref`, because ngspice steps gmin at most points of the sweep for these wider devices under the bench's tight tolerances; it converged at every point.
 
 ## 4 Mirror primitives
 
-`mirror2` holds two devices and `mirror3` three, all sg13_lv_nmos or all sg13_lv_pmos, on a common source or, with `sources separate`, on a source net a device. Each device is a number of units, a unit being two fingers round one drain, as in the pair. The units are placed on a grid of rows by columns so that every device's units sum to zero about the grid's centre, which is an exact common centroid in both directions. Cells pair off with their images through the centre. A device of even count fills whole pairs, one odd device may take the centre cell, and two odd devices share three pairs, one taking three cells whose positions sum to zero and the other their images. Cells left over become dummy units tied to the source and are placed outermost. Counts with no exact placement are refused with the reason: an odd count in an even number of rows, or two devices of a single unit, since only one unit can take the centre. The ratio 2:1:1 of the (M6C, M6A, M6B) group is therefore drawn as 4:2:2 units or a multiple, as in `mirror3_min`. Every row also ends in dummy fingers. Rows are drawn as in the pair, every second row flipped, and from three rows on the rows sit on an even pitch so that a device's centroid follows from its row indices alone. The drain and gate track orders turn by one place a row, so that over the rows each device's track takes each slot in turn. Metal3 straps at both ends join the rows of each net. The guard ring is the pair's. With `sources separate` every unit stands on an active island of its own, so that no source strip is shared between devices; its two source strips leave upwards on Metal1 to the device's source track, which lies among the drain tracks and turns with them, and there is no source bus. The end dummies of a row share the source of the unit beside them, and a spare unit is an island of two dummy fingers on the source of the unit to its left, its gates tied to its middle strip. The amplifier's (M7, M2A, M2B) group is drawn so, because each device stands on a source resistor of its own (section 11).
+`mirror2` holds two devices and `mirror3` three, all sg13_lv_nmos or all sg13_lv_pmos, on a common source or, with `sources separate`, on a source net a device. Each device is a number of units, a unit being two fingers round one drain, as in the pair. The units are placed on a grid of rows by columns so that every device's units sum to zero about the grid's centre, which is an exact common centroid in both directions. Cells pair off with their images through the centre. A device of even count fills whole pairs, one odd device may take the centre cell, and two odd devices share three pairs, one taking three cells whose positions sum to zero and the other their images. Cells left over become dummy units tied to the source and are placed outermost. Counts with no exact placement are refused with the reason: an odd count in an even number of rows, or two devices of a single unit, since only one unit can take the centre. The ratio 2:1:1 of the (M6C, M6A, M6B) group is therefore drawn as 4:2:2 units or a multiple, as in `mirror3_min`. Every row also ends in dummy fingers. Rows are drawn as in the pair, every second row flipped, and from three rows on the rows sit on an even pitch so that a device's centroid follows from its row indices alone. The drain and gate track orders turn by one place a row, so that over the rows each device's track takes each slot in turn. Metal3 straps at both ends join the rows of each net. The guard ring is the pair's. With `sources separate` every unit stands on an active island of its own, so that no source strip is shared between devices; its two source strips leave upwards on Metal1 to the device's source track, which lies among the drain tracks and turns with them, and there is no source bus. The end dummies of a row share the source of the unit beside them, and a spare unit is an island of two dummy fingers on the source of the unit to its left, its gates tied to its middle strip. The amplifier's (M7, M2A, M2B) group is drawn so, because each device stands on a source resistor of its own (section 10).
 
 The parameters are given in the table below.
 
@@ -117,14 +141,14 @@ The cells signed off in `signoff/prims.toml` are these seven. The grid gives the
 
 The mirror2 bench (`xschem/tb_mirror2.sch`) holds source and ring at VDD and both drains at VDD/2, finds the gate voltage at which D1 carries 20 µA, and prints `ratio_err_pct`, the error of I(D2)/I(D1) against the drawn unit ratio. The mirror3 bench (`xschem/tb_mirror3.sch`) feeds 10 µA into the diode, moves D2 and D3 to the diode's voltage, and prints the error of each output against the drawn ratio 3:2; `ratio_err_pct` is the one of larger magnitude, with its sign. The benches' measurement code is tested in `tests/cases/mirror_bench.test` on copies of the benches: planted errors of both signs are read back, unequal errors on the two outputs in both orders give the worse one, a second simulation (a plain operating point at the gate the mirror2 bench finds, and the mirror3 drains slaved to the diode by controlled sources) gives the same figure, and an open output or a missing bench fails.
 
-The figures below are from `signoff run signoff/prims.toml -v` on the extracted reference cells at the five corners and at 1.08 V and 1.2 V, against limits of ±0.5 %.
+The figures below are from `signoff run signoff/prims.toml -v` on 677a158, on the extracted reference cells at the five corners and at 1.08 V and 1.2 V, against limits of ±0.5 %.
 
 | row | worst | at | range of the 10 values |
 |---|---|---|---|
 | `mirror2_ratio_error` | −0.0056 % | ff_cold, 1.2 V | −0.0056 % to −0.0043 % |
 | `mirror3_ratio_error` | −0.056 % | ff_cold, 1.08 V | −0.056 % to −0.037 % |
 
-Mismatch is not simulated in these rows, so the figures are the systematic error of the drawn and extracted cell only; the random part of the amplifier's (M7, M2A, M2B) group is in the sizing plan's Pelgrom sums (section 11). `mirror3_deg` is signed off for DRC, LVS and extraction only: its sources are ports, and the ratio it keeps depends on the resistors outside it. The separate sources are tested in `tests/cases/mirror_layout.test`: each unit of `mirror3_deg` on its own island round the array's centre, each device on its own source in the netlist with the dummies shorted on the sources beside them, and a bad value refused.
+Mismatch is not simulated in these rows, so the figures are the systematic error of the drawn and extracted cell only; the random part of the amplifier's (M7, M2A, M2B) group is in the sizing plan's Pelgrom sums (section 10). `mirror3_deg` is signed off for DRC, LVS and extraction only: its sources are ports, and the ratio it keeps depends on the resistors outside it. The separate sources are tested in `tests/cases/mirror_layout.test`: each unit of `mirror3_deg` on its own island round the array's centre, each device on its own source in the netlist with the dummies shorted on the sources beside them, and a bad value refused.
 
 ## 5 Resistor pair, triple and quad
 
@@ -164,9 +188,9 @@ The cells signed off in `signoff/prims.toml` are these eight. The order gives th
 | `rquad_ref` | 3:2:2:3 segments of 1 µm × 7.5 µm in series, one dummy at each end and one at the centre, which the two odd counts leave free: the amplifier's degeneration group | 0 A D B C D 0 A C B A D 0 |
 | `rquad_min` | 2:2:4:2 segments of 0.5 µm × 0.5 µm, B in two parallel strings, one dummy at each end | 0 A B C D C C D C B A 0 |
 
-The rpair bench (`xschem/tb_rpair.sch`) holds 100 mV across each half about VDD/2 with the ring at ground, and takes each half's current as the mean of its two end currents, so that current to the ring is left out. It prints `ratio_err_pct`, the error of R(A)/R(B) against 1. In `signoff run signoff/prims.toml -v` on this commit, on the extracted `rpair_ref`, `ratio_err_pct` lies between +0.00000042 % (ss_hot) and +0.00000051 % (ff_cold) over the five corners at 1.08 V and 1.2 V, against a limit of ±0.1 %. With A's and B's links on the same track order at both faces, a first drawing read −0.028 %, because B's 14 link stubs were each 0.6 µm longer. With the links in turn and the ports nested, the next read −0.0028 %: a string of eight segments has four links at the top, where A's track is nearer, and three at the bottom, where B's is, so B's stubs ran 1.2 µm longer in all. Ports of one value are therefore nested (A1 B1 B2 A2) or turned (B1 A1 B2 A2), whichever leaves their heads' track slots more even, which takes that up. The measurement is tested in `tests/cases/rpair_bench.test`: A's resistance from the bench is the hand figure of 21.67 kΩ within 5 %, planted errors of +0.5 % and −0.3 % on B and +0.5 % on A read back with their signs, and a bench with an end left open fails.
+The rpair bench (`xschem/tb_rpair.sch`) holds 100 mV across each half about VDD/2 with the ring at ground, and takes each half's current as the mean of its two end currents, so that current to the ring is left out. It prints `ratio_err_pct`, the error of R(A)/R(B) against 1. In `signoff run signoff/prims.toml -v` on 484e735, on the extracted `rpair_ref`, `ratio_err_pct` lies between +0.00000042 % (ss_hot) and +0.00000051 % (ff_cold) over the five corners at 1.08 V and 1.2 V, against a limit of ±0.1 %. Section 4 of the [Wiring study of the reference cells](doc/wiring_study.md) gives the track and port order that brings it there from the first drawings. The measurement is tested in `tests/cases/rpair_bench.test`: A's resistance from the bench is the hand figure of 21.67 kΩ within 5 %, planted errors of +0.5 % and −0.3 % on B and +0.5 % on A read back with their signs, and a bench with an end left open fails.
 
-The triple bench (`xschem/tb_rtriple.sch`) is the rpair bench with a third resistor: 100 mV across each resistor about VDD/2, the ring at ground, and each current the mean of its two end currents. It prints `err_b_pct` and `err_c_pct`, the errors of R(B)/R(A) and R(C)/R(A) against the drawn 1 and 0.5 of `rtriple_ref`, and `ratio_err_pct`, the one of larger magnitude with its sign. Each resistor is set against A here, where the rpair bench sets A against B, so a longer lead on the second resistor reads positive in the triple and negative in the pair. No locked row names the triple, so `signoff/prims.toml` measures it in a stretch row of the project's own, `rtriple_ratio_error`, and a `[[goal]]` on that row's worst figure holds it to the resistor pair's ±0.1 %. The table below gives `signoff run signoff/prims.toml -v` on this commit, on the extracted `rtriple_ref`; the figures do not move with the supply.
+The triple bench (`xschem/tb_rtriple.sch`) is the rpair bench with a third resistor: 100 mV across each resistor about VDD/2, the ring at ground, and each current the mean of its two end currents. It prints `err_b_pct` and `err_c_pct`, the errors of R(B)/R(A) and R(C)/R(A) against the drawn 1 and 0.5 of `rtriple_ref`, and `ratio_err_pct`, the one of larger magnitude with its sign. Each resistor is set against A here, where the rpair bench sets A against B, so a longer lead on the second resistor reads positive in the triple and negative in the pair. The project's own row `rtriple_ratio_error` takes the worse figure, and a `[[goal]]` holds it to the resistor pair's ±0.1 % (section 2). The table below gives `signoff run signoff/prims.toml -v` on 484e735, on the extracted `rtriple_ref`; the figures do not move with the supply.
 
 | corner | `err_b_pct` | `err_c_pct`, the worse |
 |---|---|---|
@@ -174,7 +198,7 @@ The triple bench (`xschem/tb_rtriple.sch`) is the rpair bench with a third resis
 | ss_hot | −0.00000042 % | +0.0038 % |
 | ff_cold | −0.00000051 % | +0.0046 % |
 
-With the ports nested A1 B1 C1 C2 B2 A2 and the link tracks in the order A B C at the top and C B A at the bottom, a first drawing read `err_c_pct` of +0.053 % at tt on a netlist from `signoff extract`. C's segments lie five pitches apart against A's two or three, so its links are longer, and its two port leads are a larger part of its value. Giving the resistor of lower value the nearer link and port tracks cut the figure to +0.0056 %, and turning A's and B's ports took `err_b_pct` from +0.0028 % to zero. On netlists from `signoff extract` with a plain operating point at tt, `rtriple_max` reads 0.0000 % and +0.0071 %, and `rtriple_min`, whose unit is only 0.4 kΩ, 0.0000 % and +0.70 % against its drawn C/A of 0.25; these two cells are signed off for DRC and LVS only, as the other extreme sizes are. `tests/cases/rtriple_layout.test` estimates each resistor's lead resistance from the drawn Metal1 stubs and Metal2 tracks at the kit's sheet resistances, as a share of its value. The estimate gives `rtriple_ref`'s extracted +0.0042 % within a few percent of itself, holds the spread of the shares of `rtriple_ref` and `rtriple_max` under 0.01 % and A's and B's shares equal, and lists `rtriple_min`'s 0.75 % as a miss.
+`rtriple_max` and `rtriple_min` are signed off for DRC and LVS only, as the other extreme sizes are, and their extracted figures are given in the same section of the wiring study. `tests/cases/rtriple_layout.test` estimates each resistor's lead resistance from the drawn Metal1 stubs and Metal2 tracks at the kit's sheet resistances, as a share of its value. The estimate gives `rtriple_ref`'s extracted +0.0042 % (484e735) within a few percent of itself, holds the spread of the shares of `rtriple_ref` and `rtriple_max` under 0.01 % and A's and B's shares equal, and lists `rtriple_min`'s 0.75 % as a miss.
 
 The measurement is tested in `tests/cases/rtriple_bench.test`: the matched schematic reads zero, A's resistance is the hand figure of 21.67 kΩ within 5 % and C's half of it, planted errors of both signs on B and on C read back with their signs while the other figure stays at zero, an error planted on A moves both, unequal errors on B and C in both orders give the worse one with its sign, equal leaks to the ring from both ends leave the figures at zero, a second simulation that reads one end current of each resistor gives the bench's three figures within 10⁻⁴ %, and an open end, a DUT without C's ports or a missing bench fails. The layout is tested in `tests/cases/rtriple_layout.test`, which also holds the three cells' centroids, values, ports and ring. The quad is tested in `tests/cases/rquad_layout.test`: every resistor's centroid on the row's centre for four count sets, two with two odd counts round a centre dummy, each resistor's netlist value in units with D's ports, and five counts refused. The quads are signed off for DRC, LVS and extraction only; no bench measures them, because the amplifier's degeneration group sets a drop of 60 mV, on which a ratio error of 0.1 % is 0.06 mV, far under the threshold spread of the devices it degenerates.
 
@@ -208,38 +232,11 @@ The cells signed off in `signoff/prims.toml` are these three.
 | `cpair_min` | 2 units a side of 2 µm × 2 µm in two rows, a ring of dummy units |
 | `cpair_max` | 8 units a side of 10 µm × 10 µm in four rows, a ring of dummy units |
 
-The cpair bench (`xschem/tb_cpair.sch`) drives each half's top plate in turn at 1 MHz with every other terminal at AC ground and reads the current in that half's bottom-plate source. Wiring between a half's two terminals therefore counts, and capacitance to anything else does not. The bench prints `ca_ff`, `cb_ff` and `ratio_err_pct`, the error of C(A)/C(B) against 1. In `signoff run signoff/prims.toml -v` on the extracted `cpair_ref`, `ratio_err_pct` lies between +0.00036 % and +0.00044 % (ff_cold, 1.08 V) over the five corners at 1.08 V and 1.2 V, against a limit of ±0.2 %. The measurement is tested in `tests/cases/cpair_bench.test`: each half of the schematic reads the hand figure from the kit's area and perimeter terms within 0.1 %, planted errors of +0.5 % on A and −0.3 % on B read back, capacitance to ground or between the halves leaves the figure unchanged, and a missing source, an unconnected half or a missing bench fails.
+The cpair bench (`xschem/tb_cpair.sch`) drives each half's top plate in turn at 1 MHz with every other terminal at AC ground and reads the current in that half's bottom-plate source. Wiring between a half's two terminals therefore counts, and capacitance to anything else does not. The bench prints `ca_ff`, `cb_ff` and `ratio_err_pct`, the error of C(A)/C(B) against 1. In `signoff run signoff/prims.toml -v` on 0146758, on the extracted `cpair_ref`, `ratio_err_pct` lies between +0.00036 % and +0.00044 % (ff_cold, 1.08 V) over the five corners at 1.08 V and 1.2 V, against a limit of ±0.2 %. The measurement is tested in `tests/cases/cpair_bench.test`: each half of the schematic reads the hand figure from the kit's area and perimeter terms within 0.1 %, planted errors of +0.5 % on A and −0.3 % on B read back, capacitance to ground or between the halves leaves the figure unchanged, and a missing source, an unconnected half or a missing bench fails.
 
-The area of each passive pair and triple per kΩ or per pF, dummies and ring included, is in `doc/area_table.md`, which `make area-table` writes from the sign-off run.
+The area of each passive pair and triple per kΩ or per pF, dummies and ring included, is given in [Area of the passive pairs and triples](doc/area_table.md), which `make area-table` last wrote on 484e735 from the sign-off run.
 
-## 7 Wiring study
-
-`make study-wiring` runs each reference cell's bench at tt and 1.2 V on the extracted netlist as it is, and on copies in which every wiring resistor with an end on the named ports' nets is set to 1 mΩ. It prints the table below; the figures are those of its run on this commit.
-
-| cell | figure | as extracted | S wiring | G wiring | drain wiring | all four |
-|---|---|---|---|---|---|---|
-| `pair_ref` | `vos_uv` | 11.5 | 0 | | | |
-| `mirror2_ref` | `ratio_err_pct` | −0.0049 | 0.00005 | −0.0049 | −0.0049 | 0.00001 |
-| `mirror3_ref` | `ratio_err_pct` | −0.045 | −0.013 | −0.037 | −0.040 | −0.0008 |
-| `pair_rows4` | `vos_uv` | 0.1 | 0 | 0.1 | 0 | 0 |
-
-In the pair and in `mirror2_ref` the residue is the source wiring's. In `mirror3_ref` the source wiring gives most of it and the gate wiring the rest; the reference current reaches the diode's drains through the gate net, so that net carries current there. With every net's wiring shorted the error falls to the schematic's −0.0008 %.
-
-The folded `pair_rows4` has no residue to find: every copy reads within the bench's 0.1 µV.
-
-For `rpair_ref` and `rtriple_ref` the same run shorts each resistor's port leads and then every net. The table below gives `ratio_err_pct` for each copy; for the triple it is the worse of B's and C's errors against A.
-
-| copy | `rpair_ref` | `rtriple_ref` |
-|---|---|---|
-| as extracted | +0.0000005 | +0.0042 |
-| A1 and A2 leads at 1 mΩ | −0.24 | +0.25 |
-| B1 and B2 leads at 1 mΩ | +0.24 | −0.25 |
-| C1 and C2 leads at 1 mΩ | | −0.48 |
-| every net at 1 mΩ | 0.000001 | 0.000009 |
-
-Each port lead holds about 25 Ω of head and contact, the same on every resistor, and every segment's head carries the same, so these cancel in the ratios. What is left in the triple is C's longer links, less the shorter stubs that the track order gives it.
-
-## 8 Structure check
+## 7 Structure check
 
 DRC and LVS do not judge the guard rings or the dummies: a ring tap is a wire in LVS, and a dummy gate finger left out at a row end passes both. `make check-structure` (part of `make test`) runs the project's own check, `checks/structure.py` in KLayout, on every primitive in `build/gds` against its parameters from `cells/prims.tcl`, which `checks/cells_json.tcl` writes out as JSON. The check requires the rules below, and prints each failure with the cell, the rule and the place in µm.
 
@@ -256,7 +253,7 @@ A missing or unreadable GDS, a cell missing from the cell file, or parameters th
 
 `signoff run signoff/prims.toml` plants three faults on a copy of the project: `pair_spacing_cut` draws the gate-to-gate spacing across a contacted strip 10 nm below the kit's 0.38 µm and must fail DRC, and `guard_ring_deleted` and `dummy_finger_deleted` draw pair_ref without its ring tie and without one dummy finger, and must fail `make check-structure`.
 
-## 9 Device tables and sizing
+## 8 Device tables and sizing
 
 `make lut` (part of `make`) runs one ngspice operating-point sweep for each device type, gate length and finger width into `build/lut`: sg13_lv_nmos and sg13_lv_pmos at tt and 27 °C, L of 0.13, 0.3, 0.5, 1, 2 and 4 µm, and fingers of 1, 2 and 4 µm. Each table describes one unit of two fingers round one drain, as every primitive draws it, with VGS from 0 to 1.2 V in 10 mV steps, VDS from 0.05 to 1.2 V in 50 mV steps and VSB at 0. Every point holds id, vth, gm, gds, cgg, cgs, cgd, cdb and csb from PSP's operating-point variables, divided by the unit's width; a pmos table holds magnitudes. The sweep deck and its runner are in `sweeps/`, and each table's header names the kit, the corner and the generator.
 
@@ -277,11 +274,11 @@ The sizing procedures (`tcl/dashpair/sizing.tcl`) return the dictionary that eac
 | `dashpair::sizing::rpair` | segment w and l, resistance of A, and the ratio to A of B (a pair), of B and C (a triple) or of B, C and D (a quad), each 1, 2, 1/2, 3/2 or 2/3 | segments of each resistor, all in series, from one segment simulated in ngspice; A's count is taken up to a multiple of every denominator |
 | `dashpair::sizing::cpair` | unit side, capacitance a side | an even count of units, from the kit's area and perimeter capacitance |
 
-## 10 Transfer-function model
+## 9 Transfer-function model
 
-`tcl/dashpair/model.tcl` codes equations (1) to (17) of "Design Space Exploration for Analog IPs using CAIRO+" (section III.A) for the differential half-circuit, with GM = 1/RM. The terms where the English and French texts differ, and the reading of the operating point, are settled in `doc/model_terms.md`. M2B's output conductance is taken as gds/(1 + (gm + gmb + gds)·RS2B) where M2B stands on a source resistor RS2B, and as gds where it does not. The model returns the DC gain, the zero gm1B/Cdg1B, the two zeros of A2·s² + A1·s − gm3B, the three poles of B3·s³ + B2·s² + B1·s + D, the unity-gain frequency by bisection and the phase margin. A missing or non-numeric input stops it with an error that names the input.
+`tcl/dashpair/model.tcl` codes equations (1) to (17) of "Design Space Exploration for Analog IPs using CAIRO+" (section III.A) for the differential half-circuit, with GM = 1/RM. The terms where the English and French texts differ, and the reading of the operating point, are settled in [Terms of the transfer-function model](doc/model_terms.md). M2B's output conductance is taken as gds/(1 + (gm + gmb + gds)·RS2B) where M2B stands on a source resistor RS2B, and as gds where it does not. The model returns the DC gain, the zero gm1B/Cdg1B, the two zeros of A2·s² + A1·s − gm3B, the three poles of B3·s³ + B2·s² + B1·s + D, the unity-gain frequency by bisection and the phase margin. A missing or non-numeric input stops it with an error that names the input.
 
-`make check-model` (part of `make test`) runs one ngspice operating point and one AC sweep of the amplifier at tt, 27 °C and 1.2 V with 2 pF on each output, feeds the model from the operating point, fits the AC response with the model's own form of three poles and three zeros by reweighted linearised least squares (`tcl/dashpair/acfit.tcl`), and prints one line a compared figure. It fails past 2 dB of DC gain, 5° of phase margin, or 30 % on a pole or zero below ten times the unity-gain frequency; roots above that and the unity-gain frequency are printed only. It runs on `build/netlist/fdamp.spice`, which `make size` writes, and on the trial sizing `tests/cases/fdamp_trial.spice` where that netlist is absent. The run of `make check-model` on this commit prints the figures below.
+`make check-model` (part of `make test`) runs one ngspice operating point and one AC sweep of the amplifier at tt, 27 °C and 1.2 V with 2 pF on each output, feeds the model from the operating point, fits the AC response with the model's own form of three poles and three zeros by reweighted linearised least squares (`tcl/dashpair/acfit.tcl`), and prints one line a compared figure. It fails past 2 dB of DC gain, 5° of phase margin, or 30 % on a pole or zero below ten times the unity-gain frequency; roots above that and the unity-gain frequency are printed only. It runs on `build/netlist/fdamp.spice`, which `make size` writes, and on the trial sizing `tests/cases/fdamp_trial.spice` where that netlist is absent. Its run on 1085b69 printed the figures below.
 
 | figure | model | AC | difference | limit |
 |---|---|---|---|---|
@@ -293,51 +290,26 @@ The sizing procedures (`tcl/dashpair/sizing.tcl`) return the dictionary that eac
 | unity-gain frequency | 27.1 MHz | 27.66 MHz | 2.0 % | printed |
 | phase margin | 71.04° | 69.69° | 1.35° | 5° |
 
-How the operating point feeds the model, and the three readings tried before this one passed, are recorded in `doc/model_terms.md`. Before the model took RS2B, the degenerated netlist read 57.81 dB in the model against 61.90 dB in AC at tt, 1.2 V, because RS2B raises M2B's output resistance; `model-op-4` in `tests/cases/model.test` checks the division against a hand calculation, and a missing or negative RS2B fails. The tests in `tests/cases/model.test` compare the coded Ad(jω) with a numerical solution of the half-circuit's nodal matrix at three frequencies within 0.1 %, show that each text's doubtful term misses it, check the DC gain against gm1B·gm3B/(G01·G03), fit synthetic responses of the model at RC = 0, 1/gm3 and 1.5/gm3 within 1 %, and make a missing device, a garbled value and a response without a unity-gain crossing fail. The `model_pole_x2` fault of `signoff run signoff/prims.toml` doubles C03 in a copy of the model and is caught on the pole lines.
+How the operating point feeds the model, and the three readings tried before this one passed, are recorded in the same document. Before the model took RS2B, the degenerated netlist of 1085b69 read 57.81 dB in the model against 61.90 dB in AC at tt, 1.2 V, because RS2B raises M2B's output resistance; `model-op-4` in `tests/cases/model.test` checks the division against a hand calculation, and a missing or negative RS2B fails. The tests in `tests/cases/model.test` compare the coded Ad(jω) with a numerical solution of the half-circuit's nodal matrix at three frequencies within 0.1 %, show that each text's doubtful term misses it, check the DC gain against gm1B·gm3B/(G01·G03), fit synthetic responses of the model at RC = 0, 1/gm3 and 1.5/gm3 within 1 %, and make a missing device, a garbled value and a response without a unity-gain crossing fail. The `model_pole_x2` fault of `signoff run signoff/prims.toml` doubles C03 in a copy of the model and is caught on the pole lines.
 
-## 11 Sizing plan
+## 10 Sizing plan
 
 `make size` (part of `make`) sizes the amplifier from `fdamp/params.tcl` as the reference does. The branch currents are fixed first, and a fixed-point loop on VGS of the input pair sizes M5 and M8, M4 at the gate voltage of M5, M3 at its overdrive and M1 at its own with its drain at VGS of M3, until VGS(M1A) moves by less than 0.1 mV, for at most 50 passes. The M6 group is then sized at 2:1:1 at its own overdrive, M7 and M2 at 2:3:3 for I1/2 at the M3 gate voltage with their drains at that voltage less the degeneration drop VR (below), and RC, CC, RM, CM, the divider and the degeneration group from their unit segments and capacitors. RMA, RMB and the reference's half-value leg RDH are sized as one triple of the RM unit (30:30:15 segments), so that RDH is drawn matched to RMA and RMB. Every device is answered by the device level and every matched group by its primitive's sizing procedure (`tcl/dashpair/plan.tcl`). The plan writes `build/sizes/fdamp.tcl`, one primitive dictionary a matched group in the cell file's form, and `build/netlist/fdamp.spice`, the schematic netlist of every device with the common-mode loop, from kit devices only.
 
-It then runs one operating point and one AC analysis of that netlist at each CI corner and each crossing corner at 1.08 V and 1.2 V, with the variants of CC halved and RC = 0, and the common-mode loop's return ratio by double injection at the M6C drain and at the M6C gate (`tcl/dashpair/corners.tcl`), and the Pelgrom sums of offset and output common mode from the kit's mismatch coefficients (`tcl/dashpair/pelgrom.tcl`). Every budget line of the plan is held at its worst corner and a line past its limit stops `make size`. The generated report `doc/fdamp_sizes.md` gives the sizes, every corner's figures beside the model's, and every budget line with its worst corner. On this commit every line holds; the closest are the group footprints, 12,895 µm² against 13,000 µm², the phase margin, 61.2° against 60° at ff 85 °C and 1.2 V, the DC gain, 58.98 dB against 57 dB at ff 85 °C and 1.08 V, and the output common-mode margin, 10.25 mV against 12 mV at ss −40 °C and 1.2 V. The 40-sample mismatch run of the closed-loop bench at tt, 1.08 V that `make size` prints gives σ of offset 0.67 mV and of output common mode 2.59 mV against the printed 0.78 mV and 2.64 mV; `plan-mismatch-1` in `tests/cases/plan.test` holds the printed sums at tt, 1.2 V within 30 % of 40 samples at that supply.
+It then runs one operating point and one AC analysis of that netlist at each CI corner and each crossing corner at 1.08 V and 1.2 V, with the variants of CC halved and RC = 0, and the common-mode loop's return ratio by double injection at the M6C drain and at the M6C gate (`tcl/dashpair/corners.tcl`), and the Pelgrom sums of offset and output common mode from the kit's mismatch coefficients (`tcl/dashpair/pelgrom.tcl`). Every budget line of the plan is held at its worst corner and a line past its limit stops `make size`. The generated report `doc/fdamp_sizes.md` gives the sizes, every corner's figures beside the model's, and every budget line with its worst corner. On 1085b69 every line holds; the closest are the group footprints, 12,895 µm² against 13,000 µm², the phase margin, 61.2° against 60° at ff 85 °C and 1.2 V, the DC gain, 58.98 dB against 57 dB at ff 85 °C and 1.08 V, and the output common-mode margin, 10.25 mV against 12 mV at ss −40 °C and 1.2 V. The 40-sample mismatch run of the closed-loop bench at tt, 1.08 V that `make size` prints gives σ of offset 0.67 mV and of output common mode 2.59 mV against the printed 0.78 mV and 2.64 mV; `plan-mismatch-1` in `tests/cases/plan.test` holds the printed sums at tt, 1.2 V within 30 % of 40 samples at that supply.
 
-### 11.1 Output common-mode margin
+The plan also holds the output common-mode error to a margin line, abs(systematic error) + 3.5σ ≤ 12 mV at every corner and supply. The sizes before 1085b69 read 15.21 mV on that line in the study's run of 1085b69. M7, M2A and M2B stand on source resistors, RX7 matches M7's drain to M2's, M7 and M2 are drawn at L = 2 µm and the M6 group at L = 1 µm and 0.08 V, and the line then reads 10.25 mV at worst (ss −40 °C, 1.2 V) on 1085b69. [fdamp output common-mode margin](doc/fdamp_ocm_margin.md) gives the three changes, the split of the systematic error by cause, and the attempts of `make study-ocm`.
 
-The plan holds the output common-mode error to a margin line, abs(systematic error) + 3.5σ ≤ 12 mV at every corner and supply, where the systematic error is the OCM error of the corner's operating point and σ the Pelgrom sum at that corner, so that the worst of 200 mismatch samples stays about 3 mV inside the ±15 mV row. It stands beside the σ ≤ 5 mV line and the common-mode loop's lines, which it must not break: 55° of margin at the M6C drain and gate breaks, and the M7-node pole at 3 × the loop's crossover. Before this change the worst point read 15.21 mV (ff 85 °C, 1.2 V), with σ of 3.15 mV to 3.46 mV and a systematic error of −2.06 mV to −4.06 mV. On this commit it reads 10.25 mV at worst (ss −40 °C, 1.2 V): σ of 2.56 mV to 2.74 mV and a systematic error of −1.16 mV to +0.55 mV, with the M7-node pole at 5.82 × the crossover or more and the common-mode margins at 85.5° and 65.0° or more (ff −40 °C, 1.2 V).
-
-The circuit that reaches it has three changes, each against a cause that the sizes report names.
-
-- **Degeneration.** M7, M2A and M2B stand on source resistors RS7, RS2A and RS2B of 6 kΩ, 4 kΩ and 4 kΩ, which follow the 2:3:3 currents and drop VR = 59.9 mV each at the sized currents (tt, 27 °C). A resistor r under a device of transconductance gm divides its current error by 1 + gm·r, here about 1.8, and adds its own relative error times gm·id·r/(1 + gm·r). The drop bootstraps the gates' capacitance, so the M7-node pole moves little: 3.74 to 3.65 × the crossover at the same sizes. M2's drain sits at VGS3, so its VDS falls by VR, to 0.25 V at ff 85 °C and 1.2 V, 69 mV over VDSsat.
-- **Matched drains.** The drop lowers M2's VDS by VR but not the M7 diode's, which alone moved the systematic error to −6.2 mV to −9.3 mV. RX7, equal to RS7, lies between the M7 gate and its drain, so M7's drain sits VR under its gate as M2's drains sit VR under VGS3. M7's VDS is then 0.23 V at ff 85 °C and 1.2 V, 48 mV over VDSsat, the least of any device at any corner. The four resistors are one group, `fdamp_rs`, drawn by `rpair` as a quad of 3:2:2:3 units of 1 µm × 7.5 µm in exact common centroid, and the mirror `fdamp_m7m2` is drawn on separate sources.
-- **A faster loop on smaller gates.** M7 and M2 are drawn at L = 2 µm, 16 µm² and 24 µm² (the budget's floor of 16 µm² holds), which halves the gate area on the M7 node; the pole's room then goes to the M6 group at L = 1 µm and 0.08 V of overdrive, whose larger gm cuts every weight of the balance. Its lower VGS also brings the M6 source t6 down to the M1 source t1, so M8's drain sits where M5's does.
-
-The sizes report splits the systematic error by its cause (`dashpair::pelgrom::ocm_systematic`): each matched device whose drain sits at another voltage than its reference's carries gds times the difference, divided by 1 + gm·r on a source resistor, with the weight of the Pelgrom sum. On this commit the mirror term (M2A and M2B against M7) reads +0.33 mV to +1.47 mV, because M7 at its least of two units is less dense than M3 and its drain sits 7 mV to 24 mV below M2's; the group term (M6A and M6B against M6C) reads −0.69 mV to −1.28 mV, because RX7 leaves M6C's drain VR above the first-stage outputs; and the tail term (M8 against M5) reads −0.32 mV to +0.11 mV, where it read −2.75 mV to −0.93 mV before. Their sum is within 0.25 mV of the simulated error at every point. `tests/cases/systematic.test` checks each weight against a hand calculation, in both senses, and on the trial netlist holds M2A's and M2B's drains, then M8's, at their references' voltages by ideal sources in a copy: the error moves by +1.51 mV and +1.06 mV against the model's −1.53 mV and −1.22 mV shares, within the test's 30 %.
-
-`make study-ocm`, outside CI, sizes and runs the attempts of `fdamp/ocm_attempts.tcl` at every corner and writes `doc/fdamp_ocm_attempts.md`, which `make size` copies into section 5 of the sizes report. Its run on this commit gives the figures below.
-
-| attempt | margin (mV) | M7 pole / crossover | CM margin at the gate (°) | lines past their limit |
-|---|---|---|---|---|
-| before: no degeneration, M7 and M2 of L = 4 µm, M6 of L = 2 µm at 0.15 V | 15.21 | 3.74 | 62.4 | ocm_margin |
-| larger_mirror: M7 and M2 twice the area | 16.92 | 2.72 | 58.0 | m7_pole, ocm_margin, footprints |
-| degenerated: 60 mV under each, drains left | 18.37 | 3.65 | 60.9 | ocm_margin, footprints |
-| drain_matched: with RX7 | 14.86 | 3.55 | 60.4 | ocm_margin, footprints |
-| fast_loop: with M6 of L = 1 µm at 0.08 V | 12.61 | 2.54 | 54.8 | cm_phase_margin_gate, m7_pole, ocm_margin, footprints |
-| chosen: with M7 and M2 of L = 2 µm | 10.25 | 5.82 | 65.0 | none |
-
-The study's third table splits each attempt's systematic error by cause, which shows what each change removes. Degeneration alone moves the mirror term from −2.43 mV to −0.61 mV out to −7.32 mV to −4.05 mV, because M2's drains fall by VR and M7's does not; RX7 brings it back to −2.79 mV to −0.85 mV and moves the group term from about −0.3 mV to about −1.5 mV, because M6C's drain now sits VR above the first-stage outputs; the faster M6 group takes the tail term from −2.75 mV to −0.93 mV down to −0.31 mV to +0.11 mV; and the shorter mirror leaves the mirror term at +0.33 mV to +1.47 mV, where M7's lower density against M3 offsets the group term.
-
-A sixth attempt, the degenerated and matched mirror at L = 2 µm with the M6 group left at L = 2 µm and 0.15 V, found no operating point at ss 85 °C and 1.08 V without ngspice's gmin stepping failing first, which the corner runs refuse, so it was not judged and is left out of the list.
-
-Every matched group is then folded to the block's core width, `core_w` in the parameter file (90 µm, which leaves 5 µm a side for the channels and pins of a 100 µm block). Each group takes the fewest rows whose drawing, ring included, fits that width: 1, 2, 4 or 6 rows for a pair, 1 to 6 for a mirror and 1 to 8 for a capacitor pair, passing over counts the primitive cannot place. Fewest rows is chosen because the twin groups are centred on the axis and stack in bands whose heights add up. A resistor pair, triple or quad is one row, and it must fit as it is. A group that fits no allowed count stops `make size` with its name, its narrowest width and the core width. The rows are written into the sizes file, and `doc/fdamp_sizes.md` lists each group's rows, width, height and footprint. The table below gives the groups that fold on this commit; every other group is one row. `fdamp_m7m2`, folded to three rows at L = 4 µm, fits one row of 59.76 µm at L = 2 µm on separate sources.
+Every matched group is then folded to the block's core width, `core_w` in the parameter file (90 µm, which leaves 5 µm a side for the channels and pins of a 100 µm block). Each group takes the fewest rows whose drawing, ring included, fits that width: 1, 2, 4 or 6 rows for a pair, 1 to 6 for a mirror and 1 to 8 for a capacitor pair, passing over counts the primitive cannot place. Fewest rows is chosen because the twin groups are centred on the axis and stack in bands whose heights add up. A resistor pair, triple or quad is one row, and it must fit as it is. A group that fits no allowed count stops `make size` with its name, its narrowest width and the core width. The rows are written into the sizes file, and `doc/fdamp_sizes.md` lists each group's rows, width, height and footprint. The table below gives the groups that fold on 1085b69, and every other group is one row. `fdamp_m7m2`, folded to three rows at L = 4 µm, fits one row of 59.76 µm at L = 2 µm on separate sources.
 
 | group | rows | width × height (µm) | one row, width (µm) |
 |---|---|---|---|
 | `fdamp_m4` (M4A, M4B) | 4 | 64.52 × 28.40 | 202.22 |
 | `fdamp_cc` (CCA, CCB) | 3 | 77.82 × 50.59 | 195.82 |
 
-The widest one-row group is the triple `fdamp_rm`, 86.42 µm. The footprints add up to 12,895 µm², held by the plan's footprint line of 13,000 µm²: the degeneration quad adds 430 µm², and the mirror at L = 2 µm on separate sources takes 494 µm² where it took 927 µm² in three rows at L = 4 µm. Before the margin work the sum was 12,944 µm². That line replaces the first plan's block-area line of 12,000 µm², which finding L3 of the design review turned into a footprint line of 13,000 µm² because footprints cannot bound an outline. Before this change the sum was 11,440 µm², without RDH and with every group in the rows the primitive sizing chose. RDH's 15 segments, drawn now for the first time, add 669 µm², and folding adds 831 µm² (CC 484 µm², whose three rows carry two spare units, M7M2 282 µm² and M4 143 µm², less 78 µm² as CM goes from two rows to one). The eleven folded groups of the commit before the margin work were drawn from `build/sizes/fdamp.tcl` and run through `signoff run --only drc,lvs` on a scratch configuration once, outside CI, and all eleven passed DRC and LVS; the twelve of this commit have not been run so, but their shapes, `rquad_ref` and `mirror3_deg`, are signed off in `signoff/prims.toml`, and the amplifier's layout will judge them in CI.
+The widest one-row group is the triple `fdamp_rm`, 86.42 µm. On 1085b69 the footprints add up to 12,895 µm², held by the plan's footprint line of 13,000 µm²: the degeneration quad adds 430 µm², and the mirror at L = 2 µm on separate sources takes 494 µm² where it took 927 µm² in three rows at L = 4 µm. Before the margin work, on 484e735, the sum was 12,944 µm². That line replaces the first plan's block-area line of 12,000 µm², which finding L3 of the design review turned into a footprint line of 13,000 µm² because footprints cannot bound an outline. Before 484e735 the sum was 11,440 µm² (the sizes report of 5f55da9), without RDH and with every group in the rows the primitive sizing chose. RDH's 15 segments, drawn first in 484e735, add 669 µm², and folding adds 831 µm² (CC 484 µm², whose three rows carry two spare units, M7M2 282 µm² and M4 143 µm², less 78 µm² as CM goes from two rows to one).
 
-## 12 Amplifier testbenches and schematic sign-off
+## 11 Amplifier testbenches and schematic sign-off
 
 The amplifier's symbol `xschem/fdamp.sym` carries the eight pins VDD, VSS, INP, INN, OUTP, OUTN, VOCM and VBP. Four testbenches, netlisted by `make benches`, each draw the VBP diode from an sg13_lv_pmos of the size the plan prints, fed by 10 µA, put 2 pF from each output to VSS, hold the input common mode at 0.3 V and VOCM at VDD/2, and print each figure once. They are listed below.
 
@@ -348,59 +320,60 @@ The amplifier's symbol `xschem/fdamp.sym` carries the eight pins VDD, VSS, INP, 
 | `tb_offset.sch` | `vos_mv` | the differential output fed back to the input in closed loop, so one operating point gives the input offset |
 | `tb_cmloop.sch` | `pm_deg` | AC from VOCM to the sense node cms; the gain where its phase reaches −90° gives ζ of a second-order loop, and the margin follows from ζ |
 
-The measurements are tested in `tests/cases/fdamp_*_bench.test` on linear networks with answers from the formula (within 1 % and 0.5° for the unity-gain frequency and margin, within 2° for the common-mode relation), on planted offsets of both signs, and on a response that never crosses 0 dB, which must fail. The common-mode bench reads the sense node because the sense capacitors add a zero to the output common mode; on the sized netlist it reads 8° to 10° above the return ratio broken at the M6C gate, and the comparison of finding R12 at tt, 1.2 V lies within 10°.
+The measurements are tested in `tests/cases/fdamp_*_bench.test` on linear networks with answers from the formula (within 1 % and 0.5° for the unity-gain frequency and margin, within 2° for the common-mode relation), on planted offsets of both signs, and on a response that never crosses 0 dB, which must fail. The common-mode bench reads the sense node because the sense capacitors add a zero to the output common mode; on the sized netlist of 5f55da9 it read 8° to 10° above the return ratio broken at the M6C gate, and the comparison of finding R12 at tt, 1.2 V lay within 10°.
 
-Open loop, a mismatch sample's offset times the gain drives the outputs apart, and the output common mode read there is not the one the amplifier holds in its column, where it works at balance. The dc bench therefore closes the differential loop. `fdamp-dc-bench-9` in `tests/cases/fdamp_dc_bench.test` reads sample 7 at 1.08 V at balance, then opens the loop with the input trimmed by the offset the balanced run settled at: the two OCM errors agree within 0.1 mV (−1.268 mV both), where the untrimmed open loop reads −1.664 mV. `fdamp-dc-bench-10` plants ±5 mV in series with INP and reads the same OCM error as without it, within 0.1 mV, where the same 5 mV open loop moves it by more than 1 mV. The supply current and the tt figure come from the same balanced operating point.
+Open loop, a mismatch sample's offset times the gain drives the outputs apart, and the output common mode read there is not the one the amplifier holds in its column, where it works at balance. The dc bench therefore closes the differential loop. `fdamp-dc-bench-9` in `tests/cases/fdamp_dc_bench.test` reads sample 7 at 1.08 V at balance, then opens the loop with the input trimmed by the offset the balanced run settled at: the two OCM errors agree within 0.1 mV (−1.268 mV both on 1085b69), where the untrimmed open loop reads −1.664 mV. `fdamp-dc-bench-10` plants ±5 mV in series with INP and reads the same OCM error as without it, within 0.1 mV, where the same 5 mV open loop moves it by more than 1 mV. The supply current and the tt figure come from the same balanced operating point.
 
-`signoff run signoff/fdamp.toml` (part of `make test`) holds every binding row to the sized schematic `build/netlist/fdamp.spice` as ROW/schematic, at the five corners, both supplies, and 40 mismatch samples where the row asks for them. Its run on this commit meets every row on the schematic, as the table below gives; the rows themselves stay pending until the layout exists.
+`signoff run signoff/fdamp.toml` (part of `make test`) holds every binding row to the sized schematic `build/netlist/fdamp.spice` as ROW/schematic, at the five corners, both supplies, and 40 mismatch samples where the row asks for them. Its run on 1085b69 meets every row on the schematic, with the worst figures of section 2, and the rows themselves stay pending until the layout exists.
 
-| row | worst on the schematic | limit |
-|---|---|---|
-| dc_gain | 59.87 dB (ss_hot, 1.08 V) | ≥ 55 dB |
-| unity_gain_freq | 21.17 MHz (ss_hot, 1.08 V) | ≥ 15 MHz |
-| phase_margin | 65.95° (ff_cold, 1.2 V) | ≥ 55° |
-| ocm_error | −0.73 mV (sf, 1.2 V) | ±15 mV |
-| ocm_error_mismatch | −4.62 mV (tt, 1.2 V, sample 2) | ±15 mV |
-| input_offset | −2.33 mV, mean and 3σ of 40 samples (tt, 1.08 V) | ±10 mV |
-| supply_current | 251.7 µA (ff_cold, 1.2 V) | ≤ 300 µA |
-| cm_phase_margin, stretch | 67.42° (ff_cold, 1.2 V) | ≥ 55° |
+Before the margin work, on 5f55da9, the same run read −3.75 mV of ocm_error, −10.18 mV of ocm_error_mismatch on the open-loop bench, −1.93 mV of input offset and 73.18° of common-mode margin; the offset grows with M2's smaller area at L = 2 µm, and the margin's fall follows the faster common-mode loop. Three faults are planted on the sizes by patches in `tests/faults/` and rebuilt with `make fdamp-netlist`, which writes the netlist without the plan's budget. On 1085b69 `cc_halved` (33.9° of margin) and `rc_shorted` (42.3°) are caught by the phase_margin row, and `input_double_width` (30.7 mV) by the input_offset row.
 
-Before the margin work the same run read −3.75 mV of ocm_error, −10.18 mV of ocm_error_mismatch on the open-loop bench, −1.93 mV of input offset and 73.18° of common-mode margin; the offset grows with M2's smaller area at L = 2 µm, and the margin's fall follows the faster common-mode loop. Three faults are planted on the sizes by patches in `tests/faults/` and rebuilt with `make fdamp-netlist`, which writes the netlist without the plan's budget: `cc_halved` (33.9° of margin) and `rc_shorted` (42.3°) are caught by the phase_margin row, and `input_double_width` (30.7 mV) by the input_offset row.
+## 12 Stretch benches
 
-`make crossings`, outside CI, runs each block's benches once at the four crossing corners of `signoff/crossings/`: ss at −40 °C with the passives at wcs, ff at 85 °C with the passives at bcs, ss at 85 °C with the passives at bcs, and ff at −40 °C with the passives at wcs, each at 1.08 V and 1.2 V. The primitives run extracted and the amplifier on its schematic, and the mismatch rows stay at tt. Its run on this commit, 33 s on eight cores, meets every row it measures, and the worst crossing figure of each amplifier row is given below. `mirror3_deg`, `rquad_ref` and `rquad_min` have no bench, so the crossings do not run them.
+Six more benches measure the stretch rows of the specification, which are printed and gate nothing. Each one draws the same VBP diode, loads and references as the benches of section 11, and their worst figures on the sized schematic are those of section 2. They are listed below.
 
-| row | worst at the crossings | limit |
-|---|---|---|
-| dc_gain | 58.98 dB (ff_hot, 1.08 V) | ≥ 55 dB |
-| unity_gain_freq | 23.70 MHz (ss_hot_bcs, 1.08 V) | ≥ 15 MHz |
-| phase_margin | 61.15° (ff_hot, 1.2 V) | ≥ 55° |
-| ocm_error | −1.16 mV (ss_cold, 1.2 V) | ±15 mV |
-| supply_current | 251.9 µA (ff_hot, 1.2 V) | ≤ 300 µA |
-| cm_phase_margin, stretch | 67.96° (ff_hot, 1.2 V) | ≥ 55° |
-| output_swing, stretch | 1.303 V (ss_hot_bcs, 1.08 V) | ≥ 1.2 V |
-| input_noise, stretch | 72.24 µV (ss_hot_bcs, 1.08 V) | ≤ 100 µV |
-| cds_settling, stretch | 244.0 ns (ss_hot_bcs, 1.08 V) | ≤ 500 ns |
+| bench | row | figure | measurement |
+|---|---|---|---|
+| `tb_swing.sch` | output_swing | `vout_pp` | the loop closed at unity through ideal sources and swept by a differential reference past both rails; the range of OUTP − OUTN about balance over which the incremental gain stays within 6 dB of its value at balance |
+| `tb_noise.sch` | input_noise | `vn_uvrms` | `.noise` of OUTP − OUTN from one differential source in series with the inputs of the unity-gain loop, integrated from 1 kHz to 10 MHz |
+| `tb_cmrr.sch` | cmrr | `cmrr_db` | `tf` of OUTP − OUTN from the differential source and from VICM with the loop closed at unity, whose ratio is the open-loop ratio |
+| `tb_psrr.sch` | psrr | `psrr_db` | as for CMRR, from VDD |
+| `tb_cds.sch` | cds_settling | `settle_ns` | Cs of 2 pF and Cf of 0.5 pF a side, the inputs reset to VICM by switches, then a step from −0.5 V to +0.5 V differential at the output; time from the input edge to the last exit from a 1 mV band about the final value |
+| `scripts/yield.tcl` | parametric_yield | `pass` | every binding row on one mismatch sample, from the ac, dc and offset decks |
 
-The primitives' rows hold as well. Closest to their limits are pair_offset at 11.6 µV (ff_hot, 1.08 V) against ±100 µV and mirror3_ratio_error at −0.056 % (ff_cold_wcs, 1.08 V) against ±0.5 %. The project's own rows read at most 0.1 µV for pair_rows4_offset and +0.0046 % for rtriple_ratio_error (ff_hot, 1.08 V).
+The CMRR and PSRR benches print 200 dB when the unwanted gain lies below 10⁻¹⁰ of the wanted one, as it does for the matched schematic without mismatch. Every closed-loop bench refuses a loop gain of 1 or more from the source, because a block with swapped inputs or outputs still finds a balanced DC point under positive feedback. The CDS step is placed about balance because the swing row asks for ±0.6 V only. A step from balance to +1 V drives the output past its 6 dB range, and at tt, 1.08 V it settles in 523 ns (a run of the bench with its two input sources changed, outside CI, recorded in a46f42a).
 
-## 13 Stretch benches and parametric yield
+The yield bench is a command that signoff runs once for each sample, from the ac, dc and offset decks on the sample's own header. Section 4 of [fdamp crossing corners and parametric yield](doc/fdamp_crossings.md) describes it and the 200-sample run of `make yield`.
 
-Six more benches measure the stretch rows of the specification, which are printed and gate nothing. Each one draws the same VBP diode, loads and references as the benches of section 12, and the figures below are the worst of `signoff run signoff/fdamp.toml` on this commit, on the sized schematic.
+The measurements are tested in `tests/cases/fdamp_{swing,noise,cmrr,psrr,cds}_bench.test` on behavioural stand-ins with closed-form answers, each given in a comment beside its test: a tanh saturation and unequal saturation levels in both orders for the swing, 4kTR of a series resistor for the noise, known common-mode and supply gains of both signs for CMRR and PSRR, and single-pole amplifiers in the CDS network. Each file also holds cases that must fail, such as a gain that never falls, an inverted loop, a step of the wrong size and a missing DUT. The CMRR test also compares the bench with an open-loop AC computation on a copy of the netlist with M2A 1 % wide, and both read 88.30 dB in the run recorded in a46f42a.
 
-| bench | figure | measurement | worst on the schematic | limit |
-|---|---|---|---|---|
-| `tb_swing.sch` | `vout_pp` | the loop closed at unity through ideal sources and swept by a differential reference past both rails; the range of OUTP − OUTN about balance over which the incremental gain stays within 6 dB of its value at balance | 1.300 V (ss_hot, 1.08 V) | ≥ 1.2 V |
-| `tb_noise.sch` | `vn_uvrms` | `.noise` of OUTP − OUTN from one differential source in series with the inputs of the unity-gain loop, integrated from 1 kHz to 10 MHz | 72.24 µV (ss_hot, 1.08 V) | ≤ 100 µV |
-| `tb_cmrr.sch` | `cmrr_db` | `tf` of OUTP − OUTN from the differential source and from VICM with the loop closed at unity, whose ratio is the open-loop ratio | 83.32 dB (tt, 1.2 V, sample 33) | ≥ 60 dB |
-| `tb_psrr.sch` | `psrr_db` | as for CMRR, from VDD | 85.50 dB (tt, 1.08 V, sample 2) | ≥ 50 dB |
-| `tb_cds.sch` | `settle_ns` | Cs of 2 pF and Cf of 0.5 pF a side, the inputs reset to VICM by switches, then a step from −0.5 V to +0.5 V differential at the output; time from the input edge to the last exit from a 1 mV band about the final value | 307.6 ns (ss_hot, 1.08 V) | ≤ 500 ns |
-| `scripts/yield.tcl` | `pass` | every binding row on one mismatch sample, from the ac, dc and offset decks | 1.0 of 40 samples (tt, both supplies) | ≥ 0.95 |
+## 13 Runs outside CI and CI stage times
 
-The CMRR and PSRR benches print 200 dB when the unwanted gain lies below 10⁻¹⁰ of the wanted one, as it does for the matched schematic without mismatch. Every closed-loop bench refuses a loop gain of 1 or more from the source, because a block with swapped inputs or outputs still finds a balanced DC point under positive feedback. The CDS step is placed about balance because the swing row asks for ±0.6 V only. A step from balance to +1 V drives the output past its 6 dB range, and at tt, 1.08 V it settles in 523 ns (a run of the bench with its two input sources changed, outside CI).
+The targets below run outside CI.
 
-The yield bench is a command that signoff runs once for each sample. It takes the binding rows from `signoff/fdamp.limits.toml`, runs the ac, dc and offset decks of `build/benches` on the sample's own header, so that all three see the same mismatch, and prints `pass = 1` when the sample meets every row. Open loop, the ac bench would see the sample's offset times the gain at its outputs and read a collapsed gain, so it runs with its input trimmed by the offset that the offset bench finds for the same sample (`.param vtrim` of `tb_ac.sch`, zero in sign-off). The dc bench runs untrimmed, as the ocm_error_mismatch row measures it, with its own loop closed, so that each sample is read at balance. The yield run's offset and output common-mode figures of a sample are exactly those of the offset and dc benches at the same seed (`yield-sample-4` in `tests/cases/yield.test`, and samples 1 to 3 of a `signoff sim` run). `make yield`, outside CI, runs 200 samples at tt at 1.08 V and again at 1.2 V, in 81 s on eight cores for both. On this commit all 200 pass at each supply, and the output common-mode error lies between −9.42 mV and +6.48 mV at 1.08 V (σ 2.55 mV) and between −9.69 mV and +6.39 mV at 1.2 V (σ 2.60 mV), inside the ±12 mV that the margin line aims at. Before the margin work, on the open-loop dc bench, it reached −14.32 mV at 1.08 V against ±15 mV.
+| target | what it runs |
+|---|---|
+| `make png` | a picture of each reference cell (`pair_ref`, `pair_rows4`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `rtriple_ref`, `cpair_ref`) into `build/png` with `klayout -zz` |
+| `make study-wiring` | the [Wiring study of the reference cells](doc/wiring_study.md) |
+| `make area-table` | [Area of the passive pairs and triples](doc/area_table.md), from the sign-off run |
+| `make study-ocm` | the attempts at the output common-mode margin line, into `doc/fdamp_ocm_attempts.md`, which `make size` copies into section 5 of the sizes report |
+| `make yield` | the 200-sample yields of the sized schematic at tt, at 1.08 V and at 1.2 V |
+| `make crossings` | every block's benches at the four crossing corners of `signoff/crossings/` |
 
-The measurements are tested in `tests/cases/fdamp_{swing,noise,cmrr,psrr,cds}_bench.test` on behavioural stand-ins with closed-form answers, each given in a comment beside its test: a tanh saturation and unequal saturation levels in both orders for the swing, 4kTR of a series resistor for the noise, known common-mode and supply gains of both signs for CMRR and PSRR, and single-pole amplifiers in the CDS network. Each file also holds cases that must fail, such as a gain that never falls, an inverted loop, a step of the wrong size and a missing DUT. The CMRR test also compares the bench with an open-loop AC computation on a copy of the netlist with M2A 1 % wide, and both read 88.30 dB.
+`.ci/run` is the CI script. It checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
+
+The stage times below are from `.ci/run` on a fresh clone of d1a34ae, which splits the output common-mode attempts by cause, with an empty HOME and under `taskset -c 0,1`, against the plan's budget of 50 minutes on two cores. The whole run took 517 s; on 1085b69, which brings the margin line, it took 496 s.
+
+| stage | two cores |
+|---|---|
+| install | 0 s |
+| build, with `make lut` and `make size` | 40 s |
+| `make size` within the build | 28 s |
+| tests | 213 s |
+| `make check-structure` | 2 s |
+| `make check-model` | 2 s |
+| `signoff run signoff/prims.toml` | 58 s |
+| `signoff run signoff/fdamp.toml` | 202 s |
 
 ## 14 Repository
 
@@ -417,5 +390,5 @@ The folders follow the flow.
 | `xschem/` | symbols and testbenches |
 | `checks/` | the project's own structure check |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | the design review table, the model's settled terms, and the generated sizes report, output common-mode attempts and area table |
+| `doc/` | the design review findings, the model's settled terms, the studies of the wiring, the output common-mode margin and the crossing corners, and the generated sizes report, output common-mode attempts and area table |
 | `tests/` | `all.tcl`, cases in `cases/`, planted faults in `faults/` |
