@@ -288,17 +288,21 @@ test or run does not exist, and the finding is still open.
      - serious
      - Outline ≤ 20,000 µm² within 100 µm of width, utilisation ≥ 55 %,
        from the band stack; the 12,000 µm² block-area line becomes a
-       footprint line of 13,000 µm². The plan folds every group into the
-       fewest rows that fit the core width, and the pair takes four and six
-       rows.
+       footprint line. The review set that line at 13,000 µm², which eased
+       a gate, so it stands at 12,000 µm² again. The plan folds every group
+       into the fewest rows that fit the core width, and the pair takes
+       four and six rows.
      - ``make size``: each group folded to the 90 µm core width, and the
-       footprints at 12,895 µm² against the line's 13,000 µm² on 1085b69
-       (12,944 µm² on 484e735)
-       (``plan-fold-1`` to ``plan-fold-4`` in ``tests/cases/plan.test``);
-       ``pair_rows4`` and ``pair_rows6`` signed off in
-       ``signoff/prims.toml``
-     - footprint line and folding built; the band stack, the layout report
-       and the goal on the block's area come with its layout
+       footprints at 11,973 µm² against 12,000 µm² on 7fa4dc0 with CC of
+       14.2 µm units in two rows (12,895 µm² on 1085b69, 12,944 µm² on
+       484e735); the attempts of ``make study-footprints`` in
+       ``doc/fdamp_footprint_attempts.md``
+       (``plan-fold-1`` to ``plan-fold-7`` in ``tests/cases/plan.test``,
+       and the footprint line with and without its pending row in
+       ``tests/cases/budget.test``); ``pair_rows4`` and ``pair_rows6``
+       signed off in ``signoff/prims.toml``
+     - footprint line met and folding built; the band stack, the layout
+       report and the goal on the block's area come with its layout
    * - L4
      - σ ≤ 3 mV with a systematic error within ±2 mV of output common mode
        fails at all 18 corner and supply points, and cutting the mirror term

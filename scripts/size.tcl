@@ -2,17 +2,11 @@
 # size.tcl : size the amplifier, write its netlist and sizes report
 # ==============================================================================
 # Usage: tclsh scripts/size.tcl ?-out DIR? ?-pending FILE? PARAMS ?JOBS ?netlist??
-# Writes DIR/build/sizes/fdamp.tcl, one primitive dictionary a matched group
-# in the cell file's form, DIR/build/netlist/fdamp.spice and
-# DIR/doc/fdamp_sizes.md from the corner runs of that netlist. DIR is the
-# project's root unless given. A budget line past its limit stops with an
-# error that names the line, the corner and the figure, unless the pending
-# list holds its row unbuilt:budget:LINE; then it is printed as unmet.
-#
-# Everything is written into a run folder first and moved into place only
-# once every line is judged, so a failed run leaves the last good sizes,
-# netlist and report as they were. With the word netlist, it stops once the
-# netlist is written, as the planted faults need.
+# DIR defaults to the project's root. Every file is written into a run
+# folder and moved into place only once every budget line is judged, so a
+# failed run leaves the last good sizes, netlist and report as they were.
+# The word netlist stops once the netlist is written, as the planted faults
+# need.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require dashpair

@@ -4,16 +4,18 @@ dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G
 
 ## 1 Use
 
-Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `ihp-sg13g2`, and the Makefile sets `PDK=ihp-sg13g2` for every tool. The times are those of `.ci/run` on two cores on d1a34ae (section 13), and the time of `make test` is the sum of its stages there.
+Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `ihp-sg13g2`, and the Makefile sets `PDK=ihp-sg13g2` for every tool. A plain `make` runs one job a core, and `-jN` sets another count. The times are those of `.ci/run` on two cores on 7fa4dc0 (section 13), which runs both commands with `-j2`.
 
 | command | what it does | two cores | report |
 |---|---|---|---|
 | `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd with KLayout, writes the netlists into `build/netlist`, and netlists the testbenches into `build/benches` | 40 s | the sizes report `doc/fdamp_sizes.md` |
-| `make test` | runs the Tcl tests (closing line `N passed, N failed`), the structure check, the model check, `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` | 477 s | `build/signoff/prims/report.json` and `build/signoff/fdamp/report.json` |
+| `make test` | runs the Tcl tests (closing line `N passed, N failed`), the structure check, the model check, `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` | 450 s | `build/signoff/prims/report.json` and `build/signoff/fdamp/report.json` |
 
 `signoff` is the sign-off command of the machine, and the project needs it beside Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout, and Tcl 8.6 with tcltest. It runs the kit's KLayout DRC deck, extracts each layout with Magic, compares it with its netlist, extracts its parasitics and simulates the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`. The primitives end in `SIGNOFF PASS`, and the amplifier ends in `SIGNOFF OPEN` because its rows wait for its layout.
 
-To resize the amplifier, edit `fdamp/params.tcl` and run `make size`. The plan sizes every device and matched group again, runs every corner and supply, and rewrites `doc/fdamp_sizes.md` with the sizes, the corner figures and every budget line at its worst corner. A budget line past its limit stops `make size` with the line, its corner and its figure. `make test` then signs off the new sizes. Section 10 describes the plan.
+To resize the amplifier, edit `fdamp/params.tcl` and run `make size`. The plan sizes every device and matched group again, runs every corner and supply, and rewrites `doc/fdamp_sizes.md` with the sizes, the corner figures and every budget line at its worst corner. A parameter that is unknown, given twice, in the wrong unit or out of range stops it with its name, the file and the line. A budget line past its limit stops it with the line, its corner and its figure, and leaves the last good sizes, netlist and report in place, because every file of a run is written into `build/size/run` and moved into place only once every line is judged. A line whose row `unbuilt:budget:LINE` stands in `signoff/pending` is printed as unmet instead, and the run goes on. `make test` then signs off the new sizes. Section 10 describes the plan.
+
+Every generated report in `doc/` names, in its first lines, the command that wrote it and the commit it was made from, as `git describe --always` gives it, with `-dirty` where a tracked file outside `doc/` differed.
 
 ## 2 Specification
 
@@ -21,27 +23,27 @@ The table below gives every binding and stretch row of the locked specification,
 
 | row | kind | limit | met on | worst | at | run |
 |---|---|---|---|---|---|---|
-| dc_gain | binding | ≥ 55 dB | schematic | 59.87 dB | ss_hot, 1.08 V | 1085b69 |
-| unity_gain_freq | binding | ≥ 15 MHz | schematic | 21.17 MHz | ss_hot, 1.08 V | 1085b69 |
-| phase_margin | binding | ≥ 55° | schematic | 65.95° | ff_cold, 1.2 V | 1085b69 |
-| ocm_error | binding | ±15 mV | schematic | −0.73 mV | sf, 1.2 V | 1085b69 |
-| ocm_error_mismatch | binding, 40 samples | ±15 mV | schematic | −4.62 mV | tt, 1.2 V, sample 2 | 1085b69 |
-| input_offset | binding, 40 samples | ±10 mV, mean and 3σ | schematic | −2.33 mV | tt, 1.08 V | 1085b69 |
-| supply_current | binding | ≤ 300 µA | schematic | 251.7 µA | ff_cold, 1.2 V | 1085b69 |
-| output_swing | stretch | ≥ 1.2 V | schematic | 1.300 V | ss_hot, 1.08 V | 1085b69 |
-| input_noise | stretch | ≤ 100 µV | schematic | 72.24 µV | ss_hot, 1.08 V | 1085b69 |
-| cmrr | stretch, 40 samples | ≥ 60 dB | schematic | 83.32 dB | tt, 1.2 V, sample 33 | 1085b69 |
-| psrr | stretch, 40 samples | ≥ 50 dB | schematic | 85.50 dB | tt, 1.08 V, sample 2 | 1085b69 |
-| cds_settling | stretch | ≤ 500 ns | schematic | 307.6 ns | ss_hot, 1.08 V | recorded in a46f42a |
-| cm_phase_margin | stretch | ≥ 55° | schematic | 67.42° | ff_cold, 1.2 V | 1085b69 |
-| parametric_yield | stretch, 40 samples | ≥ 0.95 | schematic | 1.0 | tt, both supplies | recorded in a46f42a |
-| pair_offset | binding | ±100 µV | extracted `pair_ref` | 11.4 µV to 11.6 µV | not recorded | 4b184e3 |
-| mirror2_ratio_error | binding | ±0.5 % | extracted `mirror2_ref` | −0.0056 % | ff_cold, 1.2 V | 677a158 |
-| mirror3_ratio_error | binding | ±0.5 % | extracted `mirror3_ref` | −0.056 % | ff_cold, 1.08 V | 677a158 |
-| rpair_ratio_error | binding | ±0.1 % | extracted `rpair_ref` | +0.00000051 % | ff_cold | 484e735 |
-| cpair_ratio_error | binding | ±0.2 % | extracted `cpair_ref` | +0.00044 % | ff_cold, 1.08 V | 0146758 |
+| dc_gain | binding | ≥ 55 dB | schematic | 59.87 dB | ss_hot, 1.08 V | 7fa4dc0 |
+| unity_gain_freq | binding | ≥ 15 MHz | schematic | 21.08 MHz | ss_hot, 1.08 V | 7fa4dc0 |
+| phase_margin | binding | ≥ 55° | schematic | 66.18° | ff_cold, 1.2 V | 7fa4dc0 |
+| ocm_error | binding | ±15 mV | schematic | −0.73 mV | sf, 1.2 V | 7fa4dc0 |
+| ocm_error_mismatch | binding, 40 samples | ±15 mV | schematic | +5.03 mV | tt, 1.08 V, sample 28 | 7fa4dc0 |
+| input_offset | binding, 40 samples | ±10 mV, mean and 3σ | schematic | −2.08 mV | tt, 1.08 V | 7fa4dc0 |
+| supply_current | binding | ≤ 300 µA | schematic | 251.7 µA | ff_cold, 1.2 V | 7fa4dc0 |
+| output_swing | stretch | ≥ 1.2 V | schematic | 1.300 V | ss_hot, 1.08 V | 7fa4dc0 |
+| input_noise | stretch | ≤ 100 µV | schematic | 72.26 µV | ss_hot, 1.08 V | 7fa4dc0 |
+| cmrr | stretch, 40 samples | ≥ 60 dB | schematic | 83.96 dB | tt, 1.2 V, sample 29 | 7fa4dc0 |
+| psrr | stretch, 40 samples | ≥ 50 dB | schematic | 87.46 dB | tt, 1.08 V, sample 4 | 7fa4dc0 |
+| cds_settling | stretch | ≤ 500 ns | schematic | 309.4 ns | ss_hot, 1.08 V | 7fa4dc0 |
+| cm_phase_margin | stretch | ≥ 55° | schematic | 67.59° | ff_cold, 1.2 V | 7fa4dc0 |
+| parametric_yield | stretch, 40 samples | ≥ 0.95 | schematic | 1.0 | tt, both supplies | 7fa4dc0 |
+| pair_offset | binding | ±100 µV | extracted `pair_ref` | 11.6 µV | ss_hot, 1.08 V | 7fa4dc0 |
+| mirror2_ratio_error | binding | ±0.5 % | extracted `mirror2_ref` | −0.0056 % | ff_cold, 1.2 V | 7fa4dc0 |
+| mirror3_ratio_error | binding | ±0.5 % | extracted `mirror3_ref` | −0.056 % | ff_cold, 1.08 V | 7fa4dc0 |
+| rpair_ratio_error | binding | ±0.1 % | extracted `rpair_ref` | +0.00000051 % | ff_cold, 1.08 V | 7fa4dc0 |
+| cpair_ratio_error | binding | ±0.2 % | extracted `cpair_ref` | +0.00044 % | ff_cold, 1.08 V | 7fa4dc0 |
 
-The cds_settling and parametric_yield figures were written in a46f42a, the README commit that follows the benches of bb4fb09, and were not written again when 1085b69 changed the circuit. The pair's figure is the range over the ten points, because the corner of its worst was not recorded. The project holds two cells that no locked row names in stretch rows of its own, each gated by a `[[goal]]` at the limit of its nearest primitive: pair_rows4_offset reads 0 µV to 0.1 µV on the extracted `pair_rows4` and rtriple_ratio_error +0.0046 % at worst (ff_cold) on the extracted `rtriple_ref`, both on 484e735.
+Each figure is from `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` on a fresh clone of 7fa4dc0, whose CC is drawn of 14.2 µm units (section 10). The project holds two cells that no locked row names in stretch rows of its own, each gated by a `[[goal]]` at the limit of its nearest primitive. In the same run pair_rows4_offset reads 0 µV to 0.1 µV on the extracted `pair_rows4` and rtriple_ratio_error +0.0046 % at worst (ff_cold, 1.08 V) on the extracted `rtriple_ref`.
 
 `signoff/prims.toml` ends in `SIGNOFF PASS`, but these checks of the primitives are still open in `signoff/pending`:
 
@@ -51,7 +53,7 @@ The cds_settling and parametric_yield figures were written in a46f42a, the READM
 
 Every amplifier row is met on the schematic only. Its seven binding rows stay in `signoff/pending` until the layout is drawn and extracted. The pending list also holds the whole block's cell, the `mirror_net_open` fault, and the LEF, Verilog-A, datasheet and CACE views, none of which is built yet.
 
-`make yield`, outside CI, runs the yield bench on 200 mismatch samples at tt at each supply. On 1085b69 all 200 passed at each supply, and the output common-mode error lay between −9.42 mV and +6.48 mV at 1.08 V and between −9.69 mV and +6.39 mV at 1.2 V.
+`make yield`, outside CI, runs the yield bench on 200 mismatch samples at tt at each supply and writes [fdamp parametric yield](doc/fdamp_yield.md). On 7fa4dc0 all 200 passed at each supply. The output common-mode error reached −9.15 mV at 1.08 V and −9.49 mV at 1.2 V (sample 52 at both), and the input offset −1.95 mV (sample 86).
 
 The studies behind these figures have documents of their own: [Wiring study of the reference cells](doc/wiring_study.md), [fdamp output common-mode margin](doc/fdamp_ocm_margin.md), and [fdamp crossing corners and parametric yield](doc/fdamp_crossings.md), which also holds the yield run. The review findings and their state are in [Design review findings](doc/design_review.rst).
 
@@ -278,17 +280,17 @@ The sizing procedures (`tcl/dashpair/sizing.tcl`) return the dictionary that eac
 
 `tcl/dashpair/model.tcl` codes equations (1) to (17) of "Design Space Exploration for Analog IPs using CAIRO+" (section III.A) for the differential half-circuit, with GM = 1/RM. The terms where the English and French texts differ, and the reading of the operating point, are settled in [Terms of the transfer-function model](doc/model_terms.md). M2B's output conductance is taken as gds/(1 + (gm + gmb + gds)·RS2B) where M2B stands on a source resistor RS2B, and as gds where it does not. The model returns the DC gain, the zero gm1B/Cdg1B, the two zeros of A2·s² + A1·s − gm3B, the three poles of B3·s³ + B2·s² + B1·s + D, the unity-gain frequency by bisection and the phase margin. A missing or non-numeric input stops it with an error that names the input.
 
-`make check-model` (part of `make test`) runs one ngspice operating point and one AC sweep of the amplifier at tt, 27 °C and 1.2 V with 2 pF on each output, feeds the model from the operating point, fits the AC response with the model's own form of three poles and three zeros by reweighted linearised least squares (`tcl/dashpair/acfit.tcl`), and prints one line a compared figure. It fails past 2 dB of DC gain, 5° of phase margin, or 30 % on a pole or zero below ten times the unity-gain frequency; roots above that and the unity-gain frequency are printed only. It runs on `build/netlist/fdamp.spice`, which `make size` writes, and on the trial sizing `tests/cases/fdamp_trial.spice` where that netlist is absent. Its run on 1085b69 printed the figures below.
+`make check-model` (part of `make test`) runs one ngspice operating point and one AC sweep of the amplifier at tt, 27 °C and 1.2 V with 2 pF on each output, feeds the model from the operating point, fits the AC response with the model's own form of three poles and three zeros by reweighted linearised least squares (`tcl/dashpair/acfit.tcl`), and prints one line a compared figure. It fails past 2 dB of DC gain, 5° of phase margin, or 30 % on a pole or zero below ten times the unity-gain frequency; roots above that and the unity-gain frequency are printed only. It runs on `build/netlist/fdamp.spice` of the last good sizing run, after `make size`, and refuses to run without that netlist. Its run on 7fa4dc0 printed the figures below.
 
 | figure | model | AC | difference | limit |
 |---|---|---|---|---|
 | DC gain | 61.90 dB | 61.90 dB | 0.00 dB | 2 dB |
-| pole 1 | −21.75 kHz | −21.75 kHz | 0.0 % | 30 % |
-| poles 2 and 3 | −74.0 ± 28.7j MHz | −70.6 ± 35.3j MHz | 9.3 % | 30 % |
-| zero 1 | −64.7 MHz | −62.1 MHz | 4.1 % | 30 % |
+| pole 1 | −21.65 kHz | −21.65 kHz | 0.0 % | 30 % |
+| poles 2 and 3 | −73.9 ± 29.0j MHz | −70.5 ± 35.5j MHz | 9.3 % | 30 % |
+| zero 1 | −64.4 MHz | −61.8 MHz | 4.0 % | 30 % |
 | zero 2, gm1B/Cdg1B | 272.0 MHz | 271.8 MHz | 0.1 % | 30 % |
-| unity-gain frequency | 27.1 MHz | 27.66 MHz | 2.0 % | printed |
-| phase margin | 71.04° | 69.69° | 1.35° | 5° |
+| unity-gain frequency | 27.0 MHz | 27.56 MHz | 2.0 % | printed |
+| phase margin | 71.25° | 69.92° | 1.34° | 5° |
 
 How the operating point feeds the model, and the three readings tried before this one passed, are recorded in the same document. Before the model took RS2B, the degenerated netlist of 1085b69 read 57.81 dB in the model against 61.90 dB in AC at tt, 1.2 V, because RS2B raises M2B's output resistance; `model-op-4` in `tests/cases/model.test` checks the division against a hand calculation, and a missing or negative RS2B fails. The tests in `tests/cases/model.test` compare the coded Ad(jω) with a numerical solution of the half-circuit's nodal matrix at three frequencies within 0.1 %, show that each text's doubtful term misses it, check the DC gain against gm1B·gm3B/(G01·G03), fit synthetic responses of the model at RC = 0, 1/gm3 and 1.5/gm3 within 1 %, and make a missing device, a garbled value and a response without a unity-gain crossing fail. The `model_pole_x2` fault of `signoff run signoff/prims.toml` doubles C03 in a copy of the model and is caught on the pole lines.
 
@@ -296,18 +298,31 @@ How the operating point feeds the model, and the three readings tried before thi
 
 `make size` (part of `make`) sizes the amplifier from `fdamp/params.tcl` as the reference does. The branch currents are fixed first, and a fixed-point loop on VGS of the input pair sizes M5 and M8, M4 at the gate voltage of M5, M3 at its overdrive and M1 at its own with its drain at VGS of M3, until VGS(M1A) moves by less than 0.1 mV, for at most 50 passes. The M6 group is then sized at 2:1:1 at its own overdrive, M7 and M2 at 2:3:3 for I1/2 at the M3 gate voltage with their drains at that voltage less the degeneration drop VR (below), and RC, CC, RM, CM, the divider and the degeneration group from their unit segments and capacitors. RMA, RMB and the reference's half-value leg RDH are sized as one triple of the RM unit (30:30:15 segments), so that RDH is drawn matched to RMA and RMB. Every device is answered by the device level and every matched group by its primitive's sizing procedure (`tcl/dashpair/plan.tcl`). The plan writes `build/sizes/fdamp.tcl`, one primitive dictionary a matched group in the cell file's form, and `build/netlist/fdamp.spice`, the schematic netlist of every device with the common-mode loop, from kit devices only.
 
-It then runs one operating point and one AC analysis of that netlist at each CI corner and each crossing corner at 1.08 V and 1.2 V, with the variants of CC halved and RC = 0, and the common-mode loop's return ratio by double injection at the M6C drain and at the M6C gate (`tcl/dashpair/corners.tcl`), and the Pelgrom sums of offset and output common mode from the kit's mismatch coefficients (`tcl/dashpair/pelgrom.tcl`). Every budget line of the plan is held at its worst corner and a line past its limit stops `make size`. The generated report `doc/fdamp_sizes.md` gives the sizes, every corner's figures beside the model's, and every budget line with its worst corner. On 1085b69 every line holds; the closest are the group footprints, 12,895 µm² against 13,000 µm², the phase margin, 61.2° against 60° at ff 85 °C and 1.2 V, the DC gain, 58.98 dB against 57 dB at ff 85 °C and 1.08 V, and the output common-mode margin, 10.25 mV against 12 mV at ss −40 °C and 1.2 V. The 40-sample mismatch run of the closed-loop bench at tt, 1.08 V that `make size` prints gives σ of offset 0.67 mV and of output common mode 2.59 mV against the printed 0.78 mV and 2.64 mV; `plan-mismatch-1` in `tests/cases/plan.test` holds the printed sums at tt, 1.2 V within 30 % of 40 samples at that supply.
+It then runs one operating point and one AC analysis of that netlist at each CI corner and each crossing corner at 1.08 V and 1.2 V, with the variants of CC halved and RC = 0, and the common-mode loop's return ratio by double injection at the M6C drain and at the M6C gate (`tcl/dashpair/corners.tcl`), and the Pelgrom sums of offset and output common mode from the kit's mismatch coefficients (`tcl/dashpair/pelgrom.tcl`). Every budget line of the plan is held at its worst corner, and a line past its limit stops `make size` unless its row is pending (section 1). The generated report `doc/fdamp_sizes.md` gives the sizes, every corner's figures beside the model's, and every budget line with its worst corner. On 7fa4dc0 every line holds. The closest are the group footprints, 11,973 µm² against 12,000 µm², the phase margin, 61.34° against 60° at ff 85 °C and 1.2 V, the DC gain, 58.98 dB against 57 dB at ff 85 °C and 1.08 V, and the output common-mode margin, 10.25 mV against 12 mV at ss −40 °C and 1.2 V. The 40-sample mismatch run of the closed-loop bench at tt, 1.08 V that `make size` prints gives σ of offset 0.67 mV and of output common mode 2.59 mV against the printed 0.78 mV and 2.64 mV, and `plan-mismatch-1` in `tests/cases/plan.test` holds the printed sums at tt, 1.2 V within 30 % of 40 samples at that supply.
 
 The plan also holds the output common-mode error to a margin line, abs(systematic error) + 3.5σ ≤ 12 mV at every corner and supply. The sizes before 1085b69 read 15.21 mV on that line in the study's run of 1085b69. M7, M2A and M2B stand on source resistors, RX7 matches M7's drain to M2's, M7 and M2 are drawn at L = 2 µm and the M6 group at L = 1 µm and 0.08 V, and the line then reads 10.25 mV at worst (ss −40 °C, 1.2 V) on 1085b69. [fdamp output common-mode margin](doc/fdamp_ocm_margin.md) gives the three changes, the split of the systematic error by cause, and the attempts of `make study-ocm`.
 
-Every matched group is then folded to the block's core width, `core_w` in the parameter file (90 µm, which leaves 5 µm a side for the channels and pins of a 100 µm block). Each group takes the fewest rows whose drawing, ring included, fits that width: 1, 2, 4 or 6 rows for a pair, 1 to 6 for a mirror and 1 to 8 for a capacitor pair, passing over counts the primitive cannot place. Fewest rows is chosen because the twin groups are centred on the axis and stack in bands whose heights add up. A resistor pair, triple or quad is one row, and it must fit as it is. A group that fits no allowed count stops `make size` with its name, its narrowest width and the core width. The rows are written into the sizes file, and `doc/fdamp_sizes.md` lists each group's rows, width, height and footprint. The table below gives the groups that fold on 1085b69, and every other group is one row. `fdamp_m7m2`, folded to three rows at L = 4 µm, fits one row of 59.76 µm at L = 2 µm on separate sources.
+Every matched group is then folded to the block's core width, `core_w` in the parameter file (90 µm, which leaves 5 µm a side for the channels and pins of a 100 µm block). Each group takes the fewest rows whose drawing, ring included, fits that width: 1, 2, 4 or 6 rows for a pair, 1 to 6 for a mirror and 1 to 8 for a capacitor pair, passing over counts the primitive cannot place. Fewest rows is chosen because the twin groups are centred on the axis and stack in bands whose heights add up. `cc_rows` and `m4_rows` can hold CC and M4 to one count instead, and 0 leaves them to the fold. A resistor pair, triple or quad is one row, and it must fit as it is. A group that fits no allowed count stops `make size` with its name, its narrowest width and the core width. The rows are written into the sizes file, and `doc/fdamp_sizes.md` lists each group's rows, width, height and footprint. The table below gives the groups that fold on 7fa4dc0, and every other group is one row.
 
 | group | rows | width × height (µm) | one row, width (µm) |
 |---|---|---|---|
 | `fdamp_m4` (M4A, M4B) | 4 | 64.52 × 28.40 | 202.22 |
-| `fdamp_cc` (CCA, CCB) | 3 | 77.82 × 50.59 | 195.82 |
+| `fdamp_cc` (CCA, CCB) | 2 | 71.02 × 42.45 | 135.02 |
 
-The widest one-row group is the triple `fdamp_rm`, 86.42 µm. On 1085b69 the footprints add up to 12,895 µm², held by the plan's footprint line of 13,000 µm²: the degeneration quad adds 430 µm², and the mirror at L = 2 µm on separate sources takes 494 µm² where it took 927 µm² in three rows at L = 4 µm. Before the margin work, on 484e735, the sum was 12,944 µm². That line replaces the first plan's block-area line of 12,000 µm², which finding L3 of the design review turned into a footprint line of 13,000 µm² because footprints cannot bound an outline. Before 484e735 the sum was 11,440 µm² (the sizes report of 5f55da9), without RDH and with every group in the rows the primitive sizing chose. RDH's 15 segments, drawn first in 484e735, add 669 µm², and folding adds 831 µm² (CC 484 µm², whose three rows carry two spare units, M7M2 282 µm² and M4 143 µm², less 78 µm² as CM goes from two rows to one).
+The widest one-row group is the triple `fdamp_rm`, 86.42 µm.
+
+The footprints of every group, each with its dummies and ring, are held to a line of 12,000 µm². A review had raised that line to 13,000 µm² when the sum stood at 12,895 µm² (1085b69), and since a gate is never eased it is back at 12,000 µm². `make study-footprints` sizes and runs the attempts of `fdamp/footprint_attempts.tcl` at every corner and judges every budget line on each, and its tables are copied into section 6 of the sizes report. Its run on 7fa4dc0 gives the sums below. Every other budget line holds on every attempt.
+
+| attempt | footprints (µm²) |
+|---|---|
+| before: CC of 10 µm units, eight a side in three rows with two spare units | 12,895 |
+| CC of the same units in four rows of four, no spare unit | 12,598 |
+| M4 in six rows | 13,162 |
+| RM, RDH and the divider of 0.5 µm × 40 µm segments | 12,657 |
+| CC of 14.2 µm units with RM of 0.5 µm × 40 µm segments | 11,735 |
+| chosen: CC of 14.2 µm units, four a side in two rows | 11,973 |
+
+CC is the largest group. Every unit carries the same spacing and every row its own wiring channel whatever the unit's size, so larger units lose a smaller share to them, and three rows of 10 µm units held two spare units. At 14.2 µm four units a side give 1.219 pF against 1.213 pF, in two rows of four with no spare unit, and the phase margin moves from 61.15° to 61.34° at its worst (ff 85 °C, 1.2 V). The longer RM segments save a further 238 µm² but raise RM to 327 kΩ and the output common-mode margin from 10.25 mV to 10.56 mV, so the chosen sizing changes CC alone. Its footprints sum to 11,973 µm², 27 µm² inside the line, so `unbuilt:budget:footprints` is dropped from `signoff/pending`, and a sizing past the line now stops `make size`.
 
 ## 11 Amplifier testbenches and schematic sign-off
 
@@ -324,9 +339,9 @@ The measurements are tested in `tests/cases/fdamp_*_bench.test` on linear networ
 
 Open loop, a mismatch sample's offset times the gain drives the outputs apart, and the output common mode read there is not the one the amplifier holds in its column, where it works at balance. The dc bench therefore closes the differential loop. `fdamp-dc-bench-9` in `tests/cases/fdamp_dc_bench.test` reads sample 7 at 1.08 V at balance, then opens the loop with the input trimmed by the offset the balanced run settled at: the two OCM errors agree within 0.1 mV (−1.268 mV both on 1085b69), where the untrimmed open loop reads −1.664 mV. `fdamp-dc-bench-10` plants ±5 mV in series with INP and reads the same OCM error as without it, within 0.1 mV, where the same 5 mV open loop moves it by more than 1 mV. The supply current and the tt figure come from the same balanced operating point.
 
-`signoff run signoff/fdamp.toml` (part of `make test`) holds every binding row to the sized schematic `build/netlist/fdamp.spice` as ROW/schematic, at the five corners, both supplies, and 40 mismatch samples where the row asks for them. Its run on 1085b69 meets every row on the schematic, with the worst figures of section 2, and the rows themselves stay pending until the layout exists.
+`signoff run signoff/fdamp.toml` (part of `make test`) holds every binding row to the sized schematic `build/netlist/fdamp.spice` as ROW/schematic, at the five corners, both supplies, and 40 mismatch samples where the row asks for them. Its run on 7fa4dc0 meets every row on the schematic, with the worst figures of section 2, and the rows themselves stay pending until the layout exists.
 
-Before the margin work, on 5f55da9, the same run read −3.75 mV of ocm_error, −10.18 mV of ocm_error_mismatch on the open-loop bench, −1.93 mV of input offset and 73.18° of common-mode margin; the offset grows with M2's smaller area at L = 2 µm, and the margin's fall follows the faster common-mode loop. Three faults are planted on the sizes by patches in `tests/faults/` and rebuilt with `make fdamp-netlist`, which writes the netlist without the plan's budget. On 1085b69 `cc_halved` (33.9° of margin) and `rc_shorted` (42.3°) are caught by the phase_margin row, and `input_double_width` (30.7 mV) by the input_offset row.
+Before the margin work, on 5f55da9, the same run read −3.75 mV of ocm_error, −10.18 mV of ocm_error_mismatch on the open-loop bench, −1.93 mV of input offset and 73.18° of common-mode margin; the offset grows with M2's smaller area at L = 2 µm, and the margin's fall follows the faster common-mode loop. Three faults are planted on the sizes by patches in `tests/faults/` and rebuilt with `make fdamp-netlist`, which writes the netlist without the plan's budget. On 7fa4dc0 `cc_halved` (34.1° of margin) and `rc_shorted` (42.4°) are caught by the phase_margin row, and `input_double_width` (30.7 mV) by the input_offset row.
 
 ## 12 Stretch benches
 
@@ -357,23 +372,25 @@ The targets below run outside CI.
 | `make study-wiring` | the [Wiring study of the reference cells](doc/wiring_study.md) |
 | `make area-table` | [Area of the passive pairs and triples](doc/area_table.md), from the sign-off run |
 | `make study-ocm` | the attempts at the output common-mode margin line, into `doc/fdamp_ocm_attempts.md`, which `make size` copies into section 5 of the sizes report |
-| `make yield` | the 200-sample yields of the sized schematic at tt, at 1.08 V and at 1.2 V |
+| `make study-footprints` | the attempts at the group footprint line, into `doc/fdamp_footprint_attempts.md`, which `make size` copies into section 6 of the sizes report |
+| `make yield` | the 200-sample yields of the sized schematic at tt, at 1.08 V and at 1.2 V, into [fdamp parametric yield](doc/fdamp_yield.md) |
 | `make crossings` | every block's benches at the four crossing corners of `signoff/crossings/` |
 
-`.ci/run` is the CI script. It checks the tools, runs both commands, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
+`.ci/run` is the CI script. It checks the tools, runs both commands with `-j2`, so that a race between targets cannot pass unseen, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
 
-The stage times below are from `.ci/run` on a fresh clone of d1a34ae, which splits the output common-mode attempts by cause, with an empty HOME and under `taskset -c 0,1`, against the plan's budget of 50 minutes on two cores. The whole run took 517 s; on 1085b69, which brings the margin line, it took 496 s.
+The stage times below are from `.ci/run` on a fresh clone of 7fa4dc0, with an empty HOME and under `taskset -c 0,1`, against the plan's budget of 50 minutes on two cores. The whole run took 490 s. Both commands run with `-j2`, so the Tcl tests run beside the two sign-off runs, each of these takes longer than it would alone, and the parts of the test stage add up to more than the stage. On d1a34ae, whose CI ran `make` and `make test` without `-j`, the whole run took 517 s.
 
 | stage | two cores |
 |---|---|
 | install | 0 s |
-| build, with `make lut` and `make size` | 40 s |
-| `make size` within the build | 28 s |
-| tests | 213 s |
-| `make check-structure` | 2 s |
+| build, with the device tables and `make size` | 40 s |
+| `make size` within the build | 31 s |
+| test | 450 s |
+| Tcl tests within it | 372 s |
+| `make check-structure` | 3 s |
 | `make check-model` | 2 s |
-| `signoff run signoff/prims.toml` | 58 s |
-| `signoff run signoff/fdamp.toml` | 202 s |
+| `signoff run signoff/prims.toml` | 140 s |
+| `signoff run signoff/fdamp.toml` | 305 s |
 
 ## 14 Repository
 
@@ -381,14 +398,14 @@ The folders follow the flow.
 
 | folder | contents |
 |---|---|
-| `tcl/dashpair/` | the Tcl package: netlist writer, cell list, ngspice runner, table reader, device level, primitive sizing, transfer-function model, AC fit, sizing plan and the yield sample |
+| `tcl/dashpair/` | the Tcl package: netlist writer, cell list, pending-list reader, report helpers, ngspice runner, table reader, device level, primitive sizing, transfer-function model, AC fit, sizing plan, sizing studies and the yield sample |
 | `tcl/dashpair/draw/` | drawing procedures, one file a primitive, the rows, straps and common-centroid placement they share (`array.tcl`), and the Magic painter |
 | `cells/` | the parameter dictionaries of the signed-off cells |
-| `fdamp/` | the amplifier's parameter file and the attempts of the output common-mode study |
-| `scripts/` | the Magic, netlist, picture, EXTBlock, model-check, wiring-study, area-table, output common-mode study and yield scripts that `make` and signoff call |
+| `fdamp/` | the amplifier's parameter file and the attempts of the output common-mode and footprint studies |
+| `scripts/` | the Magic, netlist, picture, EXTBlock, model-check, wiring-study, area-table, output common-mode and footprint study, yield and yield report scripts that `make` and signoff call |
 | `sweeps/` | the operating-point sweep deck and its runner for `make lut` |
 | `xschem/` | symbols and testbenches |
 | `checks/` | the project's own structure check |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | the design review findings, the model's settled terms, the studies of the wiring, the output common-mode margin and the crossing corners, and the generated sizes report, output common-mode attempts and area table |
+| `doc/` | the design review findings, the model's settled terms, the studies of the wiring, the output common-mode margin and the crossing corners, and the generated sizes report, output common-mode and footprint attempts, yield report and area table |
 | `tests/` | `all.tcl`, cases in `cases/`, planted faults in `faults/` |

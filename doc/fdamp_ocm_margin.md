@@ -6,16 +6,16 @@ The output common mode of `fdamp` is held by the loop through M6C, the (M7, M2A,
 
 The plan holds abs(systematic error) + 3.5σ ≤ 12 mV at every corner and supply, where the systematic error is the OCM error of the corner's operating point and σ the Pelgrom sum at that corner. The worst of 200 mismatch samples then stays about 3 mV inside the ±15 mV of the ocm_error_mismatch row. The line stands beside the σ ≤ 5 mV line and the common-mode loop's lines, which it must not break. Those are 55° of margin at the M6C drain break and at the M6C gate break, and the M7-node pole at 3 × the loop's crossover.
 
-The table below gives the line and its neighbours for the sizing before the margin line, which is the before attempt of the study (section 4), and for the present sizes. Both columns are from the runs of 1085b69. Each figure is the worst over the 18 corner and supply points, or the range over them.
+The table below gives the line and its neighbours for the sizing before the margin line, from the runs of 1085b69, and for the present sizes, from the sizes report of 7fa4dc0, where CC is drawn of 14.2 µm units. Each figure is the worst over the 18 corner and supply points, or the range over them.
 
 | figure | before | present sizes | limit |
 |---|---|---|---|
 | margin, worst | 15.21 mV (ff 85 °C, 1.2 V) | 10.25 mV (ss −40 °C, 1.2 V) | ≤ 12 mV |
 | σ of output common mode | 3.15 mV to 3.46 mV | 2.56 mV to 2.74 mV | ≤ 5 mV |
 | systematic error | −2.06 mV to −4.06 mV | −1.16 mV to +0.55 mV | |
-| M7-node pole over the crossover, least | 3.74 (ff 85 °C, 1.2 V) | 5.82 (ff −40 °C, 1.2 V) | ≥ 3 |
-| common-mode margin at the M6C drain, least | 80.3° (ff 85 °C, 1.2 V) | 85.5° (ff −40 °C, 1.2 V) | ≥ 55° |
-| common-mode margin at the M6C gate, least | 62.4° (ff 85 °C, 1.2 V) | 65.0° (ff −40 °C, 1.2 V) | ≥ 55° |
+| M7-node pole over the crossover, least | 3.74 (ff 85 °C, 1.2 V) | 5.85 (ff −40 °C, 1.2 V) | ≥ 3 |
+| common-mode margin at the M6C drain, least | 80.3° (ff 85 °C, 1.2 V) | 85.7° (ff −40 °C, 1.2 V) | ≥ 55° |
+| common-mode margin at the M6C gate, least | 62.4° (ff 85 °C, 1.2 V) | 65.2° (ff −40 °C, 1.2 V) | ≥ 55° |
 
 ## 2 Circuit
 
@@ -39,18 +39,18 @@ The sum of the three terms is within 0.25 mV of the simulated error at every poi
 
 ## 4 Attempts
 
-`make study-ocm`, outside CI, sizes and runs the attempts of `fdamp/ocm_attempts.tcl` at every corner and writes [fdamp output common-mode attempts](fdamp_ocm_attempts.md), which `make size` copies into section 5 of the sizes report. Each attempt is `fdamp/params.tcl` with a few parameters changed, and every budget line is judged without stopping. The table below gives the run recorded in 1085b69. The run recorded in d1a34ae gave the same figures and added the split by cause of the next table.
+`make study-ocm`, outside CI, sizes and runs the attempts of `fdamp/ocm_attempts.tcl` at every corner and writes [fdamp output common-mode attempts](fdamp_ocm_attempts.md), which `make size` copies into section 5 of the sizes report. Each attempt is `fdamp/params.tcl` with a few parameters changed, and every budget line is judged without stopping. The table below gives the run of 7fa4dc0. Every attempt there takes the present CC of 14.2 µm units, so each footprint sum but the chosen one's lies over the line of 12,000 µm², and the pole ratios and common-mode margins lie up to 0.03 and 0.2° above those of the run recorded in 1085b69, whose CC was of 10 µm units.
 
 | attempt | margin (mV) | M7 pole / crossover | CM margin at the gate (°) | lines past their limit |
 |---|---|---|---|---|
-| before: no degeneration, M7 and M2 of L = 4 µm, M6 of L = 2 µm at 0.15 V | 15.21 | 3.74 | 62.4 | ocm_margin |
-| larger_mirror: M7 and M2 twice the area | 16.92 | 2.72 | 58.0 | m7_pole, ocm_margin, footprints |
-| degenerated: 60 mV under each, drains left | 18.37 | 3.65 | 60.9 | ocm_margin, footprints |
-| drain_matched: with RX7 | 14.86 | 3.55 | 60.4 | ocm_margin, footprints |
-| fast_loop: with M6 of L = 1 µm at 0.08 V | 12.61 | 2.54 | 54.8 | cm_phase_margin_gate, m7_pole, ocm_margin, footprints |
-| chosen: with M7 and M2 of L = 2 µm | 10.25 | 5.82 | 65.0 | none |
+| before: no degeneration, M7 and M2 of L = 4 µm, M6 of L = 2 µm at 0.15 V | 15.21 | 3.76 | 62.5 | ocm_margin, footprints |
+| larger_mirror: M7 and M2 twice the area | 16.92 | 2.73 | 58.1 | m7_pole, ocm_margin, footprints |
+| degenerated: 60 mV under each, drains left | 18.37 | 3.67 | 61.0 | ocm_margin, footprints |
+| drain_matched: with RX7 | 14.86 | 3.56 | 60.6 | ocm_margin, footprints |
+| fast_loop: with M6 of L = 1 µm at 0.08 V | 12.61 | 2.55 | 54.9 | cm_phase_margin_gate, m7_pole, ocm_margin, footprints |
+| chosen: with M7 and M2 of L = 2 µm | 10.25 | 5.85 | 65.2 | none |
 
-The split of each attempt's systematic error by cause shows what each change removes. The table below gives the range of each term over the corners, from the run recorded in d1a34ae.
+The split of each attempt's systematic error by cause shows what each change removes. The table below gives the range of each term over the corners, from the run of 7fa4dc0, which reads as the run recorded in d1a34ae did.
 
 | attempt | mirror (mV) | group (mV) | tail (mV) |
 |---|---|---|---|

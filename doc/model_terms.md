@@ -33,7 +33,7 @@ With these choices, the run of `scripts/model_terms.py` finds that the numerator
 | RCB, RM | r_dc of the r3_cmc resistors, summed over series units |
 | CCB, CM | the capacitance of the cap_cmim cores, summed over parallel units |
 
-The gate of M1B is driven by the source, so its drain-side view is exact. M3B's gate and drain are both free nodes, and its feed-forward cdg is left out, as the reference's model leaves it out. The record of the three readings on `make check-model` is below; the tolerance was not changed.
+The gate of M1B is driven by the source, so its drain-side view is exact. M3B's gate and drain are both free nodes, and its feed-forward cdg is left out, as the reference's model leaves it out. The record of the three readings on `make check-model` is below, from the runs of c8f69a0, which brought the drain-side reading; the tolerance was not changed. The present figures are in section 9 of the README.
 
 | reading | netlist | phase margin, model against AC | zero gm1B/Cdg1B against the fit |
 |---|---|---|---|
