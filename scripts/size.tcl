@@ -293,25 +293,24 @@ proc study_tables {path} {
     return [list $made [lrange $study $first end]]
 }
 
-lappend lines "" "## 5 Output common-mode attempts" ""
-set study [study_tables doc/fdamp_ocm_attempts.md]
-if {[llength $study]} {
+# A section that copies a study's tables, or says that the study has not
+# written them
+proc study_section {title path target script attempts about} {
+    set section [list "" "## $title" ""]
+    set study [study_tables $path]
+    if {![llength $study]} {
+        return [concat $section [list "\`$target\` has not written \`$path\`, so no attempt is recorded here."]]
+    }
     lassign $study made tables
-    lappend lines "The tables below are copied from \`doc/fdamp_ocm_attempts.md\`, which \`make study-ocm\` (\`scripts/ocm_study.tcl\`) wrote from \`fdamp/ocm_attempts.tcl\` on its last run at $made, outside CI. Each attempt is \`fdamp/params.tcl\` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is; the second table gives the worst figure of the margin line and of the lines it must not break, with the corner where it falls, and names every line past its limit; the third splits each attempt's systematic error by cause. The attempt named chosen is the parameters of that commit." "" \
-        {*}$tables
-} else {
-    lappend lines "\`make study-ocm\` has not written \`doc/fdamp_ocm_attempts.md\`, so no attempt is recorded here."
+    return [concat $section [list "The tables below are copied from \`$path\`, which \`$target\` (\`$script\`) wrote from \`$attempts\` on its last run at $made, outside CI. $about" ""] $tables]
 }
 
-lappend lines "" "## 6 Footprint attempts" ""
-set study [study_tables doc/fdamp_footprint_attempts.md]
-if {[llength $study]} {
-    lassign $study made tables
-    lappend lines "The tables below are copied from \`doc/fdamp_footprint_attempts.md\`, which \`make study-footprints\` (\`scripts/footprint_study.tcl\`) wrote from \`fdamp/footprint_attempts.tcl\` on its last run at $made, outside CI. Each attempt is that commit's \`fdamp/params.tcl\` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is. The second table gives the drawn footprint of each group that an attempt changes and their sum, and the third gives every budget line's worst figure with the corner where it falls, marking each line past its limit." "" \
-        {*}$tables
-} else {
-    lappend lines "\`make study-footprints\` has not written \`doc/fdamp_footprint_attempts.md\`, so no attempt is recorded here."
-}
+lappend lines {*}[study_section "5 Output common-mode attempts" doc/fdamp_ocm_attempts.md "make study-ocm" \
+    scripts/ocm_study.tcl fdamp/ocm_attempts.tcl \
+    "Each attempt is \`fdamp/params.tcl\` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is; the second table gives the worst figure of the margin line and of the lines it must not break, with the corner where it falls, and names every line past its limit; the third splits each attempt's systematic error by cause. The attempt named chosen is the parameters of that commit."]
+lappend lines {*}[study_section "6 Footprint attempts" doc/fdamp_footprint_attempts.md "make study-footprints" \
+    scripts/footprint_study.tcl fdamp/footprint_attempts.tcl \
+    "Each attempt is that commit's \`fdamp/params.tcl\` with the changes of the first table, sized by the plan and run at every corner and supply as section 2 is. The second table gives the drawn footprint of each group that an attempt changes and their sum, and the third gives every budget line's worst figure with the corner where it falls, marking each line past its limit."]
 
 # ------------------------------------------------------------------------------
 # Install
