@@ -30,9 +30,9 @@ BENCHES := pair pair_rows4 mirror2 mirror3 rpair rtriple cpair ac dc offset cmlo
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table yield crossings study-ocm study-footprints
+.PHONY: all layouts block fdamp-layout netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table yield crossings study-ocm study-footprints
 
-all: layouts netlists benches lut size
+all: layouts netlists benches lut size block
 
 layouts: build/layouts.stamp
 netlists: $(PRIMS:%=build/netlist/%.spice)
@@ -47,6 +47,22 @@ build/layouts.stamp: $(CELLS) $(PACKAGE) scripts/layout.tcl scripts/extblock.py
 	@for cell in $(PRIMS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
 	$(KLAYOUT) -r scripts/extblock.py -rd gds="$(PRIMS:%=build/gds/%.gds)"
 	touch $@
+
+# The amplifier drawn whole from its sizes, with its groups' cells, and the
+# drawing's record in build/layout for the report and the structure check
+BLOCK_DRAW = rm -f build/gds/fdamp.gds build/layout/fdamp.tcl; mkdir -p build/layout; \
+	DASHPAIR_SIZES=build/sizes/fdamp.tcl DASHPAIR_BUILD=build $(MAGIC) scripts/block.tcl > build/block.log 2>&1 \
+		|| { tail -n 20 build/block.log; rm -f build/gds/fdamp.gds; exit 1; }; \
+	$(KLAYOUT) -r scripts/extblock.py -rd gds=build/gds/fdamp.gds || { rm -f build/gds/fdamp.gds; exit 1; }
+
+block: build/gds/fdamp.gds
+
+build/gds/fdamp.gds: build/size.stamp $(PACKAGE) tcl/dashpair/draw/magic.tcl scripts/block.tcl scripts/extblock.py
+	@$(BLOCK_DRAW)
+
+# The same from whatever sizes the last run left, for the planted faults
+fdamp-layout:
+	@$(BLOCK_DRAW)
 
 $(PRIMS:%=build/netlist/%.spice) &: $(CELLS) $(PACKAGE) scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $(CELLS) build/netlist

@@ -23,13 +23,15 @@ def fail(message):
     sys.exit(1)
 
 
-def region(layout, top, pair):
+def region(layout, cell, pair):
     index = layout.find_layer(*pair)
     if index is None:
         return pya.Region()
-    return pya.Region(top.begin_shapes_rec(index))
+    return pya.Region(cell.shapes(index))
 
 
+# Magic reads a resistor only with its block in the same cell, so each cell
+# gets the block of its own bodies.
 def add_block(path):
     if not os.path.isfile(path):
         fail(f"no GDS at {path}")
@@ -38,26 +40,26 @@ def add_block(path):
         layout.read(path)
     except Exception as error:
         fail(f"{path} is not a readable GDS: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        fail(f"{path} holds {len(tops)} top cells, not one")
-    top = tops[0]
+    if len(layout.top_cells()) != 1:
+        fail(f"{path} holds {len(layout.top_cells())} top cells, not one")
 
-    # body and heads, grown and closed
-    bodies = region(layout, top, POLYRES)
-    if bodies.is_empty():
-        return 0
-    heads = region(layout, top, GATPOLY).interacting(bodies)
     grow = int(round(ENCLOSURE_UM / layout.dbu))
     close = int(round(SPACE_UM / 2 / layout.dbu))
-    block = (bodies + heads).merged().sized(grow).sized(close).sized(-close)
-    block = (block + region(layout, top, EXTBLOCK)).merged()
-
-    target = layout.layer(*EXTBLOCK)
-    top.shapes(target).clear()
-    top.shapes(target).insert(block)
-    layout.write(path)
-    return bodies.count()
+    count = 0
+    for cell in layout.each_cell():
+        bodies = region(layout, cell, POLYRES)
+        if bodies.is_empty():
+            continue
+        heads = region(layout, cell, GATPOLY).interacting(bodies)
+        block = (bodies + heads).merged().sized(grow).sized(close).sized(-close)
+        block = (block + region(layout, cell, EXTBLOCK)).merged()
+        target = layout.layer(*EXTBLOCK)
+        cell.shapes(target).clear()
+        cell.shapes(target).insert(block)
+        count += bodies.count()
+    if count:
+        layout.write(path)
+    return count
 
 
 # given by -rd, one or more paths apart by spaces

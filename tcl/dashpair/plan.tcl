@@ -212,7 +212,8 @@ proc dashpair::plan::loop {params {start {}}} {
 # RS2B of 3:2:2 units, rs being RS7, so that each drops the same VR; their
 # drains then sit VR lower, at VGS3 - VR for M2. With rx, RX7, equal to
 # RS7, lies between the M7 gate and its drain, so that M7's drain sits VR
-# under its gate as M2's does. The unit segments are simulated in FOLDER.
+# under its gate as M2's does, and M7 is drawn without its diode, since the
+# drain and gate are then two nets. The unit segments are simulated in FOLDER.
 proc dashpair::plan::size {params {start {}} {folder build/sizing}} {
     set result [loop $params $start]
     dict with params {}
@@ -240,7 +241,7 @@ proc dashpair::plan::size {params {start {}} {folder build/sizing}} {
     }
     dict set result drop $drop
     dict set groups m7m2 [dashpair::sizing::mirror3 [list name fdamp_m7m2 type nmos l $l2 finger_w $fw2 \
-        ids [expr {$i1 / 4}] vgs [dict get $m3 vgs] vds [expr {[dict get $m3 vgs] - $drop}] ratio {2 3 3} diode 1 \
+        ids [expr {$i1 / 4}] vgs [dict get $m3 vgs] vds [expr {[dict get $m3 vgs] - $drop}] ratio {2 3 3} diode [expr {$rs > 0 && $rx ? 0 : 1}] \
         sources [expr {$rs > 0 ? "separate" : "common"}]] m7]
     dict set answers m6 $m6
     dict set answers m7 $m7

@@ -53,3 +53,24 @@ proc dashpair::magic::write {layout folder} {
     save $name
     cd $here
 }
+
+# A block: its groups' cells, then its own paint and labels with the groups
+# as instances. Magic leaves the rppd's pSD out of a cell's GDS once that
+# cell has been written alone in the same run, so the groups are only saved.
+proc dashpair::magic::write_block {layout groups folder} {
+    file mkdir [file join $folder mag] [file join $folder gds]
+    set here [pwd]
+    cd [file join $folder mag]
+    foreach group $groups {
+        save [paint_cell $group]
+    }
+    set name [paint_cell $layout]
+    foreach instance [dict get $layout instances] {
+        box values 0 0 0 0
+        getcell [dict get $instance cell] child 0 0 parent [um [dict get $instance x]] [um [dict get $instance y]]
+    }
+    select top cell
+    save $name
+    cd $here
+    gds write [file join $folder gds $name.gds]
+}
