@@ -11,6 +11,7 @@ endif
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 KLAYOUT := klayout -zz
+PYTHON  := $(or $(PYTHON_EXE),python3)
 
 # nproc obeys OMP_NUM_THREADS, which is 1 here, so the count is taken without it.
 CORES   := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -30,14 +31,14 @@ BENCHES := pair pair_rows4 mirror2 mirror3 rpair rtriple cpair ac dc offset cmlo
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all layouts block fdamp-layout netlists benches png lut size fdamp-netlist test tests check-structure check-model signoff clean study-wiring area-table yield crossings study-ocm study-footprints
+.PHONY: all layouts block fdamp-layout netlists benches png lut size fdamp-netlist test tests check-structure check-model check-antenna signoff clean study-wiring area-table yield crossings study-ocm study-footprints
 
 all: layouts netlists benches lut size block
 
 layouts: build/layouts.stamp
 netlists: $(PRIMS:%=build/netlist/%.spice)
 benches: $(BENCHES:%=build/benches/%.spice)
-png: $(REFS:%=build/png/%.png)
+png: $(REFS:%=build/png/%.png) build/png/fdamp.png
 
 # Magic leaves EXTBlock out of an rppd's GDS, so KLayout adds it.
 build/layouts.stamp: $(CELLS) $(PACKAGE) scripts/layout.tcl scripts/extblock.py
@@ -48,16 +49,18 @@ build/layouts.stamp: $(CELLS) $(PACKAGE) scripts/layout.tcl scripts/extblock.py
 	$(KLAYOUT) -r scripts/extblock.py -rd gds="$(PRIMS:%=build/gds/%.gds)"
 	touch $@
 
-# The amplifier drawn whole from its sizes, with its groups' cells, and the
-# drawing's record in build/layout for the report and the structure check
+# The amplifier drawn whole from its sizes, with its groups' cells, the
+# drawing's record in build/layout for the structure check, and its layout
+# report doc/fdamp_layout.md
 BLOCK_DRAW = rm -f build/gds/fdamp.gds build/layout/fdamp.tcl; mkdir -p build/layout; \
 	DASHPAIR_SIZES=build/sizes/fdamp.tcl DASHPAIR_BUILD=build $(MAGIC) scripts/block.tcl > build/block.log 2>&1 \
 		|| { tail -n 20 build/block.log; rm -f build/gds/fdamp.gds; exit 1; }; \
-	$(KLAYOUT) -r scripts/extblock.py -rd gds=build/gds/fdamp.gds || { rm -f build/gds/fdamp.gds; exit 1; }
+	$(KLAYOUT) -r scripts/extblock.py -rd gds=build/gds/fdamp.gds || { rm -f build/gds/fdamp.gds; exit 1; }; \
+	tclsh scripts/layout_report.tcl build/layout/fdamp.tcl doc/fdamp_layout.md || { rm -f build/gds/fdamp.gds; exit 1; }
 
 block: build/gds/fdamp.gds
 
-build/gds/fdamp.gds: build/size.stamp $(PACKAGE) tcl/dashpair/draw/magic.tcl scripts/block.tcl scripts/extblock.py
+build/gds/fdamp.gds: build/size.stamp $(PACKAGE) tcl/dashpair/draw/magic.tcl scripts/block.tcl scripts/extblock.py scripts/layout_report.tcl
 	@$(BLOCK_DRAW)
 
 # The same from whatever sizes the last run left, for the planted faults
@@ -72,6 +75,11 @@ build/benches/%.spice: xschem/tb_%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/benches $(HOME)/.xschem
 	$(XSCHEM) -o build/benches -N $*.spice $<
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
+
+build/png/fdamp.png: build/gds/fdamp.gds scripts/png.py
+	@mkdir -p build/png
+	$(KLAYOUT) -r scripts/png.py -rd gds=$< -rd png=$@ \
+		-rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
 
 build/png/%.png: build/layouts.stamp scripts/png.py
 	@mkdir -p build/png
@@ -119,7 +127,7 @@ fdamp-netlist: $(LUT_TABLES)
 # ------------------------------------------------------------------------------
 # Test and sign-off
 # ------------------------------------------------------------------------------
-test: tests check-structure check-model signoff
+test: tests check-structure check-model check-antenna signoff
 
 # Each stage prints its own time for .ci/run.
 tests: all
@@ -133,6 +141,13 @@ check-structure: layouts
 		&& $(KLAYOUT) -r checks/structure.py -rd cells=build/check/cells.json \
 			-rd gds="$(PRIMS:%=build/gds/%.gds)"; status=$$?; \
 		echo "stage time check-structure: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# The kit's antenna deck, one GDS at a time in build/antenna/CELL
+ANTENNA_GDS := $(PRIMS:%=build/gds/%.gds) build/gds/fdamp.gds
+
+check-antenna: layouts block
+	@start=$$(date +%s); $(PYTHON) checks/antenna.py --runs build/antenna $(ANTENNA_GDS); status=$$?; \
+		echo "stage time check-antenna: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # The model against ngspice AC, on the netlist of the last good sizing run
 check-model: build/size.stamp

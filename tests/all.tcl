@@ -25,8 +25,26 @@ proc ::tcltest::cleanupTestsHook {} {
     incr ::totals::failed $numTests(Failed)
 }
 
+# tcltest's -file and -notfile patterns choose the files, as in runAllTests.
+proc chosen {name} {
+    foreach pattern [skipFiles] {
+        if {[string match $pattern $name]} {
+            return 0
+        }
+    }
+    foreach pattern [matchFiles] {
+        if {[string match $pattern $name]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # A file that stops with an error counts as one failure.
 foreach path [lsort [glob -directory [file join $root tests cases] *.test]] {
+    if {![chosen [file tail $path]]} {
+        continue
+    }
     puts "== [file tail $path]"
     if {[catch {uplevel #0 [list source $path]} message]} {
         puts "error in [file tail $path]: $message"

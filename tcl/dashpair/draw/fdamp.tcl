@@ -120,7 +120,7 @@ proc dashpair::draw::fdamp::ring_box {name} {
 }
 
 # Shapes of a group on a layer, placed, which a new wire must clear by the
-# layer's space.
+# layer's space; OWN lists the shapes of the wire's own net it may touch.
 proc dashpair::draw::fdamp::clear {name layer wire {own {}}} {
     variable groups
     lassign [place $name] dx dy
@@ -129,7 +129,7 @@ proc dashpair::draw::fdamp::clear {name layer wire {own {}}} {
     foreach shape [dict get $groups $name shapes] {
         if {[lindex $shape 0] ne $layer} continue
         set shape [dashpair::draw::move $shape $dx $dy]
-        if {$shape eq $own} continue
+        if {$shape in $own} continue
         lassign $shape - x1 y1 x2 y2
         if {$x1 < $wx2 + $space && $x2 > $wx1 - $space && $y1 < $wy2 + $space && $y2 > $wy1 - $space} {
             error "fdamp: $layer wire $wire comes within $space nm of $shape in $name"
@@ -160,11 +160,11 @@ proc dashpair::draw::fdamp::tap {net name port x {y {}}} {
     set y [expr {($y1 + $y2) / 2}]
     if {$x - $half < $x1} {
         set stub [dashpair::draw::rect metal2 [expr {$x - $half}] $y1 $x1 $y2]
-        clear $name metal2 $stub $shape
+        clear $name metal2 $stub [list $shape]
         add $net $stub
     } elseif {$x + $half > $x2} {
         set stub [dashpair::draw::rect metal2 $x2 $y1 [expr {$x + $half}] $y2]
-        clear $name metal2 $stub $shape
+        clear $name metal2 $stub [list $shape]
         add $net $stub
     }
     add $net [dashpair::draw::via via2 $x $y]
@@ -246,6 +246,7 @@ proc dashpair::draw::fdamp::supply {net x buses y_end} {
 # tongue outside it, for a group whose source is its well or substrate net.
 proc dashpair::draw::fdamp::tie {net name side} {
     namespace upvar ::dashpair::draw block block
+    variable groups
     lassign [ring_box $name] rx1 - rx2 -
     set bus [lindex [buses $name] 0]
     lassign $bus - x1 y1 x2 y2
@@ -260,7 +261,15 @@ proc dashpair::draw::fdamp::tie {net name side} {
         set end [expr {$edge + $block(tie)}]
         set stub [dashpair::draw::rect metal2 $x2 [expr {$y - $height / 2}] $end [expr {$y + $height / 2}]]
     }
-    clear $name metal2 $stub $bus
+    # a strapped source leaves the rows on Metal2 along the bus's centre line
+    set own [list $bus]
+    foreach shape [dict get $groups $name shapes] {
+        lassign [dashpair::draw::move $shape {*}[place $name]] layer sx1 sy1 sx2 sy2
+        if {$layer eq "metal2" && $sy1 <= $y && $sy2 >= $y} {
+            lappend own [list $layer $sx1 $sy1 $sx2 $sy2]
+        }
+    }
+    clear $name metal2 $stub $own
     set via_x [expr {($edge + $end) / 2}]
     add $net $stub [dashpair::draw::rect metal1 [expr {min($edge, $end) - ($side < 0 ? 0 : 360)}] [expr {$y - $height / 2}] \
         [expr {max($edge, $end) + ($side < 0 ? 360 : 0)}] [expr {$y + $height / 2}]] \
@@ -395,13 +404,13 @@ proc dashpair::draw::fdamp::block {cells} {
     set lane_d7 [expr {$cm_x2 + 800}]
 
     # outputs down to their pins at the bottom edge
-    route OUTP $lane_out {{fdamp_m4 DA} {fdamp_cm BA} {fdamp_rm A1} {fdamp_rc A1} {fdamp_m3 DA}} [list [expr {$base + 150}]]
-    route OUTN [expr {-$lane_out}] {{fdamp_m4 DB} {fdamp_cm BB>} {fdamp_rm B2} {fdamp_rc B2} {fdamp_m3 DB}} [list [expr {$base + 150}]]
+    set cc_mid [expr {([lindex [port fdamp_cc TA] 2] + [lindex [port fdamp_cc TA] 4]) / 2}]
+    route OUTP $lane_out [list {fdamp_m4 DA} {fdamp_cm BA} {fdamp_rm A1} {fdamp_rc A1} {fdamp_m3 DA}] [list [expr {$base + 150}]]
+    route OUTN [expr {-$lane_out}] [list {fdamp_m4 DB} {fdamp_cm BB>} {fdamp_rm B2} {fdamp_rc B2} {fdamp_m3 DB}] [list [expr {$base + 150}]]
     lappend labels [dashpair::draw::label OUTP metal3 $lane_out [expr {$base + $block(pin)}]] \
         [dashpair::draw::label OUTN metal3 [expr {-$lane_out}] [expr {$base + $block(pin)}]]
 
     # first-stage outputs
-    set cc_mid [expr {([lindex [port fdamp_cc TA] 2] + [lindex [port fdamp_cc TA] 4]) / 2}]
     route n1a $lane_n1 [list {fdamp_m1 DA} {fdamp_m6 D2} {fdamp_m7m2 D2} [list fdamp_cc TA [expr {$cc_mid + 600}]] {fdamp_m3 GA}]
     route n1b [expr {-$lane_n1}] [list {fdamp_m1 DB} {fdamp_m6 D3} {fdamp_m7m2 D3} [list fdamp_cc TB> [expr {$cc_mid + 600}]] {fdamp_m3 GB}]
 
@@ -477,6 +486,39 @@ proc dashpair::draw::fdamp::block {cells} {
         ring_tap VSS $name $port [expr {$name eq "fdamp_rs" ? -1 : 1}]
     }
 
+    # Twin lanes span the same heights, so each A lane is the image of its
+    # B lane; the tracks of a pair's two sides lie at different heights.
+    set twins {{n1a n1b} {OUTP OUTN} {ca cb} {s2a s2b} {INP INN}}
+    foreach twin $twins {
+        lassign $twin a b
+        set index 0
+        foreach lane $lanes {
+            lassign $lane net x y1 y2
+            if {$net eq $a} {
+                set image -1
+                set at 0
+                foreach other $lanes {
+                    lassign $other other_net other_x z1 z2
+                    if {$other_net eq $b && $other_x == -$x && $z1 < $y2 && $z2 > $y1} {
+                        set image $at
+                    }
+                    incr at
+                }
+                if {$image < 0} {
+                    error "fdamp: lane $a at $x nm has no $b lane as its image"
+                }
+                lassign [lindex $lanes $image] - - z1 z2
+                set low [expr {min($y1, $z1)}]
+                set high [expr {max($y2, $z2)}]
+                add $a [dashpair::draw::rect metal3 [expr {$x - 150}] $low [expr {$x + 150}] $high]
+                add $b [dashpair::draw::rect metal3 [expr {-$x - 150}] $low [expr {-$x + 150}] $high]
+                lset lanes $index [list $a $x $low $high]
+                lset lanes $image [list $b [expr {-$x}] $low $high]
+            }
+            incr index
+        }
+    }
+
     # move to the origin and collect
     set dx $half
     set dy [expr {-$base}]
@@ -512,7 +554,7 @@ proc dashpair::draw::fdamp::block {cells} {
     }]
     return [dict create name fdamp shapes $all labels $moved instances $instances nets $nets \
         outline [list 0 0 [expr {2 * $half}] [expr {$dy}]] axis $half bands $bands lanes $lanes \
-        twins {{n1a n1b} {OUTP OUTN} {ca cb} {s2a s2b} {INP INN}} \
+        twins $twins \
         ports {VDD VSS INP INN OUTP OUTN VOCM VBP}]
 }
 
@@ -566,6 +608,6 @@ proc dashpair::draw::fdamp::ring_tap {net name port side} {
         set stub [dashpair::draw::rect metal2 $x2 $y1 [expr {$via_x + 150}] $y2]
         set pad [dashpair::draw::rect metal1 [expr {$rx2 - 10}] [expr {$y - 160}] [expr {$via_x + 160}] [expr {$y + 160}]]
     }
-    clear $name metal2 $stub [port $name $port]
+    clear $name metal2 $stub [list [port $name $port]]
     add $net $stub $pad [dashpair::draw::via via1 $via_x $y]
 }

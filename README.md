@@ -9,7 +9,7 @@ Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `i
 | command | what it does | two cores | report |
 |---|---|---|---|
 | `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd with KLayout, writes the netlists into `build/netlist`, and netlists the testbenches into `build/benches` | 40 s | the sizes report `doc/fdamp_sizes.md` |
-| `make test` | runs the Tcl tests (closing line `N passed, N failed`), the structure check, the model check, `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` | 450 s | `build/signoff/prims/report.json` and `build/signoff/fdamp/report.json` |
+| `make test` | runs the Tcl tests (closing line `N passed, N failed`), the structure check, the model check, the kit's antenna deck on every primitive (`make check-antenna`), `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` | 450 s | `build/signoff/prims/report.json` and `build/signoff/fdamp/report.json` |
 
 `signoff` is the sign-off command of the machine, and the project needs it beside Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout, and Tcl 8.6 with tcltest. It runs the kit's KLayout DRC deck, extracts each layout with Magic, compares it with its netlist, extracts its parasitics and simulates the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`. The primitives end in `SIGNOFF PASS`, and the amplifier ends in `SIGNOFF OPEN` because its rows wait for its layout.
 
@@ -405,7 +405,7 @@ The folders follow the flow.
 | `scripts/` | the Magic, netlist, picture, EXTBlock, model-check, wiring-study, area-table, output common-mode and footprint study, yield and yield report scripts that `make` and signoff call |
 | `sweeps/` | the operating-point sweep deck and its runner for `make lut` |
 | `xschem/` | symbols and testbenches |
-| `checks/` | the project's own structure check |
+| `checks/` | the project's own structure check, and the antenna check that runs the kit's deck |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | the design review findings, the model's settled terms, the studies of the wiring, the output common-mode margin and the crossing corners, and the generated sizes report, output common-mode and footprint attempts, yield report and area table |
 | `tests/` | `all.tcl`, cases in `cases/`, planted faults in `faults/` |
