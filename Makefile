@@ -134,12 +134,15 @@ tests: all
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 		echo "stage time tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Rings, rows and dummies of every primitive, which DRC and LVS do not judge
-check-structure: layouts
+# Rings, rows and dummies of every primitive and of the amplifier's groups,
+# which DRC and LVS do not judge, and the amplifier's placement and twin lanes
+check-structure: layouts block
 	@mkdir -p build/check
 	@start=$$(date +%s); tclsh checks/cells_json.tcl $(CELLS) build/check/cells.json \
+		&& tclsh checks/cells_json.tcl -block build/layout/fdamp.tcl build/check/fdamp.json \
 		&& $(KLAYOUT) -r checks/structure.py -rd cells=build/check/cells.json \
-			-rd gds="$(PRIMS:%=build/gds/%.gds)"; status=$$?; \
+			-rd gds="$(PRIMS:%=build/gds/%.gds)" -rd block=build/gds/fdamp.gds \
+			-rd record=build/check/fdamp.json; status=$$?; \
 		echo "stage time check-structure: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # The kit's antenna deck, one GDS at a time in build/antenna/CELL

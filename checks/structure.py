@@ -1,11 +1,14 @@
 # ==============================================================================
-# structure.py : guard rings, rows and dummies of drawn primitives
+# structure.py : guard rings, rows and dummies of drawn cells and blocks
 # ==============================================================================
 # klayout -zz -r checks/structure.py -rd cells=CELLS.json -rd gds="A.gds B.gds"
+#     -rd block=BLOCK.gds -rd record=BLOCK.json
 # CELLS.json maps each cell name to its primitive and parameters, as
 # checks/cells_json.tcl writes them from the cell file. Each GDS is named
-# after its cell. Every failure is printed as "CELL: RULE at (x, y) um: ...",
-# and any failure, or a GDS or cell that cannot be read, exits with 1.
+# after its cell. A block's record is its drawing record as cells_json.tcl
+# -block writes it; the primitives, the block or both may be given. Every
+# failure is printed as "CELL: RULE at (x, y) um: ...", and any failure, or a
+# GDS, cell or record that cannot be read, exits with 1.
 import json
 import os
 import sys
@@ -19,6 +22,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL3 = (30, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 POLYRES = (128, 0)
@@ -41,11 +45,13 @@ DEFAULTS = {
 }
 
 
+# A group of a block is reported at its place in the block, by offset.
 class Cell:
-    def __init__(self, name, layout, top):
+    def __init__(self, name, layout, top, offset=None):
         self.name = name
         self.layout = layout
         self.top = top
+        self.offset = offset or pya.Vector()
         self.failures = []
 
     def region(self, pair):
@@ -55,6 +61,7 @@ class Cell:
         return pya.Region(self.top.begin_shapes_rec(index)).merged()
 
     def fail(self, rule, box, message):
+        box = box.moved(self.offset)
         x = (box.left + box.right) / 2 * self.layout.dbu
         y = (box.bottom + box.top) / 2 * self.layout.dbu
         self.failures.append(f"{self.name}: {rule} at ({x:.2f}, {y:.2f}) um: {message}")
@@ -216,61 +223,216 @@ def check_passive(cell, primitive, params):
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
-def check(path, cells):
-    name = os.path.splitext(os.path.basename(path))[0]
-    if name not in cells:
-        return [f"{name}: cells: no parameters for {name} in the cell file"]
-    if not os.path.isfile(path):
-        return [f"{name}: gds: no GDS at {path}"]
-    layout = pya.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        return [f"{name}: gds: {path} is not a readable GDS ({error})"]
-    tops = layout.top_cells()
-    if len(tops) != 1 or tops[0].name != name:
-        return [f"{name}: gds: {path} holds top cells {[top.name for top in tops]}, not {name}"]
-    cell = Cell(name, layout, tops[0])
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) not in KNOWN and not cell.top.bbox_per_layer(index).empty():
-            cell.fail("unclassified", cell.top.bbox_per_layer(index), f"shapes on layer {info.layer}/{info.datatype}")
-
-    primitive = cells[name]["primitive"]
-    params = cells[name]["params"]
+def judge(cell, primitive, params):
+    for index in cell.layout.layer_indexes():
+        info = cell.layout.get_info(index)
+        box = cell.top.bbox_per_layer(index)
+        if (info.layer, info.datatype) not in KNOWN and not box.empty():
+            cell.fail("unclassified", box, f"shapes on layer {info.layer}/{info.datatype}")
     try:
         if primitive in ("pair", "mirror2", "mirror3"):
             check_mos(cell, primitive, params)
         elif primitive in ("rpair", "cpair"):
             check_passive(cell, primitive, params)
         else:
-            return [f"{name}: cells: no structure rules for primitive {primitive}"]
+            return [f"{cell.name}: cells: no structure rules for primitive {primitive}"]
     except Exception as error:
-        return [f"{name}: cells: the cell cannot be judged ({type(error).__name__}: {error})"]
+        return [f"{cell.name}: cells: the cell cannot be judged ({type(error).__name__}: {error})"]
     return cell.failures
+
+
+def read_gds(name, path):
+    if not os.path.isfile(path):
+        return None, f"{name}: gds: no GDS at {path}"
+    layout = pya.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        return None, f"{name}: gds: {path} is not a readable GDS ({error})"
+    return layout, None
+
+
+def check(path, cells):
+    name = os.path.splitext(os.path.basename(path))[0]
+    if name not in cells:
+        return [f"{name}: cells: no parameters for {name} in the cell file"]
+    layout, failure = read_gds(name, path)
+    if failure:
+        return [failure]
+    tops = layout.top_cells()
+    if len(tops) != 1 or tops[0].name != name:
+        return [f"{name}: gds: {path} holds top cells {[top.name for top in tops]}, not {name}"]
+    return judge(Cell(name, layout, tops[0]), cells[name]["primitive"], cells[name]["params"])
+
+
+# ------------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------------
+# The record is in nm, so the GDS must be too. Every group of a block is
+# centred on its axis but those named here; fdamp_rd sits beside fdamp_rs.
+RECORD_DBU = 0.001
+OFF_AXIS = {"fdamp": {"fdamp_m5m8", "fdamp_rd"}}
+AXIS_NM = 5
+LANE_HALF_NM = 150
+
+
+def um(value):
+    return f"{value / 1000:.3f}"
+
+
+def whole(value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{value!r} is not a whole number of nm")
+    return value
+
+
+def read_record(path):
+    with open(path) as handle:
+        record = json.load(handle)
+    instances = []
+    for entry in record["instances"]:
+        instance = {"name": str(entry["name"]), "cell": str(entry["cell"]), "x": whole(entry["x"]),
+                    "y": whole(entry["y"]), "primitive": str(entry["primitive"]),
+                    "params": dict(entry["params"]), "box": [whole(value) for value in entry["box"]]}
+        if len(instance["box"]) != 4:
+            raise ValueError(f"the box of {instance['name']} holds {len(instance['box'])} numbers")
+        instances.append(instance)
+    cells = [entry["cell"] for entry in instances]
+    if len(set(cells)) != len(cells):
+        raise ValueError("an instance cell is recorded more than once")
+    lanes = []
+    for net, x, y1, y2 in record["lanes"]:
+        if whole(y2) <= whole(y1):
+            raise ValueError(f"the {net} lane at x {x} runs from {y1} to {y2}")
+        lanes.append((str(net), whole(x), y1, y2))
+    twins = [(str(first), str(second)) for first, second in record["twins"]]
+    return str(record["name"]), whole(record["axis"]), instances, lanes, twins
+
+
+def check_place(report, instance, origin, axis, centred):
+    trans = instance.cplx_trans
+    box = instance.bbox()
+    if trans.is_mirror() or trans.angle != 0 or trans.mag != 1:
+        how = "mirrored" if trans.is_mirror() else "rotated" if trans.angle != 0 else "scaled"
+        code = " ".join(str(trans).split()[:2])
+        report.fail("placement", box, f"placed {how} ({code}), not unrotated and unmirrored")
+    if trans.disp != origin:
+        report.fail("placement", box, f"placed at ({um(trans.disp.x)}, {um(trans.disp.y)}) um, "
+                                      f"recorded at ({um(origin.x)}, {um(origin.y)}) um")
+    centre = (box.left + box.right) / 2
+    if centred and abs(centre - axis) > AXIS_NM:
+        report.fail("axis", box, f"bbox centre at x {um(centre)} um lies {um(centre - axis)} um "
+                                 f"off the axis at x {um(axis)} um")
+
+
+# Each recorded instance is placed once, unrotated, where the record has it,
+# and its cell is judged alone, so that a neighbour never lends it a ring.
+def check_block(path, record_path):
+    name = os.path.splitext(os.path.basename(path))[0]
+    try:
+        recorded, axis, instances, lanes, twins = read_record(record_path)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        return [f"{name}: record: {record_path} cannot be read ({type(error).__name__}: {error})"]
+    if recorded != name:
+        return [f"{name}: record: {record_path} records {recorded}, not {name}"]
+    layout, failure = read_gds(name, path)
+    if failure:
+        return [failure]
+    if abs(layout.dbu - RECORD_DBU) > 1e-9:
+        return [f"{name}: gds: {path} has a database unit of {layout.dbu} um, not {RECORD_DBU} um"]
+    tops = {top.name: top for top in layout.top_cells()}
+    if name not in tops:
+        return [f"{name}: gds: {path} holds top cells {sorted(tops)}, not {name}"]
+    failures = []
+    if len(tops) > 1:
+        failures.append(f"{name}: gds: {path} holds top cells {sorted(set(tops) - {name})} beside {name}")
+    block = Cell(name, layout, tops[name])
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        own = pya.Region(block.top.shapes(index))
+        if (info.layer, info.datatype) not in KNOWN and not own.is_empty():
+            block.fail("unclassified", own.bbox(), f"shapes on layer {info.layer}/{info.datatype}")
+
+    # instances
+    placed = {}
+    for instance in block.top.each_inst():
+        placed.setdefault(instance.cell.name, []).append(instance)
+    for cell_name in sorted(set(placed) - {entry["cell"] for entry in instances}):
+        block.fail("instance", placed[cell_name][0].bbox(), f"{cell_name} is placed but not in the record")
+    for entry in instances:
+        report = Cell(entry["name"], layout, block.top)
+        origin = pya.Vector(entry["x"], entry["y"])
+        found = placed.get(entry["cell"], [])
+        count = sum(instance.cell_inst.size() for instance in found)
+        if count != 1:
+            report.fail("instance", pya.Box(*entry["box"]),
+                        f"{count} instances of {entry['cell']} in {name}, not one")
+        else:
+            check_place(report, found[0], origin, axis, entry["name"] not in OFF_AXIS.get(name, set()))
+        failures.extend(report.failures)
+        cell = layout.cell(entry["cell"])
+        if cell is None:
+            failures.append(f"{entry['name']}: gds: no cell {entry['cell']} in {path}")
+            continue
+        failures.extend(judge(Cell(entry["name"], layout, cell, origin), entry["primitive"], entry["params"]))
+
+    # lanes, on the top cell's own Metal3
+    index = layout.find_layer(*METAL3)
+    metal3 = pya.Region() if index is None else pya.Region(block.top.shapes(index)).merged()
+    for net, x, y1, y2 in lanes:
+        wire = pya.Box(x - LANE_HALF_NM, y1, x + LANE_HALF_NM, y2)
+        if not (pya.Region(wire) - metal3).is_empty():
+            block.fail("lanes", wire, f"the {net} lane at x {um(x)} um is not drawn on Metal3 "
+                                      f"from y {um(y1)} to {um(y2)} um")
+
+    # twin lanes, mirror images about the axis
+    for first, second in twins:
+        for net, twin in ((first, second), (second, first)):
+            own = [lane for lane in lanes if lane[0] == net]
+            images = {lane[1:] for lane in lanes if lane[0] == twin}
+            if not own:
+                block.fail("twins", block.top.bbox(), f"{net}, the twin of {twin}, has no lane")
+            for _, x, y1, y2 in own:
+                if (2 * axis - x, y1, y2) not in images:
+                    block.fail("twins", pya.Box(x - LANE_HALF_NM, y1, x + LANE_HALF_NM, y2),
+                               f"the {net} lane at x {um(x)} um from y {um(y1)} to {um(y2)} um "
+                               f"has no {twin} lane at x {um(2 * axis - x)} um over the same heights")
+    return failures + block.failures
 
 
 def main():
     cells_path = globals().get("cells")
     paths = (globals().get("gds") or "").split()
-    if not cells_path or not paths:
-        sys.stderr.write("structure.py: give -rd cells=FILE -rd gds='FILE ...'\n")
+    block_path = globals().get("block")
+    record_path = globals().get("record")
+    if (not paths and not block_path) or (paths and not cells_path) or bool(block_path) != bool(record_path):
+        sys.stderr.write("structure.py: give -rd cells=FILE -rd gds='FILE ...', "
+                         "-rd block=FILE -rd record=FILE, or both\n")
         sys.exit(1)
-    try:
-        with open(cells_path) as handle:
-            cells = json.load(handle)
-    except (OSError, ValueError) as error:
-        sys.stderr.write(f"structure.py: cannot read {cells_path}: {error}\n")
-        sys.exit(1)
+    cells = {}
+    if paths:
+        try:
+            with open(cells_path) as handle:
+                cells = json.load(handle)
+        except (OSError, ValueError) as error:
+            sys.stderr.write(f"structure.py: cannot read {cells_path}: {error}\n")
+            sys.exit(1)
     failures = []
     for path in paths:
         found = check(path, cells)
         failures.extend(found)
         status = "FAIL" if found else "pass"
         print(f"{status}  {os.path.splitext(os.path.basename(path))[0]}")
+    judged = f"{len(paths)} cells"
+    if block_path:
+        found = check_block(block_path, record_path)
+        failures.extend(found)
+        status = "FAIL" if found else "pass"
+        print(f"{status}  {os.path.splitext(os.path.basename(block_path))[0]}")
+        judged += ", 1 block"
     for failure in failures:
         print(failure)
-    print(f"structure: {len(paths)} cells, {len(failures)} failures")
+    print(f"structure: {judged}, {len(failures)} failures")
     # KLayout turns sys.exit("text") into status 0
     sys.exit(1 if failures else 0)
 

@@ -272,16 +272,23 @@ test or run does not exist, and the finding is still open.
        ``signoff/prims.toml``, with the triple bench held by a goal to
        ±0.1 % (+0.0046 % at worst, extracted, on 484e735); ``make size``
        sizes ``fdamp_rm`` as 30:30:15 and writes RDH as its third resistor
-       (``plan-fold-5`` in ``tests/cases/plan.test``)
-     - triple built; the block's LVS and its extracted output common mode
-       come with its layout
+       (``plan-fold-5`` in ``tests/cases/plan.test``); LVS of the block on
+       CODECOMMIT, which matches 145 devices and
+       the 8 ports with RDH drawn as the triple's third resistor; the
+       extracted output common-mode error reads −3.32 mV to −4.06 mV over
+       the corners against −0.02 mV to −0.72 mV on the schematic
+     - triple and block built; the extracted output common mode lies
+       3.3 mV from the schematic's, past the 1 mV of section 6.4, and that
+       line stays open for the work on the extracted amplifier
    * - L2
      - the M6 group's well was put on VDD, where its bulks are on t6
      - serious
      - Three well nets (t1, t6, VDD), each well on its group's bulk net, with
        1.8 µm of p-well between wells on different nets in the band stack.
-     - LVS of the block with bulk pins; the kit deck's NW.b1
-     - not built yet
+     - LVS of the block with bulk pins on CODECOMMIT (t1, t6 and VDD each
+       a well of its own, 145 devices and 8 ports matching); the kit's
+       full deck clean, NW.b1 included, with n-wells drawn 2 µm apart
+     - built
    * - L3
      - an outline of 16,000 µm² at 70 % utilisation cannot hold twin groups
        that stack in bands on the axis
@@ -300,9 +307,11 @@ test or run does not exist, and the finding is still open.
        (``plan-fold-1`` to ``plan-fold-7`` in ``tests/cases/plan.test``,
        and the footprint line with and without its pending row in
        ``tests/cases/budget.test``); ``pair_rows4`` and ``pair_rows6``
-       signed off in ``signoff/prims.toml``
-     - footprint line met and folding built; the band stack, the layout
-       report and the goal on the block's area come with its layout
+       signed off in ``signoff/prims.toml``; the band stack in the generated ``doc/fdamp_layout.md``
+       (``tests/cases/layout_report.test``), and on CODECOMMIT an outline
+       of 88.20 µm × 216.49 µm, 19,094 µm², at 62.6 % utilisation, held by
+       goals on the block's area and width in ``signoff/fdamp.toml``
+     - built
    * - L4
      - σ ≤ 3 mV with a systematic error within ±2 mV of output common mode
        fails at all 18 corner and supply points, and cutting the mirror term
@@ -324,10 +333,12 @@ test or run does not exist, and the finding is still open.
        ``make study-ocm`` with five attempts besides the chosen one;
        ``make yield`` on the schematic, 200 samples at each supply, all passing, the OCM error
        within −9.69 mV to +6.48 mV; the dc bench reads each sample at
-       balance (``fdamp-dc-bench-9`` and ``-10``)
-     - met on the schematic; the row is dropped from ``signoff/pending``.
-       The margin on the extracted block, and ``make yield`` on it, come
-       with the layout
+       balance (``fdamp-dc-bench-9`` and ``-10``); on the extracted block of CODECOMMIT the 40-sample row reads
+       −7.84 mV at worst (tt, 1.2 V, sample 29), inside ±15 mV
+     - met on the schematic. On the extracted block the systematic error
+       of up to −4.06 mV with the plan's σ of 2.74 mV gives 13.6 mV on the margin
+       line against 12 mV, so the line is unmet there, and ``make yield``
+       on the extracted block is not run yet
    * - L5
      - input_double_width cannot be planted in a symmetric layout, because
        the pair has one finger count for both sides
@@ -335,9 +346,12 @@ test or run does not exist, and the finding is still open.
      - The patch draws M1A with twice its fingers in the pair's drawing code
        and in its netlist writer of the copy, so that the faulty copy passes
        LVS.
-     - the fault's run with LVS clean and input_offset near the schematic's
-       30.7 mV (1085b69)
-     - not built yet; comes with the block's layout
+     - the fault's patch adds a second row of A units, flanked by spare
+       units, under the input pair in the copy's drawing code; on
+       CODECOMMIT the faulty copy passes DRC and LVS (145 devices, 8
+       ports) and its extracted offset reads 28.83 mV at tt, which the
+       input_offset row catches in the sign-off's fault run
+     - built
 
 3 Runs
 ======

@@ -328,6 +328,14 @@ test plan-degeneration-2 {without rx the M7 diode takes its drain on its gate, a
         [dict get $plain drop] [dict exists [dict get $plain groups] rs]
 } -result {{XM7      d7     d7     s7     VSS    sg13_lv_nmos w=8u l=2u ng=4} 0 3 {{n1a d7 VSS VSS} {n1b d7 VSS VSS} {d7 d7 VSS VSS}} 0 0.0 0}
 
+# With RX7 the M7 drain and gate are two nets, so the mirror's group is
+# drawn without the diode that would short RX7.
+test plan-degeneration-4 {the mirror is drawn with its diode only where M7's drain is its gate} -body {
+    set triple [dashpair::plan::size [dict replace $params rx 0]]
+    set plain [dashpair::plan::size [dict replace $params rs 0]]
+    list [dict get $sized groups m7m2 diode] [dict get $triple groups m7m2 diode] [dict get $plain groups m7m2 diode]
+} -result {0 1 1}
+
 test plan-degeneration-3 {a source resistance, its unit or the drain switch out of range stops naming it} -body {
     lmap {name changes} {
         rs_high  {rs {1.01e5 Ohm}}  rs_neg {rs {-1 Ohm}}  rs_w_thin {rs_w {0.49 um}}

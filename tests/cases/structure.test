@@ -2,6 +2,7 @@
 # structure.test : the own check of rings, rows and dummies
 # ==============================================================================
 package require tcltest 2.5
+package require dashpair
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
@@ -62,8 +63,9 @@ set cells $folder/cells.json
 # ------------------------------------------------------------------------------
 # Clean cells
 # ------------------------------------------------------------------------------
+# build/gds also holds the amplifier, which structure_block.test judges.
 test structure-clean-1 {every primitive as drawn passes} -body {
-    set paths [lmap path [lsort [glob build/gds/*.gds]] {set path}]
+    set paths [lmap name [lsort [dict keys [dashpair::cells::load cells/prims.tcl]]] {string cat build/gds/ $name .gds}]
     list [llength $paths] [check $cells $paths]
 } -result {23 {0 {}}}
 

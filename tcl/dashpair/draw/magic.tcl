@@ -61,6 +61,12 @@ proc dashpair::magic::write_block {layout groups folder} {
     file mkdir [file join $folder mag] [file join $folder gds]
     set here [pwd]
     cd [file join $folder mag]
+
+    # A block's .mag left by an earlier run would bring its old instances
+    # back with it, since erase leaves instances in place.
+    foreach cell [concat [list [dict get $layout name]] [lmap group $groups {dict get $group name}]] {
+        file delete -force $cell.mag
+    }
     foreach group $groups {
         save [paint_cell $group]
     }

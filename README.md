@@ -1,17 +1,17 @@
 # dashpair-cells
 
-dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim), and the sizing plan of `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied. The primitives are signed off on their extracted layout. The amplifier is sized and signed off on its schematic, and its layout is still to be drawn.
+dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim), and the sizing plan of `fdamp`, the fully differential two-stage amplifier of a pixel-array column readout. Each primitive is drawn from a parameter dictionary by the project's own procedures, which paint Magic's layer types directly, and the same dictionary writes the cell's SPICE subcircuit. No kit device generator is called and no kit cell is copied. The primitives are signed off on their extracted layout. The amplifier is sized by the plan, drawn whole from its sizes, and signed off on its extracted layout.
 
 ## 1 Use
 
-Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `ihp-sg13g2`, and the Makefile sets `PDK=ihp-sg13g2` for every tool. A plain `make` runs one job a core, and `-jN` sets another count. The times are those of `.ci/run` on two cores on 7fa4dc0 (section 13), which runs both commands with `-j2`.
+Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `ihp-sg13g2`, and the Makefile sets `PDK=ihp-sg13g2` for every tool. A plain `make` runs one job a core, and `-jN` sets another count. The times are those of `.ci/run` on two cores on 7fa4dc0 (section 14), which runs both commands with `-j2`.
 
 | command | what it does | two cores | report |
 |---|---|---|---|
-| `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd with KLayout, writes the netlists into `build/netlist`, and netlists the testbenches into `build/benches` | 40 s | the sizes report `doc/fdamp_sizes.md` |
+| `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` and the amplifier (`make block`) with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd with KLayout, writes the netlists into `build/netlist`, and netlists the testbenches into `build/benches` | 40 s | the sizes report `doc/fdamp_sizes.md` and the layout report `doc/fdamp_layout.md` |
 | `make test` | runs the Tcl tests (closing line `N passed, N failed`), the structure check, the model check, the kit's antenna deck on every primitive (`make check-antenna`), `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` | 450 s | `build/signoff/prims/report.json` and `build/signoff/fdamp/report.json` |
 
-`signoff` is the sign-off command of the machine, and the project needs it beside Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout, and Tcl 8.6 with tcltest. It runs the kit's KLayout DRC deck, extracts each layout with Magic, compares it with its netlist, extracts its parasitics and simulates the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`. The primitives end in `SIGNOFF PASS`, and the amplifier ends in `SIGNOFF OPEN` because its rows wait for its layout.
+`signoff` is the sign-off command of the machine, and the project needs it beside Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout, and Tcl 8.6 with tcltest. It runs the kit's KLayout DRC deck, extracts each layout with Magic, compares it with its netlist, extracts its parasitics and simulates the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`. The primitives end in `SIGNOFF PASS`, and the amplifier ends in `SIGNOFF OPEN` because its hand-over views are not built yet.
 
 To resize the amplifier, edit `fdamp/params.tcl` and run `make size`. The plan sizes every device and matched group again, runs every corner and supply, and rewrites `doc/fdamp_sizes.md` with the sizes, the corner figures and every budget line at its worst corner. A parameter that is unknown, given twice, in the wrong unit or out of range stops it with its name, the file and the line. A budget line past its limit stops it with the line, its corner and its figure, and leaves the last good sizes, netlist and report in place, because every file of a run is written into `build/size/run` and moved into place only once every line is judged. A line whose row `unbuilt:budget:LINE` stands in `signoff/pending` is printed as unmet instead, and the run goes on. `make test` then signs off the new sizes. Section 10 describes the plan.
 
@@ -253,6 +253,18 @@ DRC and LVS do not judge the guard rings or the dummies: a ring tap is a wire in
 
 A missing or unreadable GDS, a cell missing from the cell file, or parameters the check cannot read fail. The tests in `tests/cases/structure.test` draw the five pairs with deliberate-test-bug patches applied to a copy of the drawing code, and require the check to fail each: the ring left out, a 1 µm gap in one side of the ring, one dummy finger left out at the left end and at the right end, an nmos pair with an N+ ring, and, in a pair of four rows only, the end dummy of one row left out. Two more patches draw other cells: a four-resistor row without its centre dummy, which fails `rquad_ref` and passes `rquad_min`, whose counts need none; and a mirror on separate sources without its left end dummies, whose end bar then ties the first unit's fingers, which fails `mirror3_deg` on its count of active fingers while `mirror3_ref` passes.
 
+The same run judges the amplifier as drawn in `build/gds/fdamp.gds` against its drawing record `build/layout/fdamp.tcl`, which `checks/cells_json.tcl -block` writes out as `build/check/fdamp.json`. Each group of the record is judged as a cell of its own, on its own shapes only, by the rules above, so the ring of a neighbouring group never counts for it. The block adds the rules below, with the groups' places and the lanes taken from the record in nm.
+
+| rule | requirement |
+|---|---|
+| instance | each group of the record is placed exactly once in the top cell, and the top cell places no cell the record lacks |
+| placement | each instance stands at its recorded origin, unrotated and unmirrored |
+| axis | the bbox centre of each group lies within 5 nm of the axis in x, except fdamp_m5m8 and fdamp_rd |
+| lanes | each recorded lane is drawn on Metal3 (30/0) in the top cell over x ± 0.15 µm and its full height |
+| twins | each lane of a twin net has a lane of the other net at the mirror image of its x about the axis, over the same heights |
+
+A missing or unreadable block GDS or record, a record line that is not a key and its value, and a record value that the conversion cannot read fail. The tests in `tests/cases/structure_block.test` make faulty copies of the drawn block with `tests/cases/block_gds.py` and require each to fail on its own rule: an instance deleted, placed twice or mirrored, a group moved 1 µm off the axis, a group 6 nm off the axis while 5 nm passes, a B lane moved 0.6 µm off the image of its A lane, a lane not drawn, and fdamp_m3 without its own ring, also with that ring drawn in the top cell instead. `signoff run signoff/fdamp.toml` plants `guard_ring_deleted`, which draws fdamp_m3 without its ring tie and must fail `make check-structure`.
+
 `signoff run signoff/prims.toml` plants three faults on a copy of the project: `pair_spacing_cut` draws the gate-to-gate spacing across a contacted strip 10 nm below the kit's 0.38 µm and must fail DRC, and `guard_ring_deleted` and `dummy_finger_deleted` draw pair_ref without its ring tie and without one dummy finger, and must fail `make check-structure`.
 
 ## 8 Device tables and sizing
@@ -324,7 +336,55 @@ The footprints of every group, each with its dummies and ring, are held to a lin
 
 CC is the largest group. Every unit carries the same spacing and every row its own wiring channel whatever the unit's size, so larger units lose a smaller share to them, and three rows of 10 µm units held two spare units. At 14.2 µm four units a side give 1.219 pF against 1.213 pF, in two rows of four with no spare unit, and the phase margin moves from 61.15° to 61.34° at its worst (ff 85 °C, 1.2 V). The longer RM segments save a further 238 µm² but raise RM to 327 kΩ and the output common-mode margin from 10.25 mV to 10.56 mV, so the chosen sizing changes CC alone. Its footprints sum to 11,973 µm², 27 µm² inside the line, so `unbuilt:budget:footprints` is dropped from `signoff/pending`, and a sizing past the line now stops `make size`.
 
-## 11 Amplifier testbenches and schematic sign-off
+## 11 Amplifier layout
+
+`make block` (part of `make`) draws the amplifier whole from its sizes into `build/gds/fdamp.gds`, so a change of size changes the netlist and the layout together. `tcl/dashpair/draw/fdamp.tcl` places the groups and draws the routes, rails and pins, and `scripts/block.tcl` paints them in Magic. Each matched group is one instance of its primitive's cell, drawn by the primitive's own procedure inside its own guard ring, and the top cell `fdamp` holds only those instances, the routing, the rails and the pin labels. `make png` adds its picture, `build/png/fdamp.png`, and the generated [fdamp layout](doc/fdamp_layout.md) gives the band stack, each group's rows and drawn size, and the outline against its budgets.
+
+### 11.1 Floorplan
+
+The groups are stacked in eleven bands about the vertical axis. The PMOS groups sit under the VDD rail at the top, the NMOS groups over the VSS rail at the bottom, and the passive pairs between them. Every group that holds an A and a B device is centred on the axis. (M5, M8) has the first band to itself, and (RDS, RDR) stands to the left of the source resistors in their band. The bands are listed below from the top.
+
+| band | groups | well or ring |
+|---|---|---|
+| 1 | (M5, M8) | n-well on VDD |
+| 2 | (M4A, M4B), four rows | n-well on VDD |
+| 3 | (M1A, M1B) | n-well on t1 |
+| 4 | (M6C, M6A, M6B) | n-well on t6 |
+| 5 | (CMA, CMB) | P+ ring on VSS |
+| 6 | (RMA, RMB, RDH) | P+ ring on VSS |
+| 7 | (RS7, RS2A, RS2B, RX7) and (RDS, RDR) | P+ rings on VSS |
+| 8 | (M7, M2A, M2B) | P+ ring on VSS |
+| 9 | (CCA, CCB), two rows | P+ ring on VSS |
+| 10 | (RCA, RCB) | P+ ring on VSS |
+| 11 | (M3A, M3B) | P+ ring on VSS |
+
+Neighbouring n-wells are kept 2 µm apart, past the kit's 1.8 µm between wells on different nets, and other bands 1 µm. With 0.89 µm from the widest group's ring to each side edge, the outline is 88.20 µm × 216.49 µm, 19,094 µm², and the footprints of the groups, 11,960 µm², fill 62.6 % of it.
+
+### 11.2 Routing, supplies and pins
+
+Signal nets run on vertical Metal3 lanes. A tap carries a group's Metal2 track along its own height to the lane and lands on it through a Via2, and a MIM pair's Metal3 strap is led out on a Metal2 stub. Over transistor and resistor groups the lanes pass above the groups' Metal2; beside the MIM pairs they run in the channels at the sides, so no route crosses a MIM plate. The drawing checks every tap and lane against the metal of each group it passes and stops on a wire closer than 210 nm to a shape of another net.
+
+The A nets take the lanes left of the axis and the B nets those to its right. Each A lane is the mirror image of its B lane over the same heights: n1a and n1b, OUTP and OUTN, ca and cb, s2a and s2b, and INP and INN. The taps themselves are not all mirror images, because a pair puts its A and B tracks one track pitch apart in height and a resistor group brings its ends out at its own sides. The shared nets cms, t1 and t6 run in lanes on both sides. d7 runs as one route, from the M6C drain past RX7's end to the mirror's gate port, beside the sense capacitors.
+
+The supplies are drawn as follows. VDD and VSS run as rails on Metal1 and Metal4 along the top and bottom edges, joined by a stair of Via1, Via2 and Via3 at each end. The source buses of (M5, M8), (M4A, M4B) and (M3A, M3B) reach their rails on Metal4 straps through Via2 and Via3. The guard rings of neighbouring bands are joined by Metal1 bars down to the rails. t1 and t6 tie the source buses of the input pair and of the M6 group to their own n-rings. The ends of RS7, RS2A, RS2B, RDS and RDR on VSS reach the rings of their own groups. The resistance of the supply wiring, which section 6.4 of the plan holds under 1 Ω, is not computed yet.
+
+The pins are labelled on metal just inside the block's edge, as the table below gives, so that identical blocks abut side by side and share their rails and bias lines. Magic's resistance extraction leaves a label that lies on the edge itself off its net (the first extraction of the block split OUTP and OUTN from their devices that way), so each label sits 0.1 µm inside. INP and INN drop to Metal2 under the bias lines.
+
+| pin | place | layer |
+|---|---|---|
+| INP, INN | top edge, 5 µm either side of the axis | Metal3 |
+| OUTP, OUTN | bottom edge, in the outermost lanes | Metal3 |
+| VDD | top rail, at both side edges | Metal4 |
+| VSS | bottom rail, at both side edges | Metal4 |
+| VOCM, VBP | lines across the whole width under the VDD rail, at both side edges | Metal3 |
+
+### 11.3 Sign-off of the layout
+
+`signoff/fdamp.toml` names the layout beside the schematic netlist the plan writes. DRC is clean on the kit's full deck, LVS matches 145 devices and the 8 ports with their bulk nets and sizes, and the extraction adds 1,397 fF and 3,679 resistors of wiring. `make check-antenna` runs the kit's antenna deck on the block and every primitive and finds no violation. Two goals hold the outline, 19,094 µm² against 20,000 µm² and 88.2 µm of width against 100 µm; the width is printed by a stretch row of the project's own, `block_width`, because the run measures a cell's width only for a row that names it.
+
+The amplifier's benches keep ngspice's default solver. Most of each run on the extracted netlist is spent on its 3,679 wiring resistors, and the KLU solver (`.options klu`) would cut one offset sample from 22 s to 2 s and one ac run from 70 s to 5 s, with the same figures to five significant digits on the decks tried. It was not taken, because under KLU the operating point of the cmloop deck at ff −40 °C and 1.2 V spins without end, and the swing and noise benches cannot use it at all.
+
+## 12 Amplifier testbenches and sign-off
 
 The amplifier's symbol `xschem/fdamp.sym` carries the eight pins VDD, VSS, INP, INN, OUTP, OUTN, VOCM and VBP. Four testbenches, netlisted by `make benches`, each draw the VBP diode from an sg13_lv_pmos of the size the plan prints, fed by 10 µA, put 2 pF from each output to VSS, hold the input common mode at 0.3 V and VOCM at VDD/2, and print each figure once. They are listed below.
 
@@ -343,9 +403,9 @@ Open loop, a mismatch sample's offset times the gain drives the outputs apart, a
 
 Before the margin work, on 5f55da9, the same run read −3.75 mV of ocm_error, −10.18 mV of ocm_error_mismatch on the open-loop bench, −1.93 mV of input offset and 73.18° of common-mode margin; the offset grows with M2's smaller area at L = 2 µm, and the margin's fall follows the faster common-mode loop. Three faults are planted on the sizes by patches in `tests/faults/` and rebuilt with `make fdamp-netlist`, which writes the netlist without the plan's budget. On 7fa4dc0 `cc_halved` (34.1° of margin) and `rc_shorted` (42.4°) are caught by the phase_margin row, and `input_double_width` (30.7 mV) by the input_offset row.
 
-## 12 Stretch benches
+## 13 Stretch benches
 
-Six more benches measure the stretch rows of the specification, which are printed and gate nothing. Each one draws the same VBP diode, loads and references as the benches of section 11, and their worst figures on the sized schematic are those of section 2. They are listed below.
+Six more benches measure the stretch rows of the specification, which are printed and gate nothing. Each one draws the same VBP diode, loads and references as the benches of section 12, and their worst figures on the sized schematic are those of section 2. They are listed below.
 
 | bench | row | figure | measurement |
 |---|---|---|---|
@@ -362,7 +422,7 @@ The yield bench is a command that signoff runs once for each sample, from the ac
 
 The measurements are tested in `tests/cases/fdamp_{swing,noise,cmrr,psrr,cds}_bench.test` on behavioural stand-ins with closed-form answers, each given in a comment beside its test: a tanh saturation and unequal saturation levels in both orders for the swing, 4kTR of a series resistor for the noise, known common-mode and supply gains of both signs for CMRR and PSRR, and single-pole amplifiers in the CDS network. Each file also holds cases that must fail, such as a gain that never falls, an inverted loop, a step of the wrong size and a missing DUT. The CMRR test also compares the bench with an open-loop AC computation on a copy of the netlist with M2A 1 % wide, and both read 88.30 dB in the run recorded in a46f42a.
 
-## 13 Runs outside CI and CI stage times
+## 14 Runs outside CI and CI stage times
 
 The targets below run outside CI.
 
@@ -392,7 +452,7 @@ The stage times below are from `.ci/run` on a fresh clone of 7fa4dc0, with an em
 | `signoff run signoff/prims.toml` | 140 s |
 | `signoff run signoff/fdamp.toml` | 305 s |
 
-## 14 Repository
+## 15 Repository
 
 The folders follow the flow.
 
