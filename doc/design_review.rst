@@ -273,7 +273,7 @@ test or run does not exist, and the finding is still open.
        ±0.1 % (+0.0046 % at worst, extracted, on 484e735); ``make size``
        sizes ``fdamp_rm`` as 30:30:15 and writes RDH as its third resistor
        (``plan-fold-5`` in ``tests/cases/plan.test``); LVS of the block on
-       CODECOMMIT, which matches 145 devices and
+       18e08db, which matches 145 devices and
        the 8 ports with RDH drawn as the triple's third resistor; the
        extracted output common-mode error reads −3.32 mV to −4.06 mV over
        the corners against −0.02 mV to −0.72 mV on the schematic
@@ -285,7 +285,7 @@ test or run does not exist, and the finding is still open.
      - serious
      - Three well nets (t1, t6, VDD), each well on its group's bulk net, with
        1.8 µm of p-well between wells on different nets in the band stack.
-     - LVS of the block with bulk pins on CODECOMMIT (t1, t6 and VDD each
+     - LVS of the block with bulk pins on 18e08db (t1, t6 and VDD each
        a well of its own, 145 devices and 8 ports matching); the kit's
        full deck clean, NW.b1 included, with n-wells drawn 2 µm apart
      - built
@@ -300,7 +300,8 @@ test or run does not exist, and the finding is still open.
        into the fewest rows that fit the core width, and the pair takes
        four and six rows.
      - ``make size``: each group folded to the 90 µm core width, and the
-       footprints at 11,973 µm² against 12,000 µm² on 7fa4dc0 with CC of
+       footprints at 11,960 µm² against 12,000 µm² on 18e08db, where the
+       mirror is drawn without M7's diode (11,973 µm² on 7fa4dc0), with CC of
        14.2 µm units in two rows (12,895 µm² on 1085b69, 12,944 µm² on
        484e735); the attempts of ``make study-footprints`` in
        ``doc/fdamp_footprint_attempts.md``
@@ -308,7 +309,7 @@ test or run does not exist, and the finding is still open.
        and the footprint line with and without its pending row in
        ``tests/cases/budget.test``); ``pair_rows4`` and ``pair_rows6``
        signed off in ``signoff/prims.toml``; the band stack in the generated ``doc/fdamp_layout.md``
-       (``tests/cases/layout_report.test``), and on CODECOMMIT an outline
+       (``tests/cases/layout_report.test``), and on 18e08db an outline
        of 88.20 µm × 216.49 µm, 19,094 µm², at 62.6 % utilisation, held by
        goals on the block's area and width in ``signoff/fdamp.toml``
      - built
@@ -333,7 +334,7 @@ test or run does not exist, and the finding is still open.
        ``make study-ocm`` with five attempts besides the chosen one;
        ``make yield`` on the schematic, 200 samples at each supply, all passing, the OCM error
        within −9.69 mV to +6.48 mV; the dc bench reads each sample at
-       balance (``fdamp-dc-bench-9`` and ``-10``); on the extracted block of CODECOMMIT the 40-sample row reads
+       balance (``fdamp-dc-bench-9`` and ``-10``); on the extracted block of 18e08db the 40-sample row reads
        −7.84 mV at worst (tt, 1.2 V, sample 29), inside ±15 mV
      - met on the schematic. On the extracted block the systematic error
        of up to −4.06 mV with the plan's σ of 2.74 mV gives 13.6 mV on the margin
@@ -348,7 +349,7 @@ test or run does not exist, and the finding is still open.
        LVS.
      - the fault's patch adds a second row of A units, flanked by spare
        units, under the input pair in the copy's drawing code; on
-       CODECOMMIT the faulty copy passes DRC and LVS (145 devices, 8
+       18e08db the faulty copy passes DRC and LVS (145 devices, 8
        ports) and its extracted offset reads 28.83 mV at tt, which the
        input_offset row catches in the sign-off's fault run
      - built
@@ -356,9 +357,11 @@ test or run does not exist, and the finding is still open.
 3 Runs
 ======
 
-The latest stage times on two cores, from d1a34ae, which splits the output
-common-mode attempts by cause (517 s in all), are given in section 13 of the
-README. 484e735, which adds the resistor triple and the folded pairs, took
+The latest stage times on two cores, from 18e08db, the first run whose
+amplifier sign-off simulates the extracted layout, are given in section 14 of
+the README; that run was stopped in the amplifier's sign-off after 38
+minutes. d1a34ae, which splits the output common-mode attempts by cause,
+took 517 s in all. 484e735, which adds the resistor triple and the folded pairs, took
 477 s. The earlier runs follow.
 
 The CI time of R6 was measured with ``.ci/run`` on a fresh clone under

@@ -66,9 +66,9 @@ test layout-read-4 {an unknown key and a missing key fail} -body {
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-# By hand: footprints 30 x 15 = 450, 20 x 20 = 400 and 100 x 10 = 1000 um2,
+# Worked out from the boxes: footprints 30 x 15 = 450, 20 x 20 = 400 and 100 x 10 = 1000 um2,
 # 1850 um2 in all, over 100 x 200 = 20000 um2, 9.25 %.
-test layout-summary-1 {footprints, their sum, the outline and the utilisation agree with a hand count} -body {
+test layout-summary-1 {footprints, their sum, the outline and the utilisation agree with the figures worked out from the boxes} -body {
     set summary [dashpair::layout::summary [record]]
     list [dict get $summary groups g1 footprint] [dict get $summary groups g1 rows] [dict get $summary groups g2 rows] \
         [dict get $summary footprint_um2] [dict get $summary area_um2] [dict get $summary width_um] \

@@ -148,8 +148,10 @@ proc dashpair::draw::fdamp::tap {net name port x {y {}}} {
     set shape [port $name $port]
     lassign $shape layer x1 y1 x2 y2
     if {$layer eq "metal3"} {
+        # A strap too short for the height asked is tapped at its middle;
+        # a one-row MIM pair's straps are under 1 um long.
         set sx [expr {($x1 + $x2) / 2}]
-        if {$y eq {}} {
+        if {$y eq {} || $y - $half < $y1 || $y + $half > $y2} {
             set y [expr {($y1 + $y2) / 2}]
         }
         set stub [dashpair::draw::rect metal2 [expr {min($sx, $x) - $half}] [expr {$y - $half}] [expr {max($sx, $x) + $half}] [expr {$y + $half}]]

@@ -1,0 +1,61 @@
+# ==============================================================================
+# block_draw.test : taps of the amplifier's drawing on its MIM pairs
+# ==============================================================================
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require dashpair
+
+# The sizes of the last sizing run, which make builds before the tests
+set sizes build/sizes/fdamp.tcl
+
+# Every Via2 of a net drawn on a MIM pair's strap: the strap's placed shape
+# must hold the via's pad, so that the route joins the plate.
+proc strap_taps {layout cells name net ports} {
+    foreach item [dict get $layout instances] {
+        if {[dict get $item name] eq $name} {
+            set instance $item
+        }
+    }
+    set group [dashpair::cells::layout [dict get $cells $name]]
+    set dx [dict get $instance x]
+    set dy [dict get $instance y]
+    set straps {}
+    foreach shape [dict get $group shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "metal3" && $y2 - $y1 > $x2 - $x1} {
+            lappend straps [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        }
+    }
+    set held 0
+    foreach shape [dict get $layout nets $net] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer ne "via2"} continue
+        foreach strap $straps {
+            lassign $strap sx1 sy1 sx2 sy2
+            if {$x1 >= $sx1 && $x2 <= $sx2 && $y1 >= $sy1 + 50 && $y2 <= $sy2 - 50} {
+                incr held
+            }
+        }
+    }
+    return $held
+}
+
+test block-draw-1 {every tap of the sized block's MIM pairs lands inside its strap} -body {
+    set cells [dashpair::cells::load $sizes]
+    set layout [dashpair::draw::fdamp $cells]
+    lmap {name net} {fdamp_cc n1a fdamp_cc n1b fdamp_cc ca fdamp_cc cb fdamp_cm cms fdamp_cm OUTP fdamp_cm OUTN} {
+        strap_taps $layout $cells $name $net {}
+    }
+} -result {1 1 1 1 2 1 1}
+
+# Half the capacitance puts CC in one row, whose straps are under 1 um long,
+# as the cc_halved fault draws it.
+test block-draw-2 {a one-row CC is tapped inside its short straps} -body {
+    set cells [dashpair::cells::load $sizes]
+    dict set cells fdamp_cc params units [expr {[dict get $cells fdamp_cc params units] / 2}]
+    dict set cells fdamp_cc params rows 1
+    set layout [dashpair::draw::fdamp $cells]
+    lmap net {n1a n1b ca cb} {strap_taps $layout $cells fdamp_cc $net {}}
+} -result {1 1 1 1}
+
+cleanupTests
