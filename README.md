@@ -34,9 +34,9 @@ The table below gives every binding and stretch row of the locked specification,
 | input_noise | stretch | ≤ 100 µV | extracted `fdamp` | 72.25 µV | 72.70 µV | ss_hot, 1.08 V | 18e08db |
 | cmrr | stretch, 40 samples | ≥ 60 dB | extracted `fdamp` | 83.96 dB | 83.63 dB | tt, 1.2 V, sample 30 | 18e08db |
 | psrr | stretch, 40 samples | ≥ 50 dB | extracted `fdamp` | 87.46 dB | 86.38 dB | tt, 1.08 V, sample 34 | 18e08db |
-| cds_settling | stretch | ≤ 500 ns | extracted `fdamp` | 309.3 ns | not measured | every run stopped at 30 minutes | 18e08db |
+| cds_settling | stretch | ≤ 500 ns | extracted `fdamp` | 309.3 ns | not measured | 2 of 10 runs past 30 minutes | 4dd59d6 |
 | cm_phase_margin | stretch | ≥ 55° | extracted `fdamp` | 67.59° | 65.62° | ff_cold, 1.2 V | 18e08db |
-| parametric_yield | stretch, 40 samples | ≥ 0.95 | extracted `fdamp` | 1.0 | not measured | run stopped before the bench | 18e08db |
+| parametric_yield | stretch, 40 samples | ≥ 0.95 | extracted `fdamp` | 1.0 | 1.0 | tt, both supplies | 4dd59d6 |
 | pair_offset | binding | ±100 µV | extracted `pair_ref` | | 11.6 µV | ss_hot, 1.08 V | 18e08db |
 | mirror2_ratio_error | binding | ±0.5 % | extracted `mirror2_ref` | | −0.0056 % | ff_cold, 1.2 V | 18e08db |
 | mirror3_ratio_error | binding | ±0.5 % | extracted `mirror3_ref` | | −0.056 % | ff_cold, 1.08 V | 18e08db |
@@ -361,7 +361,7 @@ Neighbouring n-wells are kept 2 µm apart, past the kit's 1.8 µm between wells 
 
 ### 11.2 Routing, supplies and pins
 
-Signal nets run on vertical Metal3 lanes. A tap carries a group's Metal2 track along its own height to the lane and lands on it through a Via2, and a MIM pair's Metal3 strap is led out on a Metal2 stub. Over transistor and resistor groups the lanes pass above the groups' Metal2; beside the MIM pairs they run in the channels at the sides, so no route crosses a MIM plate. The drawing checks every tap and lane against the metal of each group it passes and stops on a wire closer than 210 nm to a shape of another net.
+Signal nets run on vertical Metal3 lanes. A tap carries a group's Metal2 track along its own height to the lane and lands on it through a Via2, and a MIM pair's Metal3 strap is led out on a Metal2 stub. Over transistor and resistor groups the lanes pass above the groups' Metal2; beside the MIM pairs they run in the channels at the sides, so no route crosses a MIM plate. The drawing checks every tap's Metal2 against the Metal2 of its group, and every lane against the Metal3 and MIM plates of every group, and stops on a wire closer than 210 nm to a shape it may not touch.
 
 The A nets take the lanes left of the axis and the B nets those to its right. Each A lane is the mirror image of its B lane over the same heights: n1a and n1b, OUTP and OUTN, ca and cb, s2a and s2b, and INP and INN. The taps themselves are not all mirror images, because a pair puts its A and B tracks one track pitch apart in height and a resistor group brings its ends out at its own sides. The shared nets cms, t1 and t6 run in lanes on both sides. d7 runs as one route, from the M6C drain past RX7's end to the mirror's gate port, beside the sense capacitors.
 
@@ -379,7 +379,7 @@ The pins are labelled on metal just inside the block's edge, as the table below 
 
 ### 11.3 Sign-off of the layout
 
-`signoff/fdamp.toml` names the layout beside the schematic netlist the plan writes. DRC is clean on the kit's full deck, LVS matches 145 devices and the 8 ports with their bulk nets and sizes, and the extraction adds 1,397 fF and 3,679 resistors of wiring. `make check-antenna` runs the kit's antenna deck on the block and every primitive and finds no violation. Two goals hold the outline, 19,094 µm² against 20,000 µm² and 88.2 µm of width against 100 µm; the width is printed by a stretch row of the project's own, `block_width`, because the run measures a cell's width only for a row that names it.
+`signoff/fdamp.toml` names the layout beside the schematic netlist the plan writes. DRC is clean on the kit's deck, whose density rules signoff leaves to finished tiles, LVS matches 145 devices and the 8 ports with their bulk nets and sizes, and the extraction adds 1,397 fF and 3,679 resistors of wiring. `make check-antenna` runs the kit's antenna deck on the block and every primitive and finds no violation. Two goals hold the outline, 19,094 µm² against 20,000 µm² and 88.2 µm of width against 100 µm; the width is printed by a stretch row of the project's own, `block_width`, because the run measures a cell's width only for a row that names it.
 
 The table below gives the binding figures of the ac and dc benches at every corner and supply, schematic before the slash and extracted after it. The schematic figures are from `signoff sim signoff/fdamp.toml ac --schematic` (and `dc`) on 18e08db, and the extracted ones from the sign-off of `.ci/run` on a fresh clone of that commit.
 
@@ -398,7 +398,7 @@ The table below gives the binding figures of the ac and dc benches at every corn
 
 Every binding row holds on the extracted block, but two of the plan's layout budgets do not. The phase margin at tt, 1.2 V lies 6.84° under the schematic's, where 3° are allowed, and the output common-mode error lies 3.3 mV from the schematic's at every corner, where 1 mV is allowed. Both stay open for the work on the extracted amplifier and its wiring study, which is to name the nets behind each shift.
 
-The amplifier's benches keep ngspice's default solver. Most of each run on the extracted netlist is spent on its 3,679 wiring resistors, and the KLU solver (`.options klu`) would cut one offset sample from 22 s to 2 s and one ac run from 70 s to 5 s, with the same figures to five significant digits on the decks tried. It was not taken, because under KLU the operating point of the cmloop deck at ff −40 °C and 1.2 V spins without end, and the swing and noise benches cannot use it at all.
+The amplifier's benches keep ngspice's default solver. Most of each run on the extracted netlist is spent on its 3,679 wiring resistors, and the KLU solver (`.options klu`) would cut one offset sample from 22 s to 2 s and one ac run from 70 s to 5 s, with the same figures to five significant digits on the decks tried. It was not taken, because under KLU the operating point of the cmloop deck at ff −40 °C and 1.2 V ran for minutes without finishing, in the sign-off and again alone, and several dc decks did so in one sign-off run, though not when run again alone. The swing and noise benches cannot use it at all: ngspice has no noise analysis under KLU, and the swing sweep at ff −40 °C and 1.08 V does not converge with it.
 
 ## 12 Amplifier testbenches and sign-off
 
@@ -430,7 +430,9 @@ The faults of the block are patches in `tests/faults/`, which signoff applies to
 | `pair_spacing_cut` | the gate-to-gate spacing across a contacted strip 10 nm under the kit's 0.38 µm in every MOS group | DRC |
 | `guard_ring_deleted` | the ring tie of the M3 pair's own cell left out | `make check-structure` |
 
-A fault check of 18e08db (`signoff run signoff/fdamp.toml --only faults`, stopped after its first two faults) read 38.95° of phase margin at worst under `rc_shorted` (ff −40 °C, 1.2 V). Its `cc_halved` copy draws the halved CC in one row, whose straps are under 1 µm long, and the taps of 18e08db missed them, so that copy failed LVS and its operating point did not converge. A tap now falls back to the middle of a strap too short for the height asked (`block-draw-2` in `tests/cases/block_draw.test`). The `cc_halved` copy then matches 141 devices in LVS and reads 34.85° of phase margin at tt, 1.2 V, on its extracted netlist (`signoff sim signoff/fdamp.toml ac --corner tt`, on 18e08db with that change).
+A fault check of 18e08db (`signoff run signoff/fdamp.toml --only faults`, stopped before it had finished) read 38.95° of phase margin at worst under `rc_shorted` (ff −40 °C, 1.2 V). Its `cc_halved` copy draws the halved CC in one row, whose straps are under 1 µm long, and the taps of 18e08db missed them, so that copy failed LVS and its operating point did not converge. A tap now falls back to the middle of a strap too short for the height asked (`block-draw-2` in `tests/cases/block_draw.test`). The `cc_halved` copy then matches 141 devices in LVS and reads 34.85° of phase margin at tt, 1.2 V, on its extracted netlist (`signoff sim signoff/fdamp.toml ac --corner tt`, on 18e08db with that change).
+
+In the fault check of `.ci/run` on a fresh clone of 4dd59d6, every fault was caught by the check it names: `cc_halved` read 30.13° of phase margin at worst (ff −40 °C, 1.2 V), `rc_shorted` 38.95°, `input_double_width` 30.83 mV of offset (tt, 1.2 V, mean and 3σ of 40 samples), `mirror_net_open` split d7 in LVS, `pair_spacing_cut` failed DRC on the kit's rule Cnt.f, and `make check-structure` printed `fdamp_m3: guard ring` for `guard_ring_deleted`.
 
 The faulty copy of `input_double_width`, built on its own from 18e08db with the patch applied (`make fdamp-netlist`, `make fdamp-layout`), passes DRC and LVS, with 145 devices and the 8 ports matching, and `signoff sim signoff/fdamp.toml offset --corner tt --samples 0` reads 28.83 mV of offset on its extracted netlist at 1.2 V, so only the offset row can catch it.
 
@@ -493,7 +495,7 @@ The benches of the amplifier's sign-off took the times below on the two cores, e
 | offset | 80 | 10.8 min |
 | swing | 4 of 10 | 5.1 min, stopped |
 
-A second fresh clone of 18e08db ran `.ci/run` on the other six cores at the same time. Its amplifier sign-off took 26 minutes for the ac, dc, offset, swing, noise, CMRR and PSRR benches. Every CDS transient ran into signoff's limit of 30 minutes a run, so the CDS row is not measured on the extracted netlist, and the run was stopped in its yield bench, whose 80 samples each run the ac, dc and offset decks. The extracted netlist's 3,679 wiring resistors make one operating point take 15 s to 40 s and one ac run about 70 s, against about 1 s on the schematic, and the CDS transient's 0.5 ns steps over 6.2 µs take longer than 30 minutes. Bringing the sign-off back under its budget is left to the work on the extracted amplifier.
+A second fresh clone of 18e08db ran `.ci/run` on the other six cores at the same time. Its amplifier sign-off took 26 minutes for the ac, dc, offset, swing, noise, CMRR and PSRR benches. Every CDS transient ran into signoff's limit of 30 minutes a run, so the CDS row was not measured on the extracted netlist, and the run was stopped in its yield bench, whose 80 samples each run the ac, dc and offset decks. The extracted netlist's 3,679 wiring resistors make one operating point take 15 s to 40 s and one ac run about 70 s, against about 1 s on the schematic, and the CDS transient's 0.5 ns steps over 6.2 µs take longer than 30 minutes. Bringing the sign-off back under its budget is left to the work on the extracted amplifier. On all eight cores, `.ci/run` on a fresh clone of 4dd59d6, with an empty HOME, took 119 minutes in all, and the amplifier's sign-off 6,998 s of it (its spec check 4,917 s, its faults 2,081 s), ending in `SIGNOFF PASS` as the primitives' did. Two of its ten CDS runs passed the 30-minute limit there, so the CDS row stays unmeasured.
 
 ## 15 Repository
 
