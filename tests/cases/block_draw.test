@@ -58,4 +58,28 @@ test block-draw-2 {a one-row CC is tapped inside its short straps} -body {
     lmap net {n1a n1b ca cb} {strap_taps $layout $cells fdamp_cc $net {}}
 } -result {1 1 1 1}
 
+# A wire 205 nm above the topmost Metal2 of the M3 pair is refused, and one
+# 215 nm above it passes, the space being 210 nm.
+test block-draw-3 {the drawing refuses a wire just inside the Metal2 space of a group and takes one just outside} -body {
+    set cells [dashpair::cells::load $sizes]
+    dashpair::draw::fdamp $cells
+    lassign [dashpair::draw::fdamp::place fdamp_m3] dx dy
+    set top {}
+    foreach shape [dict get $dashpair::draw::fdamp::groups fdamp_m3 shapes] {
+        lassign [dashpair::draw::move $shape $dx $dy] layer x1 y1 x2 y2
+        if {$layer eq "metal2" && ($top eq {} || $y2 > [lindex $top 4])} {
+            set top [list $layer $x1 $y1 $x2 $y2]
+        }
+    }
+    lassign $top - x1 - x2 y2
+    set near [catch {dashpair::draw::fdamp::clear fdamp_m3 metal2 [list metal2 $x1 [expr {$y2 + 205}] $x2 [expr {$y2 + 505}]]} message]
+    set far [catch {dashpair::draw::fdamp::clear fdamp_m3 metal2 [list metal2 $x1 [expr {$y2 + 215}] $x2 [expr {$y2 + 515}]]}]
+    list $near [string match {fdamp: metal2 wire * comes within 210 nm of * in fdamp_m3} $message] $far
+} -result {1 1 0}
+
+test block-draw-4 {sizes without a group the floorplan needs are refused} -body {
+    set cells [dashpair::cells::load $sizes]
+    dashpair::draw::fdamp [dict remove $cells fdamp_rd]
+} -returnCodes error -result {fdamp: the sizes give no group fdamp_rd}
+
 cleanupTests
