@@ -32,10 +32,10 @@ C {lab_pin.sym} 500 30 0 0 {name=l12 lab=0}
 C {vsource.sym} 620 0 0 0 {name=Vrst value="pwl(0 1 100n 1 101n 0)"}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=rst}
 C {lab_pin.sym} 620 30 0 0 {name=l14 lab=0}
-C {vsource.sym} 0 200 0 0 {name=Vsp value="pwl(0 0 200n 0 201n -0.0625 2.2u -0.0625 2.201u 0.0625)"}
+C {vsource.sym} 0 200 0 0 {name=Vsp value="pwl(0 0 200n 0 201n -0.0625 1.5u -0.0625 1.501u 0.0625)"}
 C {lab_pin.sym} 0 170 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 0 230 0 0 {name=l16 lab=cmi}
-C {vsource.sym} 120 200 0 0 {name=Vsn value="pwl(0 0 200n 0 201n 0.0625 2.2u 0.0625 2.201u -0.0625)"}
+C {vsource.sym} 120 200 0 0 {name=Vsn value="pwl(0 0 200n 0 201n 0.0625 1.5u 0.0625 1.501u -0.0625)"}
 C {lab_pin.sym} 120 170 0 0 {name=l17 lab=sn}
 C {lab_pin.sym} 120 230 0 0 {name=l18 lab=cmi}
 C {capa.sym} 240 200 0 0 {name=Csp value=2p}
@@ -79,36 +79,48 @@ C {code_shown.sym} 0 550 0 0 {name=measure only_toplevel=false value="
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.options reltol=1e-5 vntol=1e-9 abstol=1e-14
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14 pivtol=1e-18
+* Starting guesses near the schematic's balance at tt, from which the
+* operating point is solved. A block's inner net takes a number, since
+* ngspice ignores a guess for a missing node only then, as in a stand-in.
+* The pivot tolerance lets the extracted resistor bodies, each held by
+* 1e15 Ohm alone, pivot at DC.
+.nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\} v(vbp)=\{vdd-0.51\}
++ v(xdut.t1)=0.67 v(xdut.t6)=0.66 v(xdut.n1a)=0.36 v(xdut.n1b)=0.36
++ v(xdut.d7)=0.41 v(xdut.x7)=0.35 v(xdut.s2a)=0.06 v(xdut.s2b)=0.06 v(xdut.s7)=0.06
++ v(xdut.cms)=0.26 v(xdut.cmr)=0.26 v(xdut.ca)=0.6 v(xdut.cb)=0.6
 .control
 set num_threads=1
 * AP and AN are held at VICM until 100 ns. A pre-step of -0.125 V at 200 ns
-* takes OUTP - OUTN to -0.5 V, so the measured step at 2.2 us ends at +0.5 V
-* and both ends stay inside the output swing about balance.
-tran 0.5n 6.2u 0 0.5n
+* takes OUTP - OUTN to -0.5 V, so the measured step at 1.5 us ends at +0.5 V
+* and both ends stay inside the output swing about balance. Each step has
+* 1.3 us to settle, over twice the 500 ns that the row allows, and must then
+* hold still for 200 ns before the step and 400 ns at the end. A time step
+* of 2 ns puts the settling time within 0.05 ns of that with 0.5 ns steps.
+tran 2n 3u 0 2n
 let vod = v(outp) - v(outn)
 let final = vod[length(vod)-1]
 let miss = abs(vod - final)
-meas tran start find vod at=2.2u
+meas tran start find vod at=1.5u
 let rest = abs(vod - start)
 
 * rest before the step, rest at the window end, last exit from the band
-meas tran before max rest from=2u to=2.2u
-meas tran drift max miss from=5.8u to=6.2u
+meas tran before max rest from=1.3u to=1.5u
+meas tran drift max miss from=2.6u to=3u
 meas tran last when miss=1m cross=last
 
 * A step far from 1 V, a start or end still moving by 0.1 mV, or a missing
 * vector stops the run. A missing vector makes ngspice skip a branch, so the
 * flag is set, never cleared.
 let ok = 0
-if final - start > 0.9 & final - start < 1.1 & before < 1e-4 & drift < 1e-4 & last > 2.2e-6
+if final - start > 0.9 & final - start < 1.1 & before < 1e-4 & drift < 1e-4 & last > 1.5e-6
   let ok = 1
 end
 if ok = 0
   echo error: no 1 V step settled to 1 mV inside the window
   quit 1
 end
-let settle_ns = (last - 2.2e-6) * 1e9
+let settle_ns = (last - 1.5e-6) * 1e9
 echo settle_ns = $&settle_ns
 .endc
 "}

@@ -71,33 +71,53 @@ C {code_shown.sym} 0 350 0 0 {name=measure only_toplevel=false value="
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14 pivtol=1e-18
+* Starting guesses near the schematic's balance at tt, from which the
+* operating point is solved. A block's inner net takes a number, since
+* ngspice ignores a guess for a missing node only then, as in a stand-in.
+* The pivot tolerance lets the extracted resistor bodies, each held by
+* 1e15 Ohm alone, pivot at DC.
+.nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\} v(vbp)=\{vdd-0.51\}
++ v(xdut.t1)=0.67 v(xdut.t6)=0.66 v(xdut.n1a)=0.36 v(xdut.n1b)=0.36
++ v(xdut.d7)=0.41 v(xdut.x7)=0.35 v(xdut.s2a)=0.06 v(xdut.s2b)=0.06 v(xdut.s7)=0.06
++ v(xdut.cms)=0.26 v(xdut.cmr)=0.26 v(xdut.ca)=0.6 v(xdut.cb)=0.6
 .control
 set num_threads=1
 * The loop sets INP - INN = VDM - (OUTP - OUTN) and holds the input common
 * mode at VICM, so every closed-loop gain to OUTP - OUTN is its open-loop
 * gain over 1 + A_dm and a ratio of two is the open-loop ratio. The loop
 * also keeps each mismatch sample at balance, where open loop would rail.
-tf v(outp,outn) vdm
+* Each gain is read at 1 mHz, where the block's capacitance changes it by
+* less than 1e-6 of itself, in place of tf, which the .nodeset crashes.
+* Each run also reads its own source's node, which a failed alter leaves
+* undriven.
+alter @vdm[acmag] = 1
+ac lin 1 1m 1m
+let gain = real(v(outp) - v(outn))
+let fed = mag(v(dm))
 set dm_plot = $curplot
-tf v(outp,outn) vcmi
+alter @vdm[acmag] = 0
+alter @vcmi[acmag] = 1
+ac lin 1 1m 1m
 set other_plot = $curplot
-let other = transfer_function
-let dm = \{$dm_plot\}.transfer_function
+let other = real(v(outp) - v(outn))
+let other_fed = mag(v(cmi))
+let dm = \{$dm_plot\}.gain
+let dm_fed = \{$dm_plot\}.fed
 
 * A closed-loop gain far from 1 leaves no open-loop gain to speak of, and
 * one of 1 or more is positive feedback (swapped inputs or outputs), whose
-* balanced operating point exists in DC alone. A tf that fails leaves the
+* balanced operating point exists in DC alone. An ac that fails leaves the
 * previous plot current, so the second gain must come from a plot of its
 * own. A missing vector makes ngspice skip a branch, so the flag is set,
 * never cleared.
 strcmp same $other_plot $dm_plot
 let ok = 0
-if dm > 0.5 & dm < 1 & length(other) = 1 & $same <> 0
+if dm > 0.5 & dm < 1 & length(other) = 1 & $same <> 0 & dm_fed > 0.5 & other_fed > 0.5
   let ok = 1
 end
 if ok = 0
-  echo error: no second tf plot or no closed-loop differential gain in 0.5 to 1
+  echo error: a source left undriven, no second ac plot or no closed-loop differential gain in 0.5 to 1
   quit 1
 end
 

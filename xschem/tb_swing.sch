@@ -66,7 +66,16 @@ C {code_shown.sym} 0 350 0 0 {name=measure only_toplevel=false value="
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14 pivtol=1e-18
+* Starting guesses near the schematic's balance at tt, from which the
+* operating point is solved. A block's inner net takes a number, since
+* ngspice ignores a guess for a missing node only then, as in a stand-in.
+* The pivot tolerance lets the extracted resistor bodies, each held by
+* 1e15 Ohm alone, pivot at DC.
+.nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\} v(vbp)=\{vdd-0.51\}
++ v(xdut.t1)=0.67 v(xdut.t6)=0.66 v(xdut.n1a)=0.36 v(xdut.n1b)=0.36
++ v(xdut.d7)=0.41 v(xdut.x7)=0.35 v(xdut.s2a)=0.06 v(xdut.s2b)=0.06 v(xdut.s7)=0.06
++ v(xdut.cms)=0.26 v(xdut.cmr)=0.26 v(xdut.ca)=0.6 v(xdut.cb)=0.6
 .control
 set num_threads=1
 * INP - INN = REF - (OUTP - OUTN) about VICM through ideal sources, so the

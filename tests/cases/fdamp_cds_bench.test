@@ -122,10 +122,10 @@ test fdamp-cds-bench-8 {a pole too slow to settle inside the window fails the ru
 } -result {1 1 0}
 
 # An input offset ramping by 2 mV from the step to the window end moves the
-# output by 2 mV / beta = 10 mV, of which 1 mV falls in the last 0.4 us.
+# output by 2 mV / beta = 10 mV, of which 2.7 mV falls in the last 0.4 us.
 test fdamp-cds-bench-9 {an output still creeping at the window end fails the run} -body {
     set text [bench::replaced [bench::read_text $bench_path] [list \
-        "Vcreep x    ap   pwl(0 0 2.2u 0 6.2u 2m)" \
+        "Vcreep x    ap   pwl(0 0 1.5u 0 3u 2m)" \
         "Ein    d    0    x an 1e4" \
         "R1     d    n1   1e6" \
         "C1     n1   0    80e-12" \

@@ -89,13 +89,13 @@ test fdamp-cmrr-bench-8 {a bench with its DUT line removed fails} -body {
     bench::failed_run [regsub -line {^xdut .*$} [bench::read_text $cmrr_bench] {}] fdamp_cmrr_open cmrr_db
 } -result {1 1 0}
 
-# A tf on an unknown source leaves the previous plot current. A bench that
-# reads transfer_function from the current plot then reads the VDM gain twice
-# and prints 0 dB.
-test fdamp-cmrr-bench-9 {a tf on an unknown source fails, in either run} -body {
+# An alter of an unknown source leaves that run's source undriven, and a
+# bench that went on would read no gain there: 200 dB from a common-mode
+# run with nothing fed in.
+test fdamp-cmrr-bench-9 {an alter of an unknown source fails, in either run} -body {
     set text [cmrr_standin [bench::read_text $cmrr_bench] 1000 0.01]
     lmap {source folder} {vcmi fdamp_cmrr_unknown_cm vdm fdamp_cmrr_unknown_dm} {
-        set count [regsub -line "^tf v\\(outp,outn\\) $source$" $text {tf v(outp,outn) vnone} garbled]
+        set count [regsub -line "^alter @$source\\\[acmag\\\] = 1$" $text {alter @vnone[acmag] = 1} garbled]
         list $count {*}[bench::failed_run $garbled $folder cmrr_db]
     }
 } -result {{1 1 1 0} {1 1 1 0}}
@@ -103,8 +103,8 @@ test fdamp-cmrr-bench-9 {a tf on an unknown source fails, in either run} -body {
 # ------------------------------------------------------------------------------
 # Sized amplifier
 # ------------------------------------------------------------------------------
-# The netlist is exactly symmetric, so its true VICM gain is zero. tf reads a
-# VICM gain near 5e-14, which is rounding in the solve, and a VDM gain of
+# The netlist is exactly symmetric, so its true VICM gain is zero. The bench
+# reads a VICM gain below 1e-11, which is rounding in the solve, and a VDM gain of
 # Adm / (1 + Adm) = 0.99917 with Adm = 1200. The ratio of 2e13 is past the
 # 1e10 that the bench prints as 200 dB, so exactly 200 is printed.
 test fdamp-cmrr-bench-10 {the sized amplifier at tt and 1.2 V prints 200 dB} -body {

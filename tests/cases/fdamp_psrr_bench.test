@@ -89,13 +89,13 @@ test fdamp-psrr-bench-8 {a bench with its DUT line removed fails} -body {
     bench::failed_run [regsub -line {^xdut .*$} [bench::read_text $psrr_bench] {}] fdamp_psrr_open psrr_db
 } -result {1 1 0}
 
-# A tf on an unknown source leaves the previous plot current. A bench that
-# reads transfer_function from the current plot then reads the VDM gain twice
-# and prints 0 dB.
-test fdamp-psrr-bench-9 {a tf on an unknown source fails, in either run} -body {
-    set text [psrr_standin [bench::read_text $psrr_bench] 1000 0.003]
-    lmap {source folder} {vdd fdamp_psrr_unknown_supply vdm fdamp_psrr_unknown_dm} {
-        set count [regsub -line "^tf v\\(outp,outn\\) $source$" $text {tf v(outp,outn) vnone} garbled]
+# An alter of an unknown source leaves that run's source undriven, and a
+# bench that went on would read no gain there: 200 dB from a supply run
+# with nothing fed in.
+test fdamp-psrr-bench-9 {an alter of an unknown source fails, in either run} -body {
+    set text [psrr_standin [bench::read_text $psrr_bench] 1000 0.01]
+    lmap {source folder} {vdd fdamp_psrr_unknown_cm vdm fdamp_psrr_unknown_dm} {
+        set count [regsub -line "^alter @$source\\\[acmag\\\] = 1$" $text {alter @vnone[acmag] = 1} garbled]
         list $count {*}[bench::failed_run $garbled $folder psrr_db]
     }
 } -result {{1 1 1 0} {1 1 1 0}}
@@ -104,8 +104,8 @@ test fdamp-psrr-bench-9 {a tf on an unknown source fails, in either run} -body {
 # Sized amplifier
 # ------------------------------------------------------------------------------
 # The netlist is exactly symmetric, so VDD moves both outputs alike and its
-# true gain to VOD is zero. tf reads one near 7e-14, which is rounding in the
-# solve, against a VDM gain of 0.99917. The ratio of 1e13 is past the 1e10
+# true gain to VOD is zero. The bench reads one far below 1e-10, which is
+# rounding in the solve, against a VDM gain of 0.99917. The ratio is past the 1e10
 # that the bench prints as 200 dB, so exactly 200 is printed.
 test fdamp-psrr-bench-10 {the sized amplifier at tt and 1.2 V prints 200 dB} -body {
     bench::read_text $psrr_netlist

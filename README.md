@@ -444,7 +444,7 @@ Six more benches measure the stretch rows of the specification, which are printe
 |---|---|---|---|
 | `tb_swing.sch` | output_swing | `vout_pp` | the loop closed at unity through ideal sources and swept by a differential reference past both rails; the range of OUTP − OUTN about balance over which the incremental gain stays within 6 dB of its value at balance |
 | `tb_noise.sch` | input_noise | `vn_uvrms` | `.noise` of OUTP − OUTN from one differential source in series with the inputs of the unity-gain loop, integrated from 1 kHz to 10 MHz |
-| `tb_cmrr.sch` | cmrr | `cmrr_db` | `tf` of OUTP − OUTN from the differential source and from VICM with the loop closed at unity, whose ratio is the open-loop ratio |
+| `tb_cmrr.sch` | cmrr | `cmrr_db` | gain of OUTP − OUTN at 1 mHz from the differential source and from VICM, in two AC runs with the loop closed at unity, whose ratio is the open-loop ratio |
 | `tb_psrr.sch` | psrr | `psrr_db` | as for CMRR, from VDD |
 | `tb_cds.sch` | cds_settling | `settle_ns` | Cs of 2 pF and Cf of 0.5 pF a side, the inputs reset to VICM by switches, then a step from −0.5 V to +0.5 V differential at the output; time from the input edge to the last exit from a 1 mV band about the final value |
 | `scripts/yield.tcl` | parametric_yield | `pass` | every binding row on one mismatch sample, from the ac, dc and offset decks |
