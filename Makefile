@@ -194,7 +194,7 @@ study-ocm: $(LUT_TABLES)
 study-footprints: $(LUT_TABLES)
 	tclsh scripts/footprint_study.tcl fdamp/params.tcl fdamp/footprint_attempts.tcl $(SIZE_JOBS)
 
-# Parametric yield of the sized schematic over 200 mismatch samples at tt,
+# Parametric yield of the extracted block over 200 mismatch samples at tt,
 # at 1.08 V and at 1.2 V, reported in doc/fdamp_yield.md. signoff empties
 # its run folder each time, so each supply runs in its own under build/yield.
 YIELD_JOBS ?= $(CORES)
@@ -203,7 +203,7 @@ yield: all
 	@start=$$(date +%s); samples=200; \
 	for vdd in 1.08 1.2; do \
 		signoff sim -j $(YIELD_JOBS) --out build/yield/vdd_$$vdd signoff/fdamp.toml yield \
-			--schematic --samples $$samples --at vdd=$$vdd || exit 1; \
+			--samples $$samples --at vdd=$$vdd || exit 1; \
 	done; \
 	tclsh scripts/yield_report.tcl signoff/fdamp.limits.toml fdamp $$samples doc/fdamp_yield.md \
 		build/yield/vdd_1.08 build/yield/vdd_1.2; status=$$?; \
@@ -211,7 +211,8 @@ yield: all
 
 # Each block's benches once at the crossing corners: ss -40 C, ff 85 C, and
 # passives at bcs against ss devices and at wcs against ff devices, each at
-# 1.08 V and 1.2 V. The mismatch benches (cmrr, psrr, yield) stay at tt.
+# 1.08 V and 1.2 V, the amplifier extracted. The mismatch benches (cmrr,
+# psrr, yield) stay at tt.
 CROSSINGS       := ss_cold,ff_hot,ss_hot_bcs,ff_cold_wcs
 CROSSING_PRIMS  := pair pair_rows4 mirror2 mirror3 rpair rtriple cpair
 CROSSING_FDAMP  := ac dc offset cmloop swing noise cds
@@ -221,5 +222,5 @@ crossings: all
 		signoff sim signoff/crossings/prims.toml $$bench --corner $(CROSSINGS) || exit 1; \
 	done
 	@for bench in $(CROSSING_FDAMP); do \
-		signoff sim signoff/crossings/fdamp.toml $$bench --schematic --corner $(CROSSINGS) --samples 0 || exit 1; \
+		signoff sim signoff/crossings/fdamp.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
 	done

@@ -148,6 +148,15 @@ test yield-report-6 {the report says it is generated, by what and from which com
             at commit $commit; do not edit it." [lindex [split $text \n] 2]]
 } -result {1 1}
 
+# The netlist that signoff names in values.csv is the one the report names.
+test yield-report-7 {runs of the extracted netlist are reported as such} -body {
+    set run [unpack order_a extracted]
+    write_file $run/spec/values.csv [string map {,schematic ,extracted} [read_file $run/spec/values.csv]]
+    set text [report [list $run]]
+    list [string match "*The extracted netlist of the layout of fdamp was run at 3 mismatch samples*" $text] \
+        [string match "*sized schematic*" $text]
+} -result {1 0}
+
 # ------------------------------------------------------------------------------
 # Runs that cannot be reported
 # ------------------------------------------------------------------------------
@@ -191,6 +200,17 @@ test yield-report-input-3 {a garbled line or nan in a log, or a garbled values l
 } -result [list "yield_report: garbled/spec/yield/$sample/command.log: unparsed line 'dc_vocm_err_mv = 3x'" \
     "yield_report: warning/spec/yield/$sample/command.log: unparsed line 'Warning: some note'" \
     "yield_report: nan/spec/yield/$sample/command.log: unparsed line 'dc_idd_ua = nan'" 1]
+
+test yield-report-input-9 {runs of two netlists, or a netlist signoff does not name, fail} -body {
+    set schematic [unpack order_a view_schematic]
+    set extracted [unpack edge_at view_extracted]
+    write_file $extracted/spec/values.csv [string map {,schematic ,extracted} [read_file $extracted/spec/values.csv]]
+    set unknown [unpack order_a view_unknown]
+    write_file $unknown/spec/values.csv [string map {,schematic ,layout} [read_file $unknown/spec/values.csv]]
+    list [refused [list $schematic $extracted]] [refused [list $extracted $schematic]] \
+        [string match "*unparsed line 'parametric_yield,*,layout'" [refused [list $unknown]]]
+} -result [list "yield_report: the runs mix the netlists extracted and schematic" \
+    "yield_report: the runs mix the netlists extracted and schematic" 1]
 
 test yield-report-input-4 {a sample without a figure or without its pass line fails} -body {
     set run [unpack order_a no_figure]
