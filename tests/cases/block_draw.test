@@ -82,4 +82,50 @@ test block-draw-4 {sizes without a group the floorplan needs are refused} -body 
     dashpair::draw::fdamp [dict remove $cells fdamp_rd]
 } -returnCodes error -result {fdamp: the sizes give no group fdamp_rd}
 
+# The block's own wires of other nets: a Metal2 wire of cms just inside and
+# just outside 210 nm of an OUTP stub, and one of OUTP itself touching it.
+test block-draw-5 {a wire just inside the space of another net's wire is refused, one just outside or of the same net is taken} -body {
+    set cells [dashpair::cells::load $sizes]
+    dashpair::draw::fdamp $cells
+    set stub {}
+    foreach shape [dict get $dashpair::draw::fdamp::shapes OUTP] {
+        if {[lindex $shape 0] eq "metal2"} {
+            set stub $shape
+            break
+        }
+    }
+    lassign $stub - x1 y1 x2 y2
+    set near [catch {dashpair::draw::fdamp::apart cms [list metal2 $x1 [expr {$y2 + 205}] $x2 [expr {$y2 + 505}]]} message]
+    set far [catch {dashpair::draw::fdamp::apart cms [list metal2 $x1 [expr {$y2 + 215}] $x2 [expr {$y2 + 515}]]}]
+    set own [catch {dashpair::draw::fdamp::apart OUTP [list metal2 $x1 $y2 $x2 [expr {$y2 + 300}]]}]
+    list $near [string match {fdamp: metal2 wire of cms * comes within 210 nm of OUTP's *} $message] $far $own
+} -result {1 1 0 0}
+
+# Each output lane is widened to 2 um outwards from its inner edge, from the
+# M3 port's height to the M4 port's, and the two strips are images about
+# the axis, x = 0 before the block is moved to its corner.
+test block-draw-6 {each output lane carries a 2 um Metal3 strip from M3 to M4, the image of the other's} -body {
+    set cells [dashpair::cells::load $sizes]
+    dashpair::draw::fdamp $cells
+    set strips {}
+    foreach net {OUTP OUTN} port {DA DB} {
+        set found {}
+        foreach shape [dict get $dashpair::draw::fdamp::shapes $net] {
+            lassign $shape layer x1 y1 x2 y2
+            if {$layer eq "metal3" && $x2 - $x1 == 2000} {
+                lappend found $shape
+            }
+        }
+        lassign [lindex $found 0] - x1 y1 x2 y2
+        set low [dashpair::draw::fdamp::port fdamp_m3 $port]
+        set high [dashpair::draw::fdamp::port fdamp_m4 $port]
+        lappend strips [list [llength $found] $x1 $x2 \
+            [expr {$y1 == ([lindex $low 2] + [lindex $low 4]) / 2 - 150}] \
+            [expr {$y2 == ([lindex $high 2] + [lindex $high 4]) / 2 + 150}]]
+    }
+    lassign $strips a b
+    list [lindex $a 0] [lindex $b 0] [lrange $a 3 4] [lrange $b 3 4] \
+        [expr {[lindex $a 1] == -[lindex $b 2] && [lindex $a 2] == -[lindex $b 1]}]
+} -result {1 1 {1 1} {1 1} 1}
+
 cleanupTests

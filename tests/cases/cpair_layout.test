@@ -143,6 +143,50 @@ test cpair-wiring-2 {the trunks and straps of A and B are of equal length} -body
     }
 } -result {{1 1} {1 1} {1 1}}
 
+# No wire of A lies beside one of B: the dummies' trunk and strap lie between
+# them, so that the two plates' nets are not coupled side by side. Metal4
+# trunks are beside each other when they share a row's run one pitch apart,
+# Metal3 straps when they share a height one pitch apart.
+proc beside {a b} {
+    lassign $a layer ax1 ay1 ax2 ay2
+    lassign $b other bx1 by1 bx2 by2
+    set pitch [expr {$dashpair::draw::size(track) + $dashpair::draw::size(track_space)}]
+    if {$layer ne $other} {
+        return 0
+    }
+    if {$layer eq "metal4"} {
+        return [expr {abs(($ay1 + $ay2) - ($by1 + $by2)) / 2 == $pitch && $ax1 < $bx2 && $bx1 < $ax2}]
+    }
+    return [expr {abs(($ax1 + $ax2) - ($bx1 + $bx2)) / 2 == $pitch && $ay1 < $by2 && $by1 < $ay2}]
+}
+
+proc sides_beside {wires} {
+    set found 0
+    foreach a {TA BA} {
+        foreach b {TB BB} {
+            foreach wa [dict get $wires $a] {
+                foreach wb [dict get $wires $b] {
+                    incr found [beside $wa $wb]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+test cpair-wiring-3 {no trunk or strap of A lies beside one of B, while A's two nets do} -body {
+    lmap name $cpairs {
+        set wires [dict get [layout_of $name] wires]
+        set same 0
+        foreach wa [dict get $wires TA] {
+            foreach wb [dict get $wires BA] {
+                incr same [beside $wa $wb]
+            }
+        }
+        list [sides_beside $wires] [expr {$same > 0}]
+    }
+} -result {{0 1} {0 1} {0 1}}
+
 # ------------------------------------------------------------------------------
 # Ports and labels
 # ------------------------------------------------------------------------------

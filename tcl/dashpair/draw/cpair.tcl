@@ -24,8 +24,10 @@ namespace eval dashpair::draw {
 
     # Trunk orders from the row outwards, even rows first, and strap orders
     # outwards, left first. Each order is the other's with A and B swapped.
-    variable cpair_trunk_orders {{TA TB BA BB D} {TB TA BB BA D}}
-    variable cpair_strap_orders {{TA TB BA BB D} {TB TA BB BA D}}
+    # The dummies' trunk and strap lie between A's and B's, so that no wire
+    # of A runs beside one of B.
+    variable cpair_trunk_orders {{TA BA D BB TB} {TB BB D BA TA}}
+    variable cpair_strap_orders {{TA BA D BB TB} {TB BB D BA TA}}
 }
 
 # ------------------------------------------------------------------------------

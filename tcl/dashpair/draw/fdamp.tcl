@@ -19,6 +19,7 @@ namespace eval dashpair::draw {
         ring_bar      2000
         tie           600
         lane_width    300
+        out_strap     2000
         pin           100
     }
 
@@ -79,6 +80,22 @@ proc dashpair::draw::fdamp::add {net args} {
     variable shapes
     foreach shape $args {
         dict lappend shapes $net $shape
+    }
+}
+
+# A new wire must also clear the block's own wires of other nets on its layer.
+proc dashpair::draw::fdamp::apart {net wire} {
+    variable shapes
+    lassign $wire layer wx1 wy1 wx2 wy2
+    set space 210
+    dict for {other drawn} $shapes {
+        if {$other eq $net} continue
+        foreach shape $drawn {
+            lassign $shape kind x1 y1 x2 y2
+            if {$kind eq $layer && $x1 < $wx2 + $space && $x2 > $wx1 - $space && $y1 < $wy2 + $space && $y2 > $wy1 - $space} {
+                error "fdamp: $layer wire of $net $wire comes within $space nm of $other's $shape"
+            }
+        }
     }
 }
 
@@ -156,6 +173,7 @@ proc dashpair::draw::fdamp::tap {net name port x {y {}}} {
         }
         set stub [dashpair::draw::rect metal2 [expr {min($sx, $x) - $half}] [expr {$y - $half}] [expr {max($sx, $x) + $half}] [expr {$y + $half}]]
         clear $name metal2 $stub
+        apart $net $stub
         add $net $stub [dashpair::draw::via via2 $sx $y] [dashpair::draw::via via2 $x $y]
         return $y
     }
@@ -407,10 +425,28 @@ proc dashpair::draw::fdamp::block {cells} {
 
     # outputs down to their pins at the bottom edge
     set cc_mid [expr {([lindex [port fdamp_cc TA] 2] + [lindex [port fdamp_cc TA] 4]) / 2}]
-    route OUTP $lane_out [list {fdamp_m4 DA} {fdamp_cm BA} {fdamp_rm A1} {fdamp_rc A1} {fdamp_m3 DA}] [list [expr {$base + 150}]]
-    route OUTN [expr {-$lane_out}] [list {fdamp_m4 DB} {fdamp_cm BB>} {fdamp_rm B2} {fdamp_rc B2} {fdamp_m3 DB}] [list [expr {$base + 150}]]
+    set cm_mid [expr {([lindex [port fdamp_cm TA] 2] + [lindex [port fdamp_cm TA] 4]) / 2}]
+    route OUTP $lane_out [list {fdamp_m4 DA} [list fdamp_cm BA [expr {$cm_mid + 300}]] {fdamp_rm A1} {fdamp_rc A1} {fdamp_m3 DA}] [list [expr {$base + 150}]]
+    route OUTN [expr {-$lane_out}] [list {fdamp_m4 DB} [list fdamp_cm BB> [expr {$cm_mid + 300}]] {fdamp_rm B2} {fdamp_rc B2} {fdamp_m3 DB}] [list [expr {$base + 150}]]
     lappend labels [dashpair::draw::label OUTP metal3 $lane_out [expr {$base + $block(pin)}]] \
         [dashpair::draw::label OUTN metal3 [expr {-$lane_out}] [expr {$base + $block(pin)}]]
+    # Each output lane carries the second stage's current from M4 down to
+    # M3, past the RM tap that senses the common mode. The lane is widened
+    # there, from its inner edge outwards, so that the drop below the tap is
+    # small; Magic's resistance extraction does not count a Metal4 strap
+    # joined to the lane by Via3 along its length.
+    foreach net {OUTP OUTN} x [list $lane_out [expr {-$lane_out}]] port {DA DB} {
+        set high [expr {([lindex [port fdamp_m4 $port] 2] + [lindex [port fdamp_m4 $port] 4]) / 2}]
+        set low [expr {([lindex [port fdamp_m3 $port] 2] + [lindex [port fdamp_m3 $port] 4]) / 2}]
+        set outward [expr {$x < 0 ? -1 : 1}]
+        set strap [dashpair::draw::vwire metal3 [expr {$x + $outward * ($block(out_strap) / 2 - 150)}] \
+            [expr {$low - 150}] [expr {$high + 150}] $block(out_strap)]
+        dict for {name group} $groups {
+            clear $name metal3 $strap
+        }
+        apart $net $strap
+        add $net $strap
+    }
 
     # first-stage outputs
     route n1a $lane_n1 [list {fdamp_m1 DA} {fdamp_m6 D2} {fdamp_m7m2 D2} [list fdamp_cc TA [expr {$cc_mid + 600}]] {fdamp_m3 GA}]
@@ -421,8 +457,8 @@ proc dashpair::draw::fdamp::block {cells} {
     route cb $lane_c [list [list fdamp_cc BB [expr {$cc_mid - 600}]] {fdamp_rc B1}]
 
     # sensed common mode on both sides, its reference and VOCM
-    route cms $lane_cms {{fdamp_m6 G1} {fdamp_cm TA} {fdamp_rm B1} {fdamp_rd A1}}
-    route cms [expr {-$lane_cms}] {{fdamp_m6 G1} {fdamp_cm TB>} {fdamp_rm A2}}
+    route cms $lane_cms [list {fdamp_m6 G1} [list fdamp_cm TA [expr {$cm_mid + 900}]] {fdamp_rm B1} {fdamp_rd A1}]
+    route cms [expr {-$lane_cms}] [list {fdamp_m6 G1} [list fdamp_cm TB> [expr {$cm_mid + 900}]] {fdamp_rm A2}]
     route cmr $lane_cmr {{fdamp_m6 G} {fdamp_rm C1} {fdamp_rd B1}}
     set vocm_x [expr {-$lane_cmr}]
     route VOCM $vocm_x {{fdamp_rm C2}} [list $below]
