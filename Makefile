@@ -171,7 +171,8 @@ clean:
 # Studies outside CI
 # ------------------------------------------------------------------------------
 # Each reference cell's bench figure at tt, 1.2 V, as extracted and with the
-# wiring of chosen ports set to 1 mOhm
+# wiring of chosen ports set to 1 mOhm, then the block's offset, dc and ac
+# figures with the wiring of chosen nets so, into doc/fdamp_wiring_study.md
 study-wiring: signoff
 	tclsh scripts/wiring_study.tcl pair_ref pair vos_uv S
 	tclsh scripts/wiring_study.tcl mirror2_ref mirror2 ratio_err_pct S G D1,D2 S,G,D1,D2
@@ -179,6 +180,14 @@ study-wiring: signoff
 	tclsh scripts/wiring_study.tcl rpair_ref rpair ratio_err_pct A1,A2 B1,B2 '*'
 	tclsh scripts/wiring_study.tcl pair_rows4 pair_rows4 vos_uv S GA,GB DA,DB S,GA,GB,DA,DB
 	tclsh scripts/wiring_study.tcl rtriple_ref rtriple ratio_err_pct A1,A2 B1,B2 C1,C2 '*'
+	$(MAKE) build/signoff/fdamp/netlists/fdamp.spice
+	tclsh scripts/fdamp_wiring_study.tcl VSS VDD t1 t6 n1a,n1b OUTP,OUTN d7 cms '*'
+
+# The block's extracted netlist from the pex check alone. A full sign-off
+# writes it too, and a netlist newer than the layout is kept, so that the
+# full run's report in build/signoff/fdamp is not replaced by a partial one.
+build/signoff/fdamp/netlists/fdamp.spice: build/gds/fdamp.gds signoff/fdamp.toml
+	signoff run signoff/fdamp.toml --only pex
 
 # Area per kOhm and per pF of the passive pairs and triples, for the amplifier's budget
 area-table: signoff

@@ -205,7 +205,7 @@ The measurement is tested in `tests/cases/rtriple_bench.test`: the matched schem
 
 ## 6 MIM capacitor pair
 
-`cpair` holds two cap_cmim capacitors, A and B, each made of `units` equal square units of side `unit`. The units stand on a grid of rows in exact common-centroid order, placed as in the mirrors, and a ring of dummy units surrounds them. Each unit's bottom plate is Metal5 and its top plate is the MIM's TopVia1 area under TopMetal1, which leaves through a TopMetal1 tongue and a TopVia1 down to Metal5. Both plates run down on Metal5 stubs into a channel under the row, and every stub crosses all five Metal4 trunks of the channel (TA, TB, BA, BB and the dummies' net), so every unit carries the same wiring and only its two Via4 cuts differ. The trunk order swaps A and B from row to row, and the Metal3 straps at the two ends of the rows are stacked in mirrored orders, so that the trunks and straps of A and B have the same length. The dummy units have both plates on the ring. No pblock is drawn, which keeps the units cap_cmim rather than cap_rfcmim.
+`cpair` holds two cap_cmim capacitors, A and B, each made of `units` equal square units of side `unit`. The units stand on a grid of rows in exact common-centroid order, placed as in the mirrors, and a ring of dummy units surrounds them. Each unit's bottom plate is Metal5 and its top plate is the MIM's TopVia1 area under TopMetal1, which leaves through a TopMetal1 tongue and a TopVia1 down to Metal5. Both plates run down on Metal5 stubs into a channel under the row, and every stub crosses all five Metal4 trunks of the channel (TA, BA, the dummies' net, BB and TB, in that order from the row), so every unit carries the same wiring and only its two Via4 cuts differ. The trunk order swaps A and B from row to row, and the Metal3 straps at the two ends of the rows are stacked in mirrored orders, so that the trunks and straps of A and B have the same length. In both, the dummies' trunk and strap lie between A's and B's, so that no wire of A runs beside one of B: in the amplifier's compensation pair that cut the coupling between its top plates from 36.3 fF to 8.7 fF (Magic's extraction of `fdamp_cc` alone, f2b3246 against 13d10af). The dummy units have both plates on the ring. No pblock is drawn, which keeps the units cap_cmim rather than cap_rfcmim.
 
 The parameters are given in the table below.
 
@@ -361,7 +361,7 @@ Neighbouring n-wells are kept 2 µm apart, past the kit's 1.8 µm between wells 
 
 ### 11.2 Routing, supplies and pins
 
-Signal nets run on vertical Metal3 lanes. A tap carries a group's Metal2 track along its own height to the lane and lands on it through a Via2, and a MIM pair's Metal3 strap is led out on a Metal2 stub. Over transistor and resistor groups the lanes pass above the groups' Metal2; beside the MIM pairs they run in the channels at the sides, so no route crosses a MIM plate. The drawing checks every tap's Metal2 against the Metal2 of its group, and every lane against the Metal3 and MIM plates of every group, and stops on a wire closer than 210 nm to a shape it may not touch.
+Signal nets run on vertical Metal3 lanes. A tap carries a group's Metal2 track along its own height to the lane and lands on it through a Via2, and a MIM pair's Metal3 strap is led out on a Metal2 stub. Over transistor and resistor groups the lanes pass above the groups' Metal2; beside the MIM pairs they run in the channels at the sides, so no route crosses a MIM plate. The drawing checks every tap's Metal2 against the Metal2 of its group and against the block's own wires of other nets, and every lane against the Metal3 and MIM plates of every group, and stops on a wire closer than 210 nm to a shape it may not touch. The taps of the two MIM pairs take heights of their own, so that the stubs of a top plate and a bottom plate never share a height. Each output lane is widened to 2 µm, outwards from its inner edge, from M3's tap to M4's, because it carries the second stage's current past the RM tap that senses the common mode; [fdamp layout costs](doc/fdamp_layout_costs.md) gives the drop it removes.
 
 The A nets take the lanes left of the axis and the B nets those to its right. Each A lane is the mirror image of its B lane over the same heights: n1a and n1b, OUTP and OUTN, ca and cb, s2a and s2b, and INP and INN. The taps themselves are not all mirror images, because a pair puts its A and B tracks one track pitch apart in height and a resistor group brings its ends out at its own sides. The shared nets cms, t1 and t6 run in lanes on both sides. d7 runs as one route, from the M6C drain past RX7's end to the mirror's gate port, beside the sense capacitors.
 
@@ -462,7 +462,7 @@ The targets below run outside CI.
 | target | what it runs |
 |---|---|
 | `make png` | a picture of each reference cell (`pair_ref`, `pair_rows4`, `mirror2_ref`, `mirror3_ref`, `rpair_ref`, `rtriple_ref`, `cpair_ref`) and of the amplifier (`fdamp`) into `build/png` with `klayout -zz` |
-| `make study-wiring` | the [Wiring study of the reference cells](doc/wiring_study.md) |
+| `make study-wiring` | the [Wiring study of the reference cells](doc/wiring_study.md) and the generated [fdamp wiring study](doc/fdamp_wiring_study.md) |
 | `make area-table` | [Area of the passive pairs and triples](doc/area_table.md), from the sign-off run |
 | `make study-ocm` | the attempts at the output common-mode margin line, into `doc/fdamp_ocm_attempts.md`, which `make size` copies into section 5 of the sizes report |
 | `make study-footprints` | the attempts at the group footprint line, into `doc/fdamp_footprint_attempts.md`, which `make size` copies into section 6 of the sizes report |

@@ -4,7 +4,7 @@ Every matched primitive is drawn so that its devices see the same wiring, and th
 
 ## 1 Method
 
-`make study-wiring` runs outside CI, after `make signoff`, and reads the extracted netlists that the sign-off leaves in `build/signoff/prims/netlists`. For each reference cell it runs the cell's bench at tt and 1.2 V on the extracted netlist as it is, and on copies in which every wiring resistor with an end on the named ports' nets is set to 1 mΩ (`scripts/wiring_study.tcl`). A group of ports that holds no wiring resistor stops the run. The groups of each cell are given in the table below.
+`make study-wiring` runs outside CI, after `make signoff`, and reads the extracted netlists that the sign-off leaves in `build/signoff/prims/netlists`. For each reference cell it runs the cell's bench at tt and 1.2 V on the extracted netlist as it is, and on copies in which every wiring resistor with an end on the named ports' nets is set to 1 mΩ (`scripts/wiring_study.tcl`). A group of ports that holds no wiring resistor stops the run. The same target then runs the amplifier's study, which writes its own document, the fdamp wiring study. The groups of each cell are given in the table below.
 
 | cell | bench figure | groups shorted |
 |---|---|---|
