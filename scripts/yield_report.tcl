@@ -48,7 +48,7 @@ proc run_summary {run} {
         error "$path: [expr {[llength $lines] - 1}] rows, where one run of the yield bench gives one"
     }
     set line [lindex $lines 1]
-    if {![regexp {^[a-z0-9_]+,"(\S+) vdd=([0-9.]+), mean of ([0-9]+) samples",([^,]*),[^,]*,(schematic|extracted)$} \
+    if {![regexp {^[a-z0-9_]+,"(\S+) vdd=([0-9.]+), mean of ([0-9]+) samples",([^,]*),[^,]*,(schematic|layout)$} \
             $line -> corner vdd count share netlist] || ![number $share]} {
         error "$path: unparsed line '$line'"
     }
@@ -252,7 +252,7 @@ set views [lsort -unique [lmap result $results {dict get $result netlist}]]
 if {[llength $views] != 1} {
     stop "the runs mix the netlists [join $views { and }]"
 }
-set netlist [dict get {schematic "The sized schematic" extracted "The extracted netlist of the layout"} $views]
+set netlist [dict get {schematic "The sized schematic" layout "The extracted netlist of the layout"} $views]
 
 lappend lines "## 1 Yield" "" \
     "$netlist of $cell was run at $expected mismatch samples a supply, each sample at its own\

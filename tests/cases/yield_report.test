@@ -148,10 +148,12 @@ test yield-report-6 {the report says it is generated, by what and from which com
             at commit $commit; do not edit it." [lindex [split $text \n] 2]]
 } -result {1 1}
 
-# The netlist that signoff names in values.csv is the one the report names.
+# The netlist that signoff names in values.csv is the one the report names:
+# signoff sim writes 'layout' there for a run of the extracted netlist, as
+# in the 200-sample run of make yield on f2b3246.
 test yield-report-7 {runs of the extracted netlist are reported as such} -body {
     set run [unpack order_a extracted]
-    write_file $run/spec/values.csv [string map {,schematic ,extracted} [read_file $run/spec/values.csv]]
+    write_file $run/spec/values.csv [string map {,schematic ,layout} [read_file $run/spec/values.csv]]
     set text [report [list $run]]
     list [string match "*The extracted netlist of the layout of fdamp was run at 3 mismatch samples*" $text] \
         [string match "*sized schematic*" $text]
@@ -204,13 +206,13 @@ test yield-report-input-3 {a garbled line or nan in a log, or a garbled values l
 test yield-report-input-9 {runs of two netlists, or a netlist signoff does not name, fail} -body {
     set schematic [unpack order_a view_schematic]
     set extracted [unpack edge_at view_extracted]
-    write_file $extracted/spec/values.csv [string map {,schematic ,extracted} [read_file $extracted/spec/values.csv]]
+    write_file $extracted/spec/values.csv [string map {,schematic ,layout} [read_file $extracted/spec/values.csv]]
     set unknown [unpack order_a view_unknown]
-    write_file $unknown/spec/values.csv [string map {,schematic ,layout} [read_file $unknown/spec/values.csv]]
+    write_file $unknown/spec/values.csv [string map {,schematic ,extracted} [read_file $unknown/spec/values.csv]]
     list [refused [list $schematic $extracted]] [refused [list $extracted $schematic]] \
-        [string match "*unparsed line 'parametric_yield,*,layout'" [refused [list $unknown]]]
-} -result [list "yield_report: the runs mix the netlists extracted and schematic" \
-    "yield_report: the runs mix the netlists extracted and schematic" 1]
+        [string match "*unparsed line 'parametric_yield,*,extracted'" [refused [list $unknown]]]
+} -result [list "yield_report: the runs mix the netlists layout and schematic" \
+    "yield_report: the runs mix the netlists layout and schematic" 1]
 
 test yield-report-input-4 {a sample without a figure or without its pass line fails} -body {
     set run [unpack order_a no_figure]

@@ -1,6 +1,6 @@
 # fdamp crossing corners and parametric yield
 
-CI signs off every block at the five corners of the locked specification, in which ss devices at 85 °C meet resistors and capacitors at wcs and ff devices at −40 °C meet them at bcs. Two runs outside CI look past them. `make crossings` runs each block's benches at four corners that swap the temperature or the passives of those two, and `make yield` runs the amplifier's yield bench on 200 mismatch samples at each supply. The amplifier runs on its sized schematic in both, because its layout is still to be drawn. Every figure below names the commit of the run that made it.
+CI signs off every block at the five corners of the locked specification, in which ss devices at 85 °C meet resistors and capacitors at wcs and ff devices at −40 °C meet them at bcs. Two runs outside CI look past them. `make crossings` runs each block's benches at four corners that swap the temperature or the passives of those two, and `make yield` runs the amplifier's yield bench on 200 mismatch samples at each supply. Since f2b3246 both run the amplifier's extracted layout, as the sign-off does; the runs before it, whose figures are kept below for comparison, ran its sized schematic. Every figure below names the commit of the run that made it.
 
 ## 1 Crossing corners
 
@@ -13,27 +13,42 @@ The four crossing corners of `signoff/crossings/` are given in the table below. 
 | ss_hot_bcs | ss | 85 °C | bcs |
 | ff_cold_wcs | ff | −40 °C | wcs |
 
-`make crossings` runs each block's benches once at these corners. The primitives run extracted and the amplifier on its schematic. The mismatch benches (cmrr, psrr and yield) are not run there, so the mismatch rows stay at tt. `mirror3_deg`, `rquad_ref` and `rquad_min` have no bench, so the crossings do not run them.
+`make crossings` runs each block's benches once at these corners, every block on its extracted layout. The mismatch benches (cmrr, psrr and yield) are not run there, so the mismatch rows stay at tt. `mirror3_deg`, `rquad_ref` and `rquad_min` have no bench, so the crossings do not run them.
 
 ## 2 Amplifier at the crossings
 
-The run of `make crossings` on a fresh clone of 7fa4dc0 met every row it measures. The table below gives the worst crossing figure of each amplifier row from that run.
+The run of `make crossings` on a clone of f2b3246, under `taskset -c 5,6` and beside other runs, met every row it measures on the extracted amplifier, and took about nine minutes with the build. The table below gives the worst crossing figure of each amplifier row from that run, beside the worst of the sized schematic at the same corners from the run of 7fa4dc0, whose sizes are those of f2b3246.
 
-| row | worst at the crossings | limit |
-|---|---|---|
-| dc_gain | 58.98 dB (ff_hot, 1.08 V) | ≥ 55 dB |
-| unity_gain_freq | 23.63 MHz (ss_hot_bcs, 1.08 V) | ≥ 15 MHz |
-| phase_margin | 61.34° (ff_hot, 1.2 V) | ≥ 55° |
-| ocm_error | −1.16 mV (ss_cold, 1.2 V) | ±15 mV |
-| supply_current | 251.9 µA (ff_hot, 1.2 V) | ≤ 300 µA |
-| cm_phase_margin, stretch | 68.14° (ff_hot, 1.2 V) | ≥ 55° |
-| output_swing, stretch | 1.303 V (ss_hot_bcs, 1.08 V) | ≥ 1.2 V |
-| input_noise, stretch | 72.25 µV (ss_hot_bcs, 1.08 V) | ≤ 100 µV |
-| cds_settling, stretch | 245.3 ns (ss_hot_bcs, 1.08 V) | ≤ 500 ns |
+| row | extracted, f2b3246 | schematic, 7fa4dc0 | limit |
+|---|---|---|---|
+| dc_gain | 58.97 dB (ff_hot, 1.08 V) | 58.98 dB (ff_hot, 1.08 V) | ≥ 55 dB |
+| unity_gain_freq | 22.30 MHz (ss_hot_bcs, 1.08 V) | 23.63 MHz (ss_hot_bcs, 1.08 V) | ≥ 15 MHz |
+| phase_margin | 58.70° (ff_hot, 1.2 V) | 61.34° (ff_hot, 1.2 V) | ≥ 55° |
+| ocm_error | −2.03 mV (ss_cold, 1.2 V) | −1.16 mV (ss_cold, 1.2 V) | ±15 mV |
+| supply_current | 250.9 µA (ff_hot, 1.2 V) | 251.9 µA (ff_hot, 1.2 V) | ≤ 300 µA |
+| cm_phase_margin, stretch | 65.96° (ff_hot, 1.2 V) | 68.14° (ff_hot, 1.2 V) | ≥ 55° |
+| output_swing, stretch | 1.293 V (ss_hot_bcs, 1.08 V) | 1.303 V (ss_hot_bcs, 1.08 V) | ≥ 1.2 V |
+| input_noise, stretch | 72.65 µV (ss_hot_bcs, 1.08 V) | 72.25 µV (ss_hot_bcs, 1.08 V) | ≤ 100 µV |
+| cds_settling, stretch | 255.7 ns (ss_hot_bcs, 1.08 V) | 245.3 ns (ss_hot_bcs, 1.08 V) | ≤ 500 ns |
+
+The extracted figures at every crossing corner and supply of the same run are given below. The offset bench, which runs without mismatch there, read 0.0061 mV to 0.0079 mV.
+
+| corner | gain (dB) | UGF (MHz) | PM (°) | OCM error (mV) | IDD (µA) | CM PM (°) | swing (V) | noise (µV) | CDS (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold, 1.08 V | 63.37 | 35.74 | 72.14 | −1.73 | 247.7 | 67.67 | 1.513 | 48.42 | 248.6 |
+| ss_cold, 1.2 V | 64.08 | 36.33 | 71.73 | −2.03 | 248.8 | 67.35 | 1.740 | 48.21 | 245.7 |
+| ff_hot, 1.08 V | 58.97 | 22.86 | 58.90 | −0.42 | 250.2 | 66.36 | 1.305 | 71.55 | 252.0 |
+| ff_hot, 1.2 V | 59.67 | 23.03 | 58.70 | −0.65 | 250.9 | 65.96 | 1.530 | 71.37 | 249.3 |
+| ss_hot_bcs, 1.08 V | 59.33 | 22.30 | 58.95 | −0.50 | 248.8 | 66.95 | 1.293 | 72.65 | 255.7 |
+| ss_hot_bcs, 1.2 V | 60.04 | 22.48 | 58.72 | −0.78 | 249.5 | 66.56 | 1.518 | 72.43 | 252.4 |
+| ff_cold_wcs, 1.08 V | 63.18 | 37.30 | 71.24 | −1.80 | 249.5 | 67.34 | 1.519 | 47.68 | 246.1 |
+| ff_cold_wcs, 1.2 V | 63.89 | 37.85 | 70.83 | −2.01 | 250.5 | 67.04 | 1.746 | 47.52 | 243.8 |
+
+The layout costs the least phase margin at the crossings, 58.70° at ff 85 °C with bcs passives, 3.7° above the row's limit. The plan's budget line for the phase margin falls at the same corner on the schematic, with 61.34°. The output common-mode error moves down by 0.87 mV to 0.99 mV from the plan's figures at the same corners (section 2 of the sizes report), the most at ff_hot, 1.2 V, where the schematic reads +0.34 mV. With the plan's σ of the output common mode at each corner, the margin line, abs(OCM error) + 3.5σ, reads 11.13 mV at worst on the extracted block (ss_cold, 1.2 V: 2.03 mV + 3.5 × 2.60 mV), against 12 mV.
 
 ## 3 Primitives at the crossings
 
-The primitives' rows hold at the crossings as well. The table below gives each row of the same run of 7fa4dc0, on the extracted cells.
+The primitives' rows hold at the crossings as well. The table below gives each row of the run of f2b3246, on the extracted cells.
 
 | row | cell | worst at the crossings | limit |
 |---|---|---|---|
@@ -41,9 +56,11 @@ The primitives' rows hold at the crossings as well. The table below gives each r
 | mirror2_ratio_error | `mirror2_ref` | −0.0056 % (ff_cold_wcs, 1.2 V) | ±0.5 % |
 | mirror3_ratio_error | `mirror3_ref` | −0.056 % (ff_cold_wcs, 1.08 V) | ±0.5 % |
 | rpair_ratio_error | `rpair_ref` | +0.00000050 % (ff_hot, 1.2 V) | ±0.1 % |
-| cpair_ratio_error | `cpair_ref` | +0.00044 % (ff_hot, 1.08 V) | ±0.2 % |
+| cpair_ratio_error | `cpair_ref` | +0.0097 % (ff_hot, 1.08 V) | ±0.2 % |
 | pair_rows4_offset, the project's own | `pair_rows4` | 0.1 µV (ff_hot, 1.08 V) | ±100 µV |
 | rtriple_ratio_error, the project's own | `rtriple_ref` | +0.0046 % (ff_hot, 1.08 V) | ±0.1 % |
+
+The capacitor pair's ratio error was +0.00044 % at worst in the run of 7fa4dc0. It rose to +0.0097 % with the trunk and strap order that f2b3246 gave the MIM pairs, with the dummies' trunk between A's and B's, and stays a twentieth of its limit.
 
 ## 4 Parametric yield
 
