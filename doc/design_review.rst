@@ -50,9 +50,10 @@ test or run does not exist, and the finding is still open.
        gm1/ID ≥ 19.1 and RM of 309 kΩ. On 1085b69 ``signoff run
        signoff/fdamp.toml`` meets dc_gain on the schematic with 59.87 dB
        at ss_hot, 1.08 V, and ``make crossings`` with 58.98 dB at
-       ff 85 °C, 1.08 V.
-     - sizing plan built, the row met on the schematic; the extracted row
-       waits for the layout
+       ff 85 °C, 1.08 V. On the extracted block, ``.ci/run`` of f2b3246
+       meets dc_gain with 59.86 dB at ss_hot, 1.08 V, and ``make
+       crossings`` of f2b3246 with 58.97 dB at ff 85 °C, 1.08 V.
+     - built and met on the extracted block
    * - R2
      - unity-gain frequency of 20 MHz at tt falls to 14.9 MHz at ss 85 °C,
        wcs, 1.08 V (gm1 12 % lower, CC 10 % higher, second pole)
@@ -65,9 +66,10 @@ test or run does not exist, and the finding is still open.
        ``make size`` holds 18 MHz at ss 85 °C, 1.08 V on the AC of the
        sized netlist: 21.2 MHz on 1085b69, with the model's 20.8 MHz
        beside it. ``signoff run signoff/fdamp.toml`` on 1085b69 meets
-       unity_gain_freq on the schematic with 21.17 MHz at ss_hot, 1.08 V.
-     - sizing plan built, the row met on the schematic; the extracted row
-       waits for the layout
+       unity_gain_freq on the schematic with 21.17 MHz at ss_hot, 1.08 V,
+       and ``.ci/run`` of f2b3246 on the extracted block with 20.41 MHz
+       there.
+     - built and met on the extracted block
    * - R3
      - the offset and output common-mode budgets leave out the (M7, M2A,
        M2B) mirror: M2 of 1 µm² to 4 µm² gives a 3σ offset of 10 mV to
@@ -95,8 +97,11 @@ test or run does not exist, and the finding is still open.
        ocm_error_mismatch with −4.62 mV (tt, 1.2 V, sample 2), read at
        balance. Over 200 samples at tt (``make yield`` on 1085b69) the
        output common-mode error lies within −9.42 mV to +6.48 mV at
-       1.08 V and −9.69 mV to +6.39 mV at 1.2 V (finding L4); the
-       extracted rows wait for the layout.
+       1.08 V and −9.69 mV to +6.39 mV at 1.2 V (finding L4). On the
+       extracted block, ``.ci/run`` of f2b3246 meets input_offset with
+       −2.11 mV and ocm_error_mismatch with −6.52 mV (tt, 1.2 V,
+       sample 24), and ``make yield`` of ff38b69 reads σ of 0.72 mV and
+       2.44 mV over 200 samples at 1.2 V.
    * - R4
      - the phase-margin row passes the rc_shorted and cc_halved faults: with
        p2 ≥ 2.5 × UGF, RC = 0 leaves about 60° to 63° and CC halved 56° to
@@ -274,12 +279,15 @@ test or run does not exist, and the finding is still open.
        sizes ``fdamp_rm`` as 30:30:15 and writes RDH as its third resistor
        (``plan-fold-5`` in ``tests/cases/plan.test``); LVS of the block on
        18e08db, which matches 145 devices and
-       the 8 ports with RDH drawn as the triple's third resistor; the
-       extracted output common-mode error reads −3.32 mV to −4.06 mV over
-       the corners against −0.02 mV to −0.72 mV on the schematic
-     - triple and block built; the extracted output common mode lies
-       3.3 mV from the schematic's, past the 1 mV of section 6.4, and that
-       line stays open for the work on the extracted amplifier
+       the 8 ports with RDH drawn as the triple's third resistor; on
+       18e08db the extracted output common-mode error read −3.32 mV to
+       −4.06 mV over the corners against −0.02 mV to −0.72 mV on the
+       schematic, and the wiring of the outputs between M4 and M3 caused
+       most of it; with the output lanes widened on f2b3246 it reads
+       −0.93 mV to −1.67 mV, 0.91 mV to 0.95 mV from the schematic's
+       (``.ci/run`` of f2b3246; README section 11.3)
+     - triple and block built; the extracted output common mode within
+       the 1 mV of section 6.4 at every corner and supply
    * - L2
      - the M6 group's well was put on VDD, where its bulks are on t6
      - serious
@@ -300,7 +308,8 @@ test or run does not exist, and the finding is still open.
        into the fewest rows that fit the core width, and the pair takes
        four and six rows.
      - ``make size``: each group folded to the 90 µm core width, and the
-       footprints at 11,960 µm² against 12,000 µm² on 18e08db, where the
+       footprints at 11,881 µm² against 12,000 µm² on ff38b69 (11,960 µm²
+       on 18e08db, before the MIM pairs' trunks were reordered), where the
        mirror is drawn without M7's diode (11,973 µm² on 7fa4dc0), with CC of
        14.2 µm units in two rows (12,895 µm² on 1085b69, 12,944 µm² on
        484e735); the attempts of ``make study-footprints`` in
@@ -309,8 +318,8 @@ test or run does not exist, and the finding is still open.
        and the footprint line with and without its pending row in
        ``tests/cases/budget.test``); ``pair_rows4`` and ``pair_rows6``
        signed off in ``signoff/prims.toml``; the band stack in the generated ``doc/fdamp_layout.md``
-       (``tests/cases/layout_report.test``), and on 18e08db an outline
-       of 88.20 µm × 216.49 µm, 19,094 µm², at 62.6 % utilisation, held by
+       (``tests/cases/layout_report.test``), and on ff38b69 an outline
+       of 88.20 µm × 215.19 µm, 18,980 µm², at 62.6 % utilisation, held by
        goals on the block's area and width in ``signoff/fdamp.toml``
      - built
    * - L4
@@ -334,12 +343,15 @@ test or run does not exist, and the finding is still open.
        ``make study-ocm`` with five attempts besides the chosen one;
        ``make yield`` on the schematic, 200 samples at each supply, all passing, the OCM error
        within −9.69 mV to +6.48 mV; the dc bench reads each sample at
-       balance (``fdamp-dc-bench-9`` and ``-10``); on the extracted block of 18e08db the 40-sample row reads
-       −7.84 mV at worst (tt, 1.2 V, sample 29), inside ±15 mV
-     - met on the schematic. On the extracted block the systematic error
-       of up to −4.06 mV with the plan's σ of 2.74 mV gives 13.6 mV on the margin
-       line against 12 mV, so the line is unmet there, and ``make yield``
-       on the extracted block is not run yet
+       balance (``fdamp-dc-bench-9`` and ``-10``); on the extracted block
+       of f2b3246 the 40-sample row reads −6.52 mV at worst (tt, 1.2 V,
+       sample 24), inside ±15 mV; the extracted systematic error of
+       −0.93 mV to −1.67 mV with the plan's σ at each corner gives
+       11.01 mV at worst on the margin line (sf, 1.2 V), and 11.13 mV at
+       the crossings (ss −40 °C, 1.2 V); ``make yield`` on the extracted
+       block of ff38b69, 200 samples at each supply, all passing, the OCM
+       error within −8.94 mV to +3.71 mV, σ 2.40 mV and 2.44 mV
+     - met on the schematic and on the extracted block
    * - L5
      - input_double_width cannot be planted in a symmetric layout, because
        the pair has one finger count for both sides
@@ -357,10 +369,11 @@ test or run does not exist, and the finding is still open.
 3 Runs
 ======
 
-The latest stage times on two cores, from 18e08db, the first run whose
-amplifier sign-off simulates the extracted layout, are given in section 14 of
-the README; that run was stopped in the amplifier's sign-off after 38
-minutes. d1a34ae, which splits the output common-mode attempts by cause,
+The latest stage times on two cores, from f2b3246, are given in section 14
+of the README: the whole run took 26 minutes and the amplifier's sign-off on
+its extracted layout 1,306 s. 18e08db, the first run whose amplifier
+sign-off simulated the extracted layout, was stopped in that sign-off after
+38 minutes. d1a34ae, which splits the output common-mode attempts by cause,
 took 517 s in all. 484e735, which adds the resistor triple and the folded pairs, took
 477 s. The earlier runs follow.
 

@@ -66,11 +66,13 @@ The capacitor pair's ratio error was +0.00044 % at worst in the run of 7fa4dc0. 
 
 The yield bench is a command that signoff runs once for each sample (`scripts/yield.tcl`). It takes the binding rows from `signoff/fdamp.limits.toml`, runs the ac, dc and offset decks of `build/benches` on the sample's own header, so that all three see the same mismatch, and prints `pass = 1` when the sample meets every row. Open loop, the ac bench would see the sample's offset times the gain at its outputs and read a collapsed gain. It therefore runs with its input trimmed by the offset that the offset bench finds for the same sample (`.param vtrim` of `tb_ac.sch`, zero in sign-off). The dc bench runs untrimmed, as the ocm_error_mismatch row measures it, with its own loop closed, so that each sample is read at balance. The yield run's offset and output common-mode figures of a sample are exactly those of the offset and dc benches at the same seed. `yield-sample-4` in `tests/cases/yield.test` shows it, and so do samples 1 to 3 of a `signoff sim` run recorded in a46f42a.
 
-In `signoff run signoff/fdamp.toml` the parametric_yield row takes 40 samples at tt at each supply, and read 1.0 at both on 7fa4dc0. `make yield` runs 200 samples at tt at 1.08 V and again at 1.2 V and writes [fdamp parametric yield](fdamp_yield.md), with the worst figure of every binding row and its sample. Its run on a fresh clone of 7fa4dc0 took 77 s on eight cores for both supplies, and the table below gives the output common-mode error from it.
+In `signoff run signoff/fdamp.toml` the parametric_yield row takes 40 samples at tt at each supply, and read 1.0 at both in the run of `.ci/run` on a fresh clone of f2b3246. `make yield` runs 200 samples of the extracted amplifier at tt at 1.08 V and again at 1.2 V and writes [fdamp parametric yield](fdamp_yield.md), with the worst figure of every binding row and its sample. Its run on a fresh clone of ff38b69 took 665 s for both supplies under `taskset -c 2-5`, four samples at a time, and the table below gives the output common-mode error and the offset from it, beside the run of the sized schematic on 7fa4dc0 (77 s on eight cores).
 
-| supply | samples | passing | output common-mode error | σ of output common-mode error |
-|---|---|---|---|---|
-| 1.08 V | 200 | 200 | −9.15 mV to +6.25 mV | 2.52 mV |
-| 1.2 V | 200 | 200 | −9.49 mV to +6.16 mV | 2.56 mV |
+| netlist | supply | samples | passing | output common-mode error | its σ | input offset, σ |
+|---|---|---|---|---|---|---|
+| extracted, ff38b69 | 1.08 V | 200 | 200 | −8.60 mV to +3.71 mV | 2.40 mV | 0.72 mV |
+| extracted, ff38b69 | 1.2 V | 200 | 200 | −8.94 mV to +3.55 mV | 2.44 mV | 0.72 mV |
+| schematic, 7fa4dc0 | 1.08 V | 200 | 200 | −9.15 mV to +6.25 mV | 2.52 mV | |
+| schematic, 7fa4dc0 | 1.2 V | 200 | 200 | −9.49 mV to +6.16 mV | 2.56 mV | |
 
-The output common-mode error stays inside the ±12 mV that the margin line aims at, which [fdamp output common-mode margin](fdamp_ocm_margin.md) describes. The run of 1085b69, with CC of 10 µm units, read −9.42 mV to +6.48 mV at 1.08 V and −9.69 mV to +6.39 mV at 1.2 V. CC carries no current, and the nominal output common-mode error of the sizes report is the same for both sizings at every corner, so the two runs differ in their mismatch draws rather than in the circuit's DC behaviour. Before the margin work, with the dc bench open loop, the run recorded in a46f42a took 200 samples at tt and 1.08 V only, in 46 s on eight cores. All 200 passed there, and the output common-mode error reached −14.32 mV against ±15 mV.
+Without mismatch, the extracted error lies 0.91 mV to 0.95 mV below the schematic's at every corner (section 11.3 of the README). The upper ends of the two runs differ by about 2.5 mV, more than that shift, which suggests that a sample number does not draw the same mismatch on the two netlists; the runs are compared here by their spread, not sample by sample. Both stay inside the ±12 mV that the margin line aims at, which [fdamp output common-mode margin](fdamp_ocm_margin.md) describes; the worst extracted sample, −8.94 mV (sample 150 at 1.2 V), has 3.06 mV to spare. The run of 1085b69, with CC of 10 µm units, read −9.42 mV to +6.48 mV at 1.08 V and −9.69 mV to +6.39 mV at 1.2 V on the schematic. Before the margin work, with the dc bench open loop, the run recorded in a46f42a took 200 samples at tt and 1.08 V only, in 46 s on eight cores. All 200 passed there, and the output common-mode error reached −14.32 mV against ±15 mV.
