@@ -61,8 +61,10 @@ param rx         1        1
 
 # ------------------------------------------------------------------------------
 # Floorplan: width of the band in which every group is folded, and the rows
-# of CC and M4 where they are not left to the fold (0)
+# of CC and M4 where they are not left to the fold (0), and the extra space
+# between the A and B drain tracks of each M4 row
 # ------------------------------------------------------------------------------
 param core_w     90       um
 param cc_rows    0        1
 param m4_rows    0        1
+param m4_gap     0.3      um

@@ -30,7 +30,7 @@ namespace eval dashpair::plan {
         rs      Ohm  {range 0 1e5}        rs_w    um   {range 0.5 10}
         rs_l    um   {range 0.5 50}       rx      1    {list 0 1}
         core_w  um   {range 20 100}       cc_rows 1    {list 0 1 2 3 4 5 6 7 8}
-        m4_rows 1    {list 0 1 2 4 6}
+        m4_rows 1    {list 0 1 2 4 6}     m4_gap  um   {range 0 1}
     }
 
     # row counts each primitive can be folded into, fewest first
@@ -258,6 +258,9 @@ proc dashpair::plan::size {params {start {}} {folder build/sizing}} {
     set tail_units [lindex [dict get $groups m5m8 units] 0]
     set diode_units [expr {max(1, round($tail_units * $iref / $i1))}]
     dict set result diode [list w [expr {2 * $diode_units * $fw5}] l $l5 ng [expr {2 * $diode_units}]]
+    # M4's A and B drain tracks apart by m4_gap more than the track space, as
+    # they carry OUTP and OUTN along every row (the layout's phase margin)
+    dict set groups m4 drain_gap $m4_gap
     dict set result groups [fold $groups $core_w [dict create cc $cc_rows m4 $m4_rows]]
     dict set result answers $answers
     return $result

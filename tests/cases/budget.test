@@ -124,12 +124,12 @@ test budget-run-1 {a run that fails a line after its corner runs leaves the last
     list $status [regexp {budget line phase_margin fails at \S+: pm_deg is [0-9.]+, at least 60} $output] [untouched $out]
 } -result {1 1 {kept kept kept}}
 
-# CC of 10 um units, eight a side in three rows, sums to 12,798 um2 on
-# f2b3246 (12,895 um2 on 1085b69); the line is judged on the sizes before
-# any corner is run.
+# CC of 10 um units, eight a side in three rows, sums to 12,914 um2 with
+# M4's drain gap of 0.3 um (12,798 um2 on f2b3246, 12,895 um2 on 1085b69);
+# the line is judged on the sizes before any corner is run.
 test budget-run-2 {the footprint line past its limit without its row stops and keeps the last good files} -body {
     lassign [size_run wide_cc [params_with wide_cc {cc_unit 10}] $plain] status output out
-    list $status [regexp {budget line footprints fails at static/-: footprints_um2 is 12798, at most 12000} $output] [untouched $out]
+    list $status [regexp {budget line footprints fails at static/-: footprints_um2 is 12914, at most 12000} $output] [untouched $out]
 } -result {1 1 {kept kept kept}}
 
 test budget-run-3 {the same line with its row listed is printed as unmet on the console and in the report, and the run goes on} -body {
@@ -137,9 +137,9 @@ test budget-run-3 {the same line with its row listed is printed as unmet on the 
     set report [read_file $out/doc/fdamp_sizes.md]
     set netlist [read_file $out/build/netlist/fdamp.spice]
     list $status \
-        [regexp -line "^size: budget line footprints is unmet at static/-: footprints_um2 is 12798, at most 12000; $listing lists unbuilt:budget:footprints$" $output] \
+        [regexp -line "^size: budget line footprints is unmet at static/-: footprints_um2 is 12914, at most 12000; $listing lists unbuilt:budget:footprints$" $output] \
         [regexp -line {^size: every other budget line holds$} $output] \
-        [regexp -line "^\\| footprints \\| footprints_um2 \\| ≤ 12000 \\| static/- \\| 12798 \\| unmet, listed in `$listing` \\|$" $report] \
+        [regexp -line "^\\| footprints \\| footprints_um2 \\| ≤ 12000 \\| static/- \\| 12914 \\| unmet, listed in `$listing` \\|$" $report] \
         [regexp -line {^\| phase_margin \| pm_deg \| ≥ 60 \| \S+ \| [0-9.]+ \| holds \|$} $report] \
         [regexp -line {^XCCA_8 } $netlist]
 } -result {0 1 1 1 1 1}

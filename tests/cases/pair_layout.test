@@ -264,6 +264,91 @@ test pair-rows-1 {every row of four or six holds the same finger count} -body {
 } -result {{4 8} {6 8} {6 18}}
 
 # ------------------------------------------------------------------------------
+# Drain faces: row order and the drain gap
+# ------------------------------------------------------------------------------
+# The Metal2 tracks of the named ports, as {y port} sorted by y
+proc port_tracks {layout ports} {
+    set wires [wired [dict get $layout shapes]]
+    set found {}
+    foreach port $ports {
+        set net [label_net $wires $layout $port]
+        foreach wire $wires {
+            lassign $wire layer x1 y1 x2 y2 owner
+            if {$layer eq "metal2" && $owner == $net && $x2 - $x1 > $y2 - $y1} {
+                lappend found [list [expr {($y1 + $y2) / 2}] $port]
+            }
+        }
+    }
+    return [lsort -integer -index 0 [lsort -unique $found]]
+}
+
+# Drain tracks grouped into faces, a face being tracks less than 2 um apart;
+# returns {borders outer} with the count of A beside B and the ports of the
+# tracks nearest each row's active (the two ends of each face)
+proc drain_faces {layout} {
+    set tracks [port_tracks $layout {DA DB}]
+    set faces {}
+    set face {}
+    set last {}
+    foreach track $tracks {
+        if {$last ne {} && [lindex $track 0] - [lindex $last 0] >= 2000} {
+            lappend faces $face
+            set face {}
+        }
+        lappend face $track
+        set last $track
+    }
+    lappend faces $face
+    set borders 0
+    set outer {}
+    foreach face $faces {
+        foreach a [lrange $face 0 end-1] b [lrange $face 1 end] {
+            if {[lindex $a 1] ne [lindex $b 1]} {
+                incr borders
+            }
+        }
+        if {[llength $face] > 2} {
+            lappend outer [lindex $face 0 1] [lindex $face end 1]
+        }
+    }
+    return [list [llength $faces] $borders [lsort $outer]]
+}
+
+# Four rows (pair_rows4) face in two drain faces, six rows (pair_rows6) in
+# three; two rows in one.
+test pair-faces-1 {four rows go A, A, B, B, two borders of A beside B a drain face, and two or six rows keep A, B} -body {
+    list [drain_faces [layout_of pair_rows4]] [drain_faces [layout_of pair_rows6]] \
+        [drain_faces [pair_with {rows 2 fingers 8}]] [drain_faces [pair_with {rows 4 fingers 16 gates joined}]]
+} -result {{2 4 {DA DA DB DB}} {3 9 {DA DA DA DB DB DB}} {1 3 {DA DB}} {2 4 {DA DA DB DB}}}
+
+test pair-faces-2 {four rows keep the fingers of A, B, A, B: only the tracks move} -body {
+    set fingers [dict get [layout_of pair_rows4] fingers]
+    lmap row {0 1 2 3} {lsort -unique [lsearch -all -inline -not -exact [row_roles $fingers $row] dummy]}
+} -result {{A B} {A B} {A B} {A B}}
+
+# The track pitch is the track width and space of dashpair::draw::size.
+test pair-gap-1 {drain_gap sets a row's second drain track that much further out, so every border of A beside B in four rows} -body {
+    set pitch [expr {$dashpair::draw::size(track) + $dashpair::draw::size(track_space)}]
+    set plain [port_tracks [pair_with {}] {DA DB}]
+    set spaced [port_tracks [pair_with {drain_gap 0.3}] {DA DB}]
+    set borders [lmap changes {{rows 4 fingers 16} {rows 4 fingers 16 drain_gap 0.3}} {
+        set tracks [port_tracks [pair_with $changes] {DA DB}]
+        lsort -unique [lmap a [lrange $tracks 0 end-1] b [lrange $tracks 1 end] {
+            set d [expr {[lindex $b 0] - [lindex $a 0]}]
+            expr {$d < 2000 && [lindex $a 1] ne [lindex $b 1] ? $d - $pitch : [continue]}
+        }]
+    }]
+    list [expr {[lindex $plain 1 0] - [lindex $plain 0 0] - $pitch}] \
+        [expr {[lindex $spaced 1 0] - [lindex $spaced 0 0] - $pitch}] $borders
+} -result {0 300 {0 300}}
+
+test pair-gap-2 {drain_gap at both ends of its range is drawn, just past either end, off the grid or no number fails} -body {
+    list [llength [port_tracks [pair_with {drain_gap 1}] {DA DB}]] [llength [port_tracks [pair_with {drain_gap 0}] {DA DB}]] \
+        [param_error {pair_with {drain_gap 1.005}}] [param_error {pair_with {drain_gap -0.005}}] \
+        [param_error {pair_with {drain_gap 0.0025}}] [param_error {pair_with {drain_gap x}}]
+} -result {2 2 {drain_gap {pair: parameter drain_gap must lie between 0 and 1 um, got 1.005 um}} {drain_gap {pair: parameter drain_gap must lie between 0 and 1 um, got -0.005 um}} {drain_gap {pair: parameter drain_gap must lie on the 5 nm grid, got 0.0025 um}} {drain_gap {pair: parameter drain_gap must be a number in um, got 'x'}}}
+
+# ------------------------------------------------------------------------------
 # Tied dummies and straps
 # ------------------------------------------------------------------------------
 # The gate poly of every dummy finger, spare units too, must reach the source

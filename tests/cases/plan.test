@@ -428,6 +428,20 @@ test plan-fold-6 {a core width missing, garbled or just past its range stops nam
     }
 } -result {core_w core_w core_w core_w}
 
+# M4's drain gap is the parameter file's m4_gap, and it reaches the drawing:
+# M4's four rows grow by 1.8 um with 0.3 um (28.40 um to 30.20 um).
+test plan-gap-1 {M4 takes m4_gap as its drain gap, M4 alone, and m4_gap just past its range stops naming it} -body {
+    set groups [dict get $sized groups]
+    set gaps [lmap name {m4 m3 m1} {expr {[dict exists $groups $name drain_gap] ? [dict get $groups $name drain_gap] : "-"}}]
+    set heights [lmap gap {0 0.3} {
+        lassign [dashpair::draw::bbox [dict get [dashpair::draw::pair [dict replace [dict get $groups m4] drain_gap $gap]] shapes]] -> y1 -> y2
+        expr {($y2 - $y1) / 1000.0}
+    }]
+    list $gaps $heights [lmap {name changes} {gap_wide {m4_gap {1.01 um}} gap_negative {m4_gap {-0.01 um}} gap_unit {m4_gap {0.3 V}}} {
+        lindex [plan_error [list dashpair::plan::read_params [write_params $name $changes]]] 0
+    }]
+} -result {{0.3 - -} {28.4 30.2} {m4_gap m4_gap m4_gap}}
+
 # CC of 14.2 um units takes two rows when free and four when held there; M4
 # in six rows is 50.24 um wide.
 test plan-fold-7 {a group held to a row count takes it, a count its primitive cannot place or the core cannot hold stops} -body {

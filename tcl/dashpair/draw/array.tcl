@@ -129,7 +129,14 @@ proc dashpair::draw::unit_row {spec units drain_net gate_net drains gates} {
     set pitch [expr {$size(track) + $size(track_space)}]
     set drain_y0 [expr {$w + $size(track_space) + $size(track) / 2}]
     set gate_y0 [expr {-$size(bar_gap) - $size(bar) - $size(track_space) - $size(track) / 2}]
-    set drain_top [expr {$drain_y0 + ([llength $drains] - 1) * $pitch + $size(track) / 2}]
+    # a pair's drain_gap sets its second drain track further out, so that
+    # the A and B drain tracks of a row lie that much further apart
+    set gap [expr {[dict exists $spec drain_gap] ? [dict get $spec drain_gap] : 0}]
+    set drain_ys {}
+    for {set index 0} {$index < [llength $drains]} {incr index} {
+        lappend drain_ys [expr {$drain_y0 + $index * $pitch + ($index > 0 ? $gap : 0)}]
+    }
+    set drain_top [expr {[lindex $drain_ys end] + $size(track) / 2}]
     set gate_bottom [expr {$gate_y0 - ([llength $gates] - 1) * $pitch - $size(track) / 2}]
     set bar_hi [expr {-$size(bar_gap)}]
     set bar_lo [expr {$bar_hi - $size(bar)}]
@@ -178,7 +185,7 @@ proc dashpair::draw::unit_row {spec units drain_net gate_net drains gates} {
             }
             set top $drain_top
             set net [dict get $spec source_net [string range $role 1 end]]
-            set ty [expr {$drain_y0 + [lsearch -exact $drains $net] * $pitch}]
+            set ty [lindex $drain_ys [lsearch -exact $drains $net]]
             lappend shapes [via via1 $cx $ty]
             dict lappend tracks $net $ty $cx
         } elseif {$role eq "T"} {
@@ -191,7 +198,7 @@ proc dashpair::draw::unit_row {spec units drain_net gate_net drains gates} {
             set device [string range $role 1 end]
             set top $drain_top
             set net [dict get $drain_net $device]
-            set ty [expr {$drain_y0 + [lsearch -exact $drains $net] * $pitch}]
+            set ty [lindex $drain_ys [lsearch -exact $drains $net]]
             lappend shapes [via via1 $cx $ty]
             dict lappend tracks $net $ty $cx
 

@@ -10,10 +10,10 @@
 # (separate or joined), ring_width and ring_pitch (um).
 proc dashpair::draw::pair_spec {params} {
     variable size
-    set defaults [dict create pattern ABBA rows 1 dummies 2 gates separate \
+    set defaults [dict create pattern ABBA rows 1 dummies 2 gates separate drain_gap 0 \
         ring_width [expr {$size(ring) / 1000.0}] ring_pitch [expr {$size(ring_pitch) / 1000.0}]]
     set params [dict merge $defaults $params]
-    need pair $params {name type w l fingers pattern rows dummies gates ring_width ring_pitch}
+    need pair $params {name type w l fingers pattern rows dummies gates drain_gap ring_width ring_pitch}
 
     set spec [dict create name [dict get $params name]]
     dict set spec type [choice pair type [dict get $params type] {nmos pmos}]
@@ -36,6 +36,12 @@ proc dashpair::draw::pair_spec {params} {
     dict set spec rows [choice pair rows [dict get $params rows] {1 2 4 6}]
     dict set spec dummies [count pair dummies [dict get $params dummies]]
     dict set spec gates [choice pair gates [dict get $params gates] {separate joined}]
+    # extra space between a row's A and B drain tracks, against their coupling
+    set gap [nm pair drain_gap [dict get $params drain_gap]]
+    if {$gap < 0 || $gap > 1000} {
+        fail pair drain_gap "must lie between 0 and 1 um, got [dict get $params drain_gap] um"
+    }
+    dict set spec drain_gap $gap
     dict set spec ring_width [nm pair ring_width [dict get $params ring_width]]
     dict set spec ring_pitch [nm pair ring_pitch [dict get $params ring_pitch]]
     if {[dict get $spec gates] eq "joined"} {
@@ -73,17 +79,28 @@ proc dashpair::draw::pair_units {spec} {
 # Pair primitive
 # ------------------------------------------------------------------------------
 # The first row puts A's tracks nearest the active and the second row B's, so
-# both devices see the same track lengths.
+# both devices see the same track lengths. In four rows or a multiple of
+# four, rows go A, A, B, B instead: each drain face, where two rows meet with
+# their drain tracks, then holds DA DB DB DA or DB DA DA DB, two borders of A
+# beside B where A, B, A, B holds three, and A and B still lie nearest the
+# active in as many rows each.
 proc dashpair::draw::pair {params} {
     set spec [pair_spec $params]
     set joined [expr {[dict get $spec gates] eq "joined"}]
     set gate_net [expr {$joined ? {A G B G} : {A GA B GB}}]
     set rows {}
+    set grid [pair_units $spec]
+    set in_twos [expr {[llength $grid] % 4 == 0}]
     set first A
-    foreach units [pair_units $spec] {
+    set index 0
+    foreach units $grid {
         set second [string map {A B B A} $first]
         set gates [expr {$joined ? {G} : [list G$first G$second]}]
         lappend rows [dict create units $units drains [list D$first D$second] gates $gates]
+        incr index
+        if {$in_twos && $index % 2} {
+            set second $first
+        }
         set first $second
     }
     set order [expr {$joined ? {S DA DB G} : {S DA DB GA GB}}]
