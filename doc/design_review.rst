@@ -50,9 +50,9 @@ test or run does not exist, and the finding is still open.
        gm1/ID ≥ 19.1 and RM of 309 kΩ. On 1085b69 ``signoff run
        signoff/fdamp.toml`` meets dc_gain on the schematic with 59.87 dB
        at ss_hot, 1.08 V, and ``make crossings`` with 58.98 dB at
-       ff 85 °C, 1.08 V. On the extracted block, ``.ci/run`` of f2b3246
+       ff 85 °C, 1.08 V. On the extracted block, ``.ci/run`` of a72ebb0
        meets dc_gain with 59.86 dB at ss_hot, 1.08 V, and ``make
-       crossings`` of f2b3246 with 58.97 dB at ff 85 °C, 1.08 V.
+       crossings`` of a72ebb0 with 58.97 dB at ff 85 °C, 1.08 V.
      - built and met on the extracted block
    * - R2
      - unity-gain frequency of 20 MHz at tt falls to 14.9 MHz at ss 85 °C,
@@ -67,7 +67,7 @@ test or run does not exist, and the finding is still open.
        sized netlist: 21.2 MHz on 1085b69, with the model's 20.8 MHz
        beside it. ``signoff run signoff/fdamp.toml`` on 1085b69 meets
        unity_gain_freq on the schematic with 21.17 MHz at ss_hot, 1.08 V,
-       and ``.ci/run`` of f2b3246 on the extracted block with 20.41 MHz
+       and ``.ci/run`` of a72ebb0 on the extracted block with 20.52 MHz
        there.
      - built and met on the extracted block
    * - R3
@@ -98,10 +98,10 @@ test or run does not exist, and the finding is still open.
        balance. Over 200 samples at tt (``make yield`` on 1085b69) the
        output common-mode error lies within −9.42 mV to +6.48 mV at
        1.08 V and −9.69 mV to +6.39 mV at 1.2 V (finding L4). On the
-       extracted block, ``.ci/run`` of f2b3246 meets input_offset with
-       −2.11 mV and ocm_error_mismatch with −6.52 mV (tt, 1.2 V,
-       sample 24), and ``make yield`` of ff38b69 reads σ of 0.72 mV and
-       2.44 mV over 200 samples at 1.2 V.
+       extracted block, ``.ci/run`` of a72ebb0 meets input_offset with
+       +2.18 mV and ocm_error_mismatch with −7.25 mV (tt, 1.2 V,
+       sample 31), and ``make yield`` of a72ebb0 reads σ of 0.72 mV and
+       2.56 mV over 200 samples at 1.2 V.
    * - R4
      - the phase-margin row passes the rc_shorted and cc_halved faults: with
        p2 ≥ 2.5 × UGF, RC = 0 leaves about 60° to 63° and CC halved 56° to
@@ -284,8 +284,8 @@ test or run does not exist, and the finding is still open.
        −4.06 mV over the corners against −0.02 mV to −0.72 mV on the
        schematic, and the wiring of the outputs between M4 and M3 caused
        most of it; with the output lanes widened on f2b3246 it reads
-       −0.93 mV to −1.67 mV, 0.91 mV to 0.95 mV from the schematic's
-       (``.ci/run`` of f2b3246; README section 11.3)
+       −0.94 mV to −1.67 mV, 0.91 mV to 0.95 mV from the schematic's
+       (``.ci/run`` of a72ebb0; README section 11.3)
      - triple and block built; the extracted output common mode within
        the 1 mV of section 6.4 at every corner and supply
    * - L2
@@ -308,7 +308,8 @@ test or run does not exist, and the finding is still open.
        into the fewest rows that fit the core width, and the pair takes
        four and six rows.
      - ``make size``: each group folded to the 90 µm core width, and the
-       footprints at 11,881 µm² against 12,000 µm² on ff38b69 (11,960 µm²
+       footprints at 11,997 µm² against 12,000 µm² on a72ebb0, with M4's
+       drain tracks 0.3 µm further apart (11,881 µm² on ff38b69, 11,960 µm²
        on 18e08db, before the MIM pairs' trunks were reordered), where the
        mirror is drawn without M7's diode (11,973 µm² on 7fa4dc0), with CC of
        14.2 µm units in two rows (12,895 µm² on 1085b69, 12,944 µm² on
@@ -318,8 +319,8 @@ test or run does not exist, and the finding is still open.
        and the footprint line with and without its pending row in
        ``tests/cases/budget.test``); ``pair_rows4`` and ``pair_rows6``
        signed off in ``signoff/prims.toml``; the band stack in the generated ``doc/fdamp_layout.md``
-       (``tests/cases/layout_report.test``), and on ff38b69 an outline
-       of 88.20 µm × 215.19 µm, 18,980 µm², at 62.6 % utilisation, held by
+       (``tests/cases/layout_report.test``), and on a72ebb0 an outline
+       of 88.20 µm × 216.99 µm, 19,139 µm², at 62.7 % utilisation, held by
        goals on the block's area and width in ``signoff/fdamp.toml``
      - built
    * - L4
@@ -344,13 +345,13 @@ test or run does not exist, and the finding is still open.
        ``make yield`` on the schematic, 200 samples at each supply, all passing, the OCM error
        within −9.69 mV to +6.48 mV; the dc bench reads each sample at
        balance (``fdamp-dc-bench-9`` and ``-10``); on the extracted block
-       of f2b3246 the 40-sample row reads −6.52 mV at worst (tt, 1.2 V,
-       sample 24), inside ±15 mV; the extracted systematic error of
-       −0.93 mV to −1.67 mV with the plan's σ at each corner gives
+       of a72ebb0 the 40-sample row reads −7.25 mV at worst (tt, 1.2 V,
+       sample 31), inside ±15 mV; the extracted systematic error of
+       −0.94 mV to −1.67 mV with the plan's σ at each corner gives
        11.01 mV at worst on the margin line (sf, 1.2 V), and 11.13 mV at
        the crossings (ss −40 °C, 1.2 V); ``make yield`` on the extracted
-       block of ff38b69, 200 samples at each supply, all passing, the OCM
-       error within −8.94 mV to +3.71 mV, σ 2.40 mV and 2.44 mV
+       block of a72ebb0, 200 samples at each supply, all passing, the OCM
+       error within −7.50 mV to +6.80 mV, σ 2.54 mV and 2.56 mV
      - met on the schematic and on the extracted block
    * - L5
      - input_double_width cannot be planted in a symmetric layout, because
@@ -369,9 +370,9 @@ test or run does not exist, and the finding is still open.
 3 Runs
 ======
 
-The latest stage times on two cores, from f2b3246, are given in section 14
-of the README: the whole run took 26 minutes and the amplifier's sign-off on
-its extracted layout 1,306 s. 18e08db, the first run whose amplifier
+The latest stage times on two cores, from a72ebb0, are given in section 14
+of the README: the whole run took 30 minutes and the amplifier's sign-off on
+its extracted layout 1,461 s. 18e08db, the first run whose amplifier
 sign-off simulated the extracted layout, was stopped in that sign-off after
 38 minutes. d1a34ae, which splits the output common-mode attempts by cause,
 took 517 s in all. 484e735, which adds the resistor triple and the folded pairs, took

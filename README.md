@@ -4,12 +4,12 @@ dashpair-cells is a Tcl library of Magic 8.3 layout primitives for the IHP SG13G
 
 ## 1 Use
 
-Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `ihp-sg13g2`, and the Makefile sets `PDK=ihp-sg13g2` for every tool. A plain `make` runs one job a core, and `-jN` sets another count. The times are those of `.ci/run` on two cores on f2b3246 (section 14), which runs both commands with `-j2`.
+Two commands do all the work on a fresh machine. Both need `PDK_ROOT` to hold `ihp-sg13g2`, and the Makefile sets `PDK=ihp-sg13g2` for every tool. A plain `make` runs one job a core, and `-jN` sets another count. The times are those of `.ci/run` on two cores on a72ebb0 (section 14), which runs both commands with `-j2`.
 
 | command | what it does | two cores | report |
 |---|---|---|---|
-| `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` and the amplifier (`make block`) with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd with KLayout, writes the netlists into `build/netlist`, and netlists the testbenches into `build/benches` | 31 s | the sizes report `doc/fdamp_sizes.md` and the layout report `doc/fdamp_layout.md` |
-| `make test` | runs the Tcl tests (closing line `N passed, N failed`), the structure check of every primitive and of the block, the model check, the kit's antenna deck on every primitive and the block (`make check-antenna`), `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` | 25 min | `build/signoff/prims/report.json` and `build/signoff/fdamp/report.json` |
+| `make` | builds the device tables into `build/lut`, sizes the amplifier (`make size`), draws every layout in `cells/prims.tcl` and the amplifier (`make block`) with Magic into `build/gds` and `build/mag`, adds the EXTBlock layer of each rppd with KLayout, writes the netlists into `build/netlist`, and netlists the testbenches into `build/benches` | 42 s | the sizes report `doc/fdamp_sizes.md` and the layout report `doc/fdamp_layout.md` |
+| `make test` | runs the Tcl tests (closing line `N passed, N failed`), the structure check of every primitive and of the block, the model check, the kit's antenna deck on every primitive and the block (`make check-antenna`), `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` | 29 min | `build/signoff/prims/report.json` and `build/signoff/fdamp/report.json` |
 
 `signoff` is the sign-off command of the machine, and the project needs it beside Magic 8.3, xschem, ngspice with the kit's OSDI models, KLayout, and Tcl 8.6 with tcltest. It runs the kit's KLayout DRC deck, extracts each layout with Magic, compares it with its netlist, extracts its parasitics and simulates the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`. The primitives end in `SIGNOFF PASS`. Every row of the amplifier is met on its extracted layout, and its hand-over views, still to be built, are listed in `signoff/pending`.
 
@@ -23,29 +23,29 @@ The table below gives every binding and stretch row of the locked specification,
 
 | row | kind | limit | met on | schematic | extracted | at, extracted | run |
 |---|---|---|---|---|---|---|---|
-| dc_gain | binding | ≥ 55 dB | extracted `fdamp` | 59.87 dB | 59.86 dB | ss_hot, 1.08 V | f2b3246 |
-| unity_gain_freq | binding | ≥ 15 MHz | extracted `fdamp` | 21.08 MHz | 20.41 MHz | ss_hot, 1.08 V | f2b3246 |
-| phase_margin | binding | ≥ 55° | extracted `fdamp` | 66.15° | 61.84° | ff_cold, 1.2 V | f2b3246 |
-| ocm_error | binding | ±15 mV | extracted `fdamp` | −0.73 mV | −1.67 mV | sf, 1.2 V | f2b3246 |
-| ocm_error_mismatch | binding, 40 samples | ±15 mV | extracted `fdamp` | +5.03 mV | −6.52 mV | tt, 1.2 V, sample 24 | f2b3246 |
-| input_offset | binding, 40 samples | ±10 mV, mean and 3σ | extracted `fdamp` | −2.08 mV | −2.11 mV | tt, 1.08 V | f2b3246 |
-| supply_current | binding | ≤ 300 µA | extracted `fdamp` | 251.7 µA | 250.5 µA | ff_cold, 1.2 V | f2b3246 |
-| output_swing | stretch | ≥ 1.2 V | extracted `fdamp` | 1.300 V | 1.291 V | ss_hot, 1.08 V | f2b3246 |
-| input_noise | stretch | ≤ 100 µV | extracted `fdamp` | 72.25 µV | 72.71 µV | ss_hot, 1.08 V | f2b3246 |
-| cmrr | stretch, 40 samples | ≥ 60 dB | extracted `fdamp` | 83.96 dB | 84.13 dB | tt, 1.2 V, sample 3 | f2b3246 |
-| psrr | stretch, 40 samples | ≥ 50 dB | extracted `fdamp` | 87.46 dB | 85.02 dB | tt, 1.08 V, sample 38 | f2b3246 |
-| cds_settling | stretch | ≤ 500 ns | extracted `fdamp` | 309.4 ns | 321.9 ns | ss_hot, 1.08 V | f2b3246 |
-| cm_phase_margin | stretch | ≥ 55° | extracted `fdamp` | 67.59° | 65.24° | ff_cold, 1.2 V | f2b3246 |
-| parametric_yield | stretch, 40 samples | ≥ 0.95 | extracted `fdamp` | 1.0 | 1.0 | tt, both supplies | f2b3246 |
-| pair_offset | binding | ±100 µV | extracted `pair_ref` | | 11.6 µV | ss_hot, 1.08 V | f2b3246 |
-| mirror2_ratio_error | binding | ±0.5 % | extracted `mirror2_ref` | | −0.0056 % | ff_cold, 1.2 V | f2b3246 |
-| mirror3_ratio_error | binding | ±0.5 % | extracted `mirror3_ref` | | −0.056 % | ff_cold, 1.08 V | f2b3246 |
-| rpair_ratio_error | binding | ±0.1 % | extracted `rpair_ref` | | +0.00000051 % | ff_cold, 1.08 V | f2b3246 |
-| cpair_ratio_error | binding | ±0.2 % | extracted `cpair_ref` | | +0.0097 % | ff_cold, 1.08 V | f2b3246 |
+| dc_gain | binding | ≥ 55 dB | extracted `fdamp` | 59.87 dB | 59.86 dB | ss_hot, 1.08 V | a72ebb0 |
+| unity_gain_freq | binding | ≥ 15 MHz | extracted `fdamp` | 21.08 MHz | 20.52 MHz | ss_hot, 1.08 V | a72ebb0 |
+| phase_margin | binding | ≥ 55° | extracted `fdamp` | 66.15° | 62.48° | ff_cold, 1.2 V | a72ebb0 |
+| ocm_error | binding | ±15 mV | extracted `fdamp` | −0.73 mV | −1.67 mV | sf, 1.2 V | a72ebb0 |
+| ocm_error_mismatch | binding, 40 samples | ±15 mV | extracted `fdamp` | +5.03 mV | −7.25 mV | tt, 1.2 V, sample 31 | a72ebb0 |
+| input_offset | binding, 40 samples | ±10 mV, mean and 3σ | extracted `fdamp` | −2.08 mV | +2.18 mV | tt, 1.08 V | a72ebb0 |
+| supply_current | binding | ≤ 300 µA | extracted `fdamp` | 251.7 µA | 250.5 µA | ff_cold, 1.2 V | a72ebb0 |
+| output_swing | stretch | ≥ 1.2 V | extracted `fdamp` | 1.300 V | 1.291 V | ss_hot, 1.08 V | a72ebb0 |
+| input_noise | stretch | ≤ 100 µV | extracted `fdamp` | 72.25 µV | 72.72 µV | ss_hot, 1.08 V | a72ebb0 |
+| cmrr | stretch, 40 samples | ≥ 60 dB | extracted `fdamp` | 83.96 dB | 82.11 dB | tt, 1.2 V, sample 8 | a72ebb0 |
+| psrr | stretch, 40 samples | ≥ 50 dB | extracted `fdamp` | 87.46 dB | 89.05 dB | tt, 1.08 V, sample 8 | a72ebb0 |
+| cds_settling | stretch | ≤ 500 ns | extracted `fdamp` | 309.4 ns | 322.4 ns | ss_hot, 1.08 V | a72ebb0 |
+| cm_phase_margin | stretch | ≥ 55° | extracted `fdamp` | 67.59° | 65.23° | ff_cold, 1.2 V | a72ebb0 |
+| parametric_yield | stretch, 40 samples | ≥ 0.95 | extracted `fdamp` | 1.0 | 1.0 | tt, both supplies | a72ebb0 |
+| pair_offset | binding | ±100 µV | extracted `pair_ref` | | 11.6 µV | ss_hot, 1.08 V | a72ebb0 |
+| mirror2_ratio_error | binding | ±0.5 % | extracted `mirror2_ref` | | −0.0056 % | ff_cold, 1.2 V | a72ebb0 |
+| mirror3_ratio_error | binding | ±0.5 % | extracted `mirror3_ref` | | −0.056 % | ff_cold, 1.08 V | a72ebb0 |
+| rpair_ratio_error | binding | ±0.1 % | extracted `rpair_ref` | | +0.00000051 % | ff_cold, 1.08 V | a72ebb0 |
+| cpair_ratio_error | binding | ±0.2 % | extracted `cpair_ref` | | +0.0097 % | ff_cold, 1.08 V | a72ebb0 |
 
-Each extracted figure is from `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` in `.ci/run` on a fresh clone of f2b3246 under `taskset -c 0,1`, which ended both in `SIGNOFF PASS` (its Tcl tests failed on two footprint figures that f2b3246 had changed; they were mended in aee68de, and the layout, sizes and benches are unchanged since). Each schematic figure is from `signoff sim signoff/fdamp.toml BENCH --schematic` on the same commit. The project holds two cells that no locked row names in stretch rows of its own, each gated by a `[[goal]]` at the limit of its nearest primitive. In the same run pair_rows4_offset reads 0 µV to 0.1 µV on the extracted `pair_rows4` and rtriple_ratio_error +0.0046 % at worst (ff_cold, 1.08 V) on the extracted `rtriple_ref`. The capacitor pair's ratio error rose from +0.00044 % to +0.0097 % with the trunk and strap order that f2b3246 gave the MIM pairs, a twentieth of its limit.
+Each extracted figure is from `signoff run signoff/prims.toml` and `signoff run signoff/fdamp.toml` in `.ci/run` on a fresh clone of a72ebb0 under `taskset -c 0,1`, which ended both in `SIGNOFF PASS`. Each schematic figure is from `signoff sim signoff/fdamp.toml BENCH --schematic` on f2b3246, whose schematic netlist is that of a72ebb0. The project holds two cells that no locked row names in stretch rows of its own, each gated by a `[[goal]]` at the limit of its nearest primitive. In the same run pair_rows4_offset reads 0 µV to 0.1 µV on the extracted `pair_rows4`, with its rows in the order A, A, B, B since a72ebb0, and rtriple_ratio_error +0.0046 % at worst (ff_cold, 1.08 V) on the extracted `rtriple_ref`. The capacitor pair's ratio error rose from +0.00044 % to +0.0097 % with the trunk and strap order that f2b3246 gave the MIM pairs, a twentieth of its limit.
 
-The layout costs the amplifier most in phase margin, 2.96° to 4.31° at every corner (61.84° at ff −40 °C, 1.2 V, against 66.15°), which is past the plan's budget of 3° at tt, 1.2 V by 0.43° (section 11.3). The output common-mode error moves down by 0.91 mV to 0.95 mV at every corner, inside its budget of 1 mV, and the unity-gain frequency falls by 3.0 % to 3.2 %. The gain moves by 0.011 dB at most. Section 11.3 gives each corner and every budget line.
+The layout costs the amplifier most in phase margin, 2.32° to 3.67° at every corner (62.48° at ff −40 °C, 1.2 V, against 66.15°), and 2.77° at tt, 1.2 V, inside the plan's budget of 3° there (section 11.3). The output common-mode error moves down by 0.91 mV to 0.95 mV at every corner, inside its budget of 1 mV, and the unity-gain frequency falls by 2.0 % to 2.7 %. The gain moves by 0.011 dB at most. Section 11.3 gives each corner and every budget line.
 
 `signoff/prims.toml` ends in `SIGNOFF PASS`, but these checks of the primitives are still open in `signoff/pending`:
 
@@ -54,13 +54,13 @@ The layout costs the amplifier most in phase margin, 2.96° to 4.31° at every c
 
 Every amplifier row is met on the extracted layout, and none of its rows is pending. The pending list still holds the LEF, Verilog-A, datasheet and CACE views of the amplifier, none of which is built yet, and the rows of the next release.
 
-`make yield`, outside CI, runs the yield bench on the extracted amplifier at 200 mismatch samples at tt at each supply and writes [fdamp parametric yield](doc/fdamp_yield.md). On a fresh clone of ff38b69 all 200 passed at each supply. The output common-mode error reached −8.60 mV at 1.08 V and −8.94 mV at 1.2 V (sample 150 at both), with σ of 2.40 mV and 2.44 mV, and the input offset −1.77 mV (sample 96), with σ of 0.72 mV. The run took 665 s under `taskset -c 2-5`, four samples at a time, beside other runs. `make crossings` runs every block, the amplifier extracted, at the four crossing corners of `signoff/crossings/`; on a clone of f2b3246 every row held, the least phase margin being 58.70° at ff 85 °C with bcs passives and 1.2 V ([fdamp crossing corners and parametric yield](doc/fdamp_crossings.md)).
+`make yield`, outside CI, runs the yield bench on the extracted amplifier at 200 mismatch samples at tt at each supply and writes [fdamp parametric yield](doc/fdamp_yield.md). On a fresh clone of a72ebb0 all 200 passed at each supply. The output common-mode error reached −7.19 mV at 1.08 V and −7.50 mV at 1.2 V (sample 46 at both), with σ of 2.54 mV and 2.56 mV, and the input offset −1.98 mV (sample 122), with σ of 0.72 mV. The run took 821 s under `taskset -c 2-5`, four samples at a time, beside other runs. `make crossings` runs every block, the amplifier extracted, at the four crossing corners of `signoff/crossings/`; on a clone of a72ebb0 every row held, the least phase margin being 59.31° at ff 85 °C with bcs passives and 1.2 V ([fdamp crossing corners and parametric yield](doc/fdamp_crossings.md)).
 
 The studies behind these figures have documents of their own: [Wiring study of the reference cells](doc/wiring_study.md), [fdamp output common-mode margin](doc/fdamp_ocm_margin.md), and [fdamp crossing corners and parametric yield](doc/fdamp_crossings.md), which also holds the yield run. The review findings and their state are in [Design review findings](doc/design_review.rst).
 
 ## 3 Pair primitive
 
-The pair holds two sg13_lv_nmos or sg13_lv_pmos devices with a common source. Fingers are grouped in units of two round one drain, and the units are interleaved ABBA in one row, or in two rows where the second row swaps A and B. Four and six rows place the units on the mirrors' grid (section 4), which is an exact common centroid in both directions; where the rows do not divide the units, the spare cells are dummy units tied to the source and placed outermost. Each row ends in dummy fingers whose gate, source and drain are on the source. Drains leave upwards on Metal1 to Metal2 tracks, gates leave downwards through poly bars to Metal2 tracks, and the sources meet a Metal2 bus laid over the active. Every drain and gate stub runs to the farthest track, so both devices see the same stub length. With more than one row, Metal3 straps at both ends join the rows of each net, and from four rows on the rows sit on an even pitch as in the mirrors. A P+ ring in the substrate (nmos) or an N+ ring in its n-well (pmos) encloses the pair.
+The pair holds two sg13_lv_nmos or sg13_lv_pmos devices with a common source. Fingers are grouped in units of two round one drain, and the units are interleaved ABBA in one row, or in two rows where the second row swaps A and B. Four and six rows place the units on the mirrors' grid (section 4), which is an exact common centroid in both directions; where the rows do not divide the units, the spare cells are dummy units tied to the source and placed outermost. Each row ends in dummy fingers whose gate, source and drain are on the source. Drains leave upwards on Metal1 to Metal2 tracks, gates leave downwards through poly bars to Metal2 tracks, and the sources meet a Metal2 bus laid over the active. Every drain and gate stub runs to the farthest track, so both devices see the same stub length. With more than one row, Metal3 straps at both ends join the rows of each net, and from four rows on the rows sit on an even pitch as in the mirrors. Neighbouring rows face each other with their drain tracks, then with their gate tracks. One or two rows put A's tracks nearest the active in the first row and B's in the next; four rows take the order A, A, B, B instead (since a72ebb0), so that each drain face holds DA DB DB DA or DB DA DA DB, two borders of A beside B where A, B, A, B holds three, and A and B are still nearest the active in two rows each. Six rows keep A, B, because A, A, B, B, A, A would put A nearest in four rows of six. `drain_gap` sets a row's second drain track further out than the track space, which widens each border of A beside B inside a row; in four rows those are all the borders of a drain face (`pair-faces-1` and `pair-gap-1` in `tests/cases/pair_layout.test`). A P+ ring in the substrate (nmos) or an N+ ring in its n-well (pmos) encloses the pair.
 
 The parameters are given in the table below.
 
@@ -74,6 +74,7 @@ The parameters are given in the table below.
 | `rows` | 1, 2, 4 or 6 | 1 |
 | `dummies` | dummy fingers at each row end, 1 or more | 2 |
 | `gates` | `separate` or `joined` | `separate` |
+| `drain_gap` | extra space between a row's A and B drain tracks, 0 µm to 1 µm on the 5 nm grid | 0 |
 | `ring_width`, `ring_pitch` | guard ring width and contact pitch, µm | 0.36, 0.34 |
 
 The ports are listed below. Every port is labelled on metal in the top cell.
@@ -311,11 +312,11 @@ How the operating point feeds the model, and the three readings tried before thi
 
 `make size` (part of `make`) sizes the amplifier from `fdamp/params.tcl` as the reference does. The branch currents are fixed first, and a fixed-point loop on VGS of the input pair sizes M5 and M8, M4 at the gate voltage of M5, M3 at its overdrive and M1 at its own with its drain at VGS of M3, until VGS(M1A) moves by less than 0.1 mV, for at most 50 passes. The M6 group is then sized at 2:1:1 at its own overdrive, M7 and M2 at 2:3:3 for I1/2 at the M3 gate voltage with their drains at that voltage less the degeneration drop VR (below), and RC, CC, RM, CM, the divider and the degeneration group from their unit segments and capacitors. RMA, RMB and the reference's half-value leg RDH are sized as one triple of the RM unit (30:30:15 segments), so that RDH is drawn matched to RMA and RMB. Every device is answered by the device level and every matched group by its primitive's sizing procedure (`tcl/dashpair/plan.tcl`). The plan writes `build/sizes/fdamp.tcl`, one primitive dictionary a matched group in the cell file's form, and `build/netlist/fdamp.spice`, the schematic netlist of every device with the common-mode loop, from kit devices only.
 
-It then runs one operating point and one AC analysis of that netlist at each CI corner and each crossing corner at 1.08 V and 1.2 V, with the variants of CC halved and RC = 0, and the common-mode loop's return ratio by double injection at the M6C drain and at the M6C gate (`tcl/dashpair/corners.tcl`), and the Pelgrom sums of offset and output common mode from the kit's mismatch coefficients (`tcl/dashpair/pelgrom.tcl`). Every budget line of the plan is held at its worst corner, and a line past its limit stops `make size` unless its row is pending (section 1). The generated report `doc/fdamp_sizes.md` gives the sizes, every corner's figures beside the model's, and every budget line with its worst corner. On ff38b69 every line holds. The closest are the group footprints, 11,881 µm² against 12,000 µm², the phase margin, 61.34° against 60° at ff 85 °C and 1.2 V, the DC gain, 58.98 dB against 57 dB at ff 85 °C and 1.08 V, and the output common-mode margin, 10.25 mV against 12 mV at ss −40 °C and 1.2 V. The 40-sample mismatch run of the closed-loop bench at tt, 1.08 V that `make size` prints gives σ of offset 0.67 mV and of output common mode 2.59 mV against the printed 0.78 mV and 2.64 mV, and `plan-mismatch-1` in `tests/cases/plan.test` holds the printed sums at tt, 1.2 V within 30 % of 40 samples at that supply.
+It then runs one operating point and one AC analysis of that netlist at each CI corner and each crossing corner at 1.08 V and 1.2 V, with the variants of CC halved and RC = 0, and the common-mode loop's return ratio by double injection at the M6C drain and at the M6C gate (`tcl/dashpair/corners.tcl`), and the Pelgrom sums of offset and output common mode from the kit's mismatch coefficients (`tcl/dashpair/pelgrom.tcl`). Every budget line of the plan is held at its worst corner, and a line past its limit stops `make size` unless its row is pending (section 1). The generated report `doc/fdamp_sizes.md` gives the sizes, every corner's figures beside the model's, and every budget line with its worst corner. On a72ebb0 every line holds. The closest are the group footprints, 11,997 µm² against 12,000 µm², the phase margin, 61.34° against 60° at ff 85 °C and 1.2 V, the DC gain, 58.98 dB against 57 dB at ff 85 °C and 1.08 V, and the output common-mode margin, 10.25 mV against 12 mV at ss −40 °C and 1.2 V. The 40-sample mismatch run of the closed-loop bench at tt, 1.08 V that `make size` prints gives σ of offset 0.67 mV and of output common mode 2.59 mV against the printed 0.78 mV and 2.64 mV, and `plan-mismatch-1` in `tests/cases/plan.test` holds the printed sums at tt, 1.2 V within 30 % of 40 samples at that supply.
 
 The plan also holds the output common-mode error to a margin line, abs(systematic error) + 3.5σ ≤ 12 mV at every corner and supply. The sizes before 1085b69 read 15.21 mV on that line in the study's run of 1085b69. M7, M2A and M2B stand on source resistors, RX7 matches M7's drain to M2's, M7 and M2 are drawn at L = 2 µm and the M6 group at L = 1 µm and 0.08 V, and the line then reads 10.25 mV at worst (ss −40 °C, 1.2 V) on 1085b69. [fdamp output common-mode margin](doc/fdamp_ocm_margin.md) gives the three changes, the split of the systematic error by cause, and the attempts of `make study-ocm`.
 
-Every matched group is then folded to the block's core width, `core_w` in the parameter file (90 µm, which leaves 5 µm a side for the channels and pins of a 100 µm block). Each group takes the fewest rows whose drawing, ring included, fits that width: 1, 2, 4 or 6 rows for a pair, 1 to 6 for a mirror and 1 to 8 for a capacitor pair, passing over counts the primitive cannot place. Fewest rows is chosen because the twin groups are centred on the axis and stack in bands whose heights add up. `cc_rows` and `m4_rows` can hold CC and M4 to one count instead, and 0 leaves them to the fold. A resistor pair, triple or quad is one row, and it must fit as it is. A group that fits no allowed count stops `make size` with its name, its narrowest width and the core width. The rows are written into the sizes file, and `doc/fdamp_sizes.md` lists each group's rows, width, height and footprint. The table below gives the groups that fold on 7fa4dc0, and every other group is one row.
+Every matched group is then folded to the block's core width, `core_w` in the parameter file (90 µm, which leaves 5 µm a side for the channels and pins of a 100 µm block). Each group takes the fewest rows whose drawing, ring included, fits that width: 1, 2, 4 or 6 rows for a pair, 1 to 6 for a mirror and 1 to 8 for a capacitor pair, passing over counts the primitive cannot place. Fewest rows is chosen because the twin groups are centred on the axis and stack in bands whose heights add up. `cc_rows` and `m4_rows` can hold CC and M4 to one count instead, and 0 leaves them to the fold. `m4_gap` (0.3 µm, 0 µm to 1 µm) is M4's `drain_gap`, the extra space between the OUTP and OUTN drain tracks of each of its rows, which the layout's phase margin asks for (section 11.3); it adds 1.8 µm to M4's four rows and is counted in the footprint line. A resistor pair, triple or quad is one row, and it must fit as it is. A group that fits no allowed count stops `make size` with its name, its narrowest width and the core width. The rows are written into the sizes file, and `doc/fdamp_sizes.md` lists each group's rows, width, height and footprint. The table below gives the groups that fold on 7fa4dc0, and every other group is one row.
 
 | group | rows | width × height (µm) | one row, width (µm) |
 |---|---|---|---|
@@ -335,7 +336,7 @@ The footprints of every group, each with its dummies and ring, are held to a lin
 | CC of 14.2 µm units with RM of 0.5 µm × 40 µm segments | 11,735 |
 | chosen: CC of 14.2 µm units, four a side in two rows | 11,973 |
 
-CC is the largest group. Every unit carries the same spacing and every row its own wiring channel whatever the unit's size, so larger units lose a smaller share to them, and three rows of 10 µm units held two spare units. At 14.2 µm four units a side give 1.219 pF against 1.213 pF, in two rows of four with no spare unit, and the phase margin moves from 61.15° to 61.34° at its worst (ff 85 °C, 1.2 V). The longer RM segments save a further 238 µm² but raise RM to 327 kΩ and the output common-mode margin from 10.25 mV to 10.56 mV, so the chosen sizing changes CC alone. Its footprints sum to 11,973 µm², 27 µm² inside the line, so `unbuilt:budget:footprints` is dropped from `signoff/pending`, and a sizing past the line now stops `make size`. Since 18e08db the mirror (M7, M2A, M2B) is drawn without M7's diode, because RX7 parts M7's drain from its gate and the diode would short it in the layout; its group is 1.5 µm narrower, and the footprints sum to 11,960 µm² (`make size` on 18e08db). f2b3246 put the dummies' trunk and strap of each MIM pair between A's and B's (section 6), which made both MIM pairs 0.65 µm lower, and the footprints sum to 11,881 µm² (`make size` on ff38b69).
+CC is the largest group. Every unit carries the same spacing and every row its own wiring channel whatever the unit's size, so larger units lose a smaller share to them, and three rows of 10 µm units held two spare units. At 14.2 µm four units a side give 1.219 pF against 1.213 pF, in two rows of four with no spare unit, and the phase margin moves from 61.15° to 61.34° at its worst (ff 85 °C, 1.2 V). The longer RM segments save a further 238 µm² but raise RM to 327 kΩ and the output common-mode margin from 10.25 mV to 10.56 mV, so the chosen sizing changes CC alone. Its footprints sum to 11,973 µm², 27 µm² inside the line, so `unbuilt:budget:footprints` is dropped from `signoff/pending`, and a sizing past the line now stops `make size`. Since 18e08db the mirror (M7, M2A, M2B) is drawn without M7's diode, because RX7 parts M7's drain from its gate and the diode would short it in the layout; its group is 1.5 µm narrower, and the footprints sum to 11,960 µm² (`make size` on 18e08db). f2b3246 put the dummies' trunk and strap of each MIM pair between A's and B's (section 6), which made both MIM pairs 0.65 µm lower, and the footprints sum to 11,881 µm² (`make size` on ff38b69). a72ebb0 sets M4's drain tracks 0.3 µm further apart (`m4_gap`), which makes M4 1.8 µm higher, and the footprints sum to 11,997 µm² (`make size` on a72ebb0), 3 µm² inside the line.
 
 ## 11 Amplifier layout
 
@@ -359,7 +360,7 @@ The groups are stacked in eleven bands about the vertical axis. The PMOS groups 
 | 10 | (RCA, RCB) | P+ ring on VSS |
 | 11 | (M3A, M3B) | P+ ring on VSS |
 
-Neighbouring n-wells are kept 2 µm apart, past the kit's 1.8 µm between wells on different nets, and other bands 1 µm. With 0.89 µm from the widest group's ring to each side edge, the outline is 88.20 µm × 215.19 µm, 18,980 µm², and the footprints of the groups, 11,881 µm², fill 62.6 % of it (the layout report of ff38b69).
+Neighbouring n-wells are kept 2 µm apart, past the kit's 1.8 µm between wells on different nets, and other bands 1 µm. With 0.89 µm from the widest group's ring to each side edge, the outline is 88.20 µm × 216.99 µm, 19,139 µm², and the footprints of the groups, 11,997 µm², fill 62.7 % of it (the layout report of a72ebb0).
 
 ### 11.2 Routing, supplies and pins
 
@@ -381,65 +382,65 @@ The pins are labelled on metal just inside the block's edge, as the table below 
 
 ### 11.3 Sign-off of the layout
 
-`signoff/fdamp.toml` names the layout beside the schematic netlist the plan writes. DRC is clean on the kit's deck, whose density rules signoff leaves to finished tiles, LVS matches 145 devices and the 8 ports with their bulk nets and sizes, and the extraction adds 3,683 wiring resistors and 2,584 wiring capacitors of 1,424 fF in all (the netlist of `signoff run signoff/fdamp.toml --only pex` on d069cff). `make check-antenna` runs the kit's antenna deck on the block and every primitive and finds no violation. Two goals hold the outline, 18,980 µm² against 20,000 µm² and 88.2 µm of width against 100 µm; the width is printed by a stretch row of the project's own, `block_width`, because the run measures a cell's width only for a row that names it.
+`signoff/fdamp.toml` names the layout beside the schematic netlist the plan writes. DRC is clean on the kit's deck, whose density rules signoff leaves to finished tiles, LVS matches 145 devices and the 8 ports with their bulk nets and sizes, and the extraction adds 1,393 fF and 3,691 resistors of wiring (the sign-off of `.ci/run` on a fresh clone of a72ebb0). `make check-antenna` runs the kit's antenna deck on the block and every primitive and finds no violation. Two goals hold the outline, 19,139 µm² against 20,000 µm² and 88.2 µm of width against 100 µm; the width is printed by a stretch row of the project's own, `block_width`, because the run measures a cell's width only for a row that names it.
 
-The table below gives the binding figures of the ac and dc benches at every corner and supply, schematic before the slash and extracted after it, with the extracted figure's difference from the schematic's in brackets, and the plan's budget lines for the layout (section 6.4 of the plan). The schematic figures are from `signoff sim signoff/fdamp.toml BENCH --schematic` on f2b3246, and the extracted ones from the sign-off of `.ci/run` on a fresh clone of f2b3246 under `taskset -c 0,1`, whose layout, sizes and benches are those of this commit. The offset is the extracted block's systematic offset, from `signoff sim signoff/fdamp.toml offset --samples 0` on ff38b69, which runs each corner at 1.2 V; the schematic's is under 2 nV at every corner. The margin line is abs(extracted OCM error) + 3.5σ, with the plan's Pelgrom σ of the output common mode at that corner and supply (section 2 of the sizes report).
+The table below gives the binding figures of the ac and dc benches at every corner and supply, schematic before the slash and extracted after it, with the extracted figure's difference from the schematic's in brackets, and the plan's budget lines for the layout (section 6.4 of the plan). The schematic figures are from `signoff sim signoff/fdamp.toml BENCH --schematic` on f2b3246, whose schematic netlist a72ebb0 leaves as it is, and the extracted ones from the sign-off of `.ci/run` on a fresh clone of a72ebb0 under `taskset -c 0,1`. The offset is the extracted block's systematic offset, from `signoff sim signoff/fdamp.toml offset --samples 0` on a72ebb0, which runs each corner at 1.2 V; the schematic's is under 2 nV at every corner. The margin line is abs(extracted OCM error) + 3.5σ, with the plan's Pelgrom σ of the output common mode at that corner and supply (section 2 of the sizes report).
 
 | corner | gain (dB) | UGF (MHz) | PM (°) | OCM error (mV) | offset (mV) | margin line (mV) | IDD (µA) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.08 V | 61.21 / 61.21 | 27.30 / 26.43 (−3.2 %) | 70.05 / 66.68 (−3.37) | −0.23 / −1.15 (−0.92) |  | 10.39 | 250.1 / 249.0 |
-| tt, 1.2 V | 61.90 / 61.91 | 27.56 / 26.69 (−3.2 %) | 69.92 / 66.48 (−3.43) | −0.47 / −1.41 (−0.93) | 0.0071 | 10.79 | 250.9 / 249.8 |
-| ss_hot, 1.08 V | 59.87 / 59.86 | 21.08 / 20.41 (−3.2 %) | 72.43 / 69.47 (−2.96) | −0.12 / −1.03 (−0.91) |  | 10.48 | 249.7 / 248.8 |
-| ss_hot, 1.2 V | 60.59 / 60.59 | 21.28 / 20.60 (−3.2 %) | 72.29 / 69.29 (−3.00) | −0.32 / −1.24 (−0.92) | 0.0072 | 10.83 | 250.5 / 249.5 |
-| ff_cold, 1.08 V | 62.61 / 62.62 | 37.93 / 36.79 (−3.0 %) | 66.31 / 62.10 (−4.21) | −0.44 / −1.37 (−0.93) |  | 10.33 | 250.7 / 249.5 |
-| ff_cold, 1.2 V | 63.30 / 63.31 | 38.34 / 37.20 (−3.0 %) | 66.15 / 61.84 (−4.31) | −0.69 / −1.63 (−0.95) | 0.0068 | 10.73 | 251.7 / 250.5 |
-| sf, 1.08 V | 60.61 / 60.60 | 27.30 / 26.42 (−3.2 %) | 69.93 / 66.58 (−3.35) | −0.57 / −1.50 (−0.93) |  | 10.74 | 250.5 / 249.4 |
-| sf, 1.2 V | 61.36 / 61.36 | 27.57 / 26.68 (−3.2 %) | 69.80 / 66.38 (−3.42) | −0.73 / −1.67 (−0.94) | 0.0071 | 11.01 | 251.3 / 250.2 |
-| fs, 1.08 V | 61.61 / 61.62 | 27.29 / 26.44 (−3.1 %) | 70.19 / 66.81 (−3.37) | −0.02 / −0.93 (−0.91) |  | 10.21 | 249.7 / 248.6 |
-| fs, 1.2 V | 62.27 / 62.28 | 27.56 / 26.71 (−3.1 %) | 70.06 / 66.61 (−3.44) | −0.30 / −1.24 (−0.93) | 0.0071 | 10.65 | 250.6 / 249.5 |
+| tt, 1.08 V | 61.21 / 61.21 | 27.30 / 26.62 (−2.5 %) | 70.05 / 67.34 (−2.71) | −0.23 / −1.15 (−0.92) |  | 10.39 | 250.1 / 249.0 |
+| tt, 1.2 V | 61.90 / 61.91 | 27.56 / 26.89 (−2.5 %) | 69.92 / 67.14 (−2.77) | −0.47 / −1.41 (−0.94) | 0.0071 | 10.79 | 250.9 / 249.8 |
+| ss_hot, 1.08 V | 59.87 / 59.86 | 21.08 / 20.52 (−2.7 %) | 72.43 / 70.11 (−2.32) | −0.12 / −1.03 (−0.91) |  | 10.48 | 249.7 / 248.8 |
+| ss_hot, 1.2 V | 60.59 / 60.58 | 21.28 / 20.72 (−2.6 %) | 72.29 / 69.94 (−2.35) | −0.32 / −1.24 (−0.92) | 0.0072 | 10.83 | 250.5 / 249.5 |
+| ff_cold, 1.08 V | 62.61 / 62.62 | 37.93 / 37.14 (−2.1 %) | 66.31 / 62.74 (−3.57) | −0.44 / −1.37 (−0.93) |  | 10.33 | 250.7 / 249.5 |
+| ff_cold, 1.2 V | 63.30 / 63.31 | 38.34 / 37.55 (−2.0 %) | 66.15 / 62.48 (−3.67) | −0.69 / −1.64 (−0.95) | 0.0068 | 10.74 | 251.7 / 250.4 |
+| sf, 1.08 V | 60.61 / 60.60 | 27.30 / 26.61 (−2.5 %) | 69.93 / 67.23 (−2.70) | −0.57 / −1.50 (−0.93) |  | 10.74 | 250.5 / 249.4 |
+| sf, 1.2 V | 61.36 / 61.36 | 27.57 / 26.87 (−2.5 %) | 69.80 / 67.04 (−2.76) | −0.73 / −1.67 (−0.94) | 0.0071 | 11.01 | 251.3 / 250.2 |
+| fs, 1.08 V | 61.61 / 61.62 | 27.29 / 26.62 (−2.4 %) | 70.19 / 67.47 (−2.71) | −0.02 / −0.94 (−0.91) |  | 10.21 | 249.7 / 248.6 |
+| fs, 1.2 V | 62.27 / 62.28 | 27.56 / 26.90 (−2.4 %) | 70.06 / 67.28 (−2.78) | −0.30 / −1.24 (−0.93) | 0.0071 | 10.65 | 250.6 / 249.5 |
 
 The budgets of section 6.4 against these figures:
 
 | budget | limit | extracted block | state |
 |---|---|---|---|
 | gain, extracted against schematic, at tt, 1.2 V | within 1 dB | +0.003 dB (0.011 dB at most over every corner) | holds |
-| unity-gain frequency, at tt, 1.2 V | within 10 % | −3.2 % (−3.0 % to −3.2 % over every corner) | holds |
-| phase margin, at tt, 1.2 V | within 3° | −3.43° (−2.96° to −4.31° over every corner) | unmet |
+| unity-gain frequency, at tt, 1.2 V | within 10 % | −2.5 % (−2.0 % to −2.7 % over every corner) | holds |
+| phase margin, at tt, 1.2 V | within 3° | −2.77° (−2.32° to −3.67° over every corner) | holds |
 | systematic offset | ≤ 0.5 mV | 0.0072 mV at worst (ss_hot) | holds |
 | output common-mode error, against the schematic's | within 1 mV at every corner and supply | −0.91 mV to −0.95 mV | holds |
 | margin line, abs(systematic) + 3.5σ | ≤ 12 mV | 11.01 mV at worst (sf, 1.2 V); 11.13 mV at the crossings (ss_cold, 1.2 V) | holds |
 
-The phase-margin budget is the one line the layout misses, by 0.43°. [fdamp layout costs](doc/fdamp_layout_costs.md) gives where the layout spends the margin (the wiring capacitance of n1a and n1b, of the outputs and of the compensation nodes, not the wiring resistance) and three recorded attempts against it: the MIM pairs' trunks reordered (3.37° under the schematic with their straps), the output lanes widened (3.44°, taken for the common-mode line), and M4's drain tracks set 0.6 µm apart (3.11°, not taken, as it brings the footprints to 11,997 µm² against 12,000 µm² and still misses). It stays printed here as unmet with its best drawn figure, 3.43° at tt, 1.2 V. The phase_margin row itself holds everywhere, at 61.84° at worst (ff −40 °C, 1.2 V) on the extracted block against its limit of 55°.
+Every budget line holds. The phase margin took four attempts: [fdamp layout costs](doc/fdamp_layout_costs.md) gives where the layout spends it (the wiring capacitance across the differential nodes, n1a to n1b and OUTP to OUTN, and to VSS, not the wiring resistance) and each attempt with its figure. The MIM pairs' trunks and straps reordered left 3.37° under the schematic, the output lanes widened for the common-mode line 3.44°, and M4's drain tracks set apart alone 3.11°. The fourth, on a72ebb0, orders M4's four rows A, A, B, B, so that each drain face holds two borders of OUTP beside OUTN instead of three, and sets the two remaining borders of each face 0.3 µm further apart (`m4_gap`); the coupling between the outputs falls from 69.7 fF to 32.7 fF, and the margin at tt, 1.2 V reads 67.14°, 2.77° under the schematic's. At ff −40 °C it lies 3.67° under the schematic's, and the phase_margin row holds there at 62.48° at worst against its limit of 55°. The line is held at tt, 1.2 V only, so the other corners are given for the record. The drain gap costs 1.8 µm of M4's height and brings the footprints to 11,997 µm², 3 µm² inside their line.
 
-The σ in the margin line is the plan's. The extracted block's own mismatch runs read less: the 200-sample yield runs of `make yield` on ff38b69 gave σ of the output common-mode error of 2.40 mV at 1.08 V and 2.44 mV at 1.2 V, against the plan's 2.64 mV and 2.68 mV at tt, so the line as printed is the larger of the two.
+The σ in the margin line is the plan's. The extracted block's own mismatch runs read a little less: the 200-sample yield runs of `make yield` on a72ebb0 gave σ of the output common-mode error of 2.54 mV at 1.08 V and 2.56 mV at 1.2 V, against the plan's 2.64 mV and 2.68 mV at tt, so the line as printed is the larger of the two.
 
-The differences in the table are differences of two sign-off figures, one of the schematic and one of the extracted netlist, each simulated by signoff. At one point, tt and 1.2 V, the extracted figures were taken again from a second simulation: the wiring study of d069cff runs the benches on the pex netlist in ngspice through the project's own runner (`dashpair::corners::execute`), and reads 61.907 dB, 26.692 MHz, 66.487° and −1.4061 mV there. Against the schematic's figures those give +0.003 dB, −3.2 %, −3.43° and −0.93 mV, the differences in the table.
+The differences in the table are differences of two sign-off figures, one of the schematic and one of the extracted netlist, each simulated by signoff. At one point, tt and 1.2 V, the extracted figures were taken again from a second simulation: the wiring study of a72ebb0 runs the benches on the pex netlist in ngspice through the project's own runner (`dashpair::corners::execute`), and reads 61.907 dB, 26.887 MHz, 67.143° and −1.4073 mV there. Against the schematic's figures those give +0.003 dB, −2.5 %, −2.77° and −0.94 mV, the differences in the table.
 
 ### 11.4 Wiring study of the block
 
-`make study-wiring` (outside CI) runs the offset, dc and ac benches at tt, 27 °C and 1.2 V on the extracted netlist of the sign-off's pex check and on copies in which the wiring of one net group is joined into one node, and writes the generated [fdamp wiring study](doc/fdamp_wiring_study.md) (`scripts/fdamp_wiring_study.tcl`, `tcl/dashpair/wiring.tcl`). The issue asked for the wiring set to 1 mΩ, as in the study of the reference cells; on the block that value left the ac bench's operating point of the n1a and n1b copy unsolved, so each group's wiring resistors are taken out and their pieces joined, which sets that wiring to exactly zero. The study's run on d069cff gives the table below, each figure's shift from the as-extracted line after it.
+`make study-wiring` (outside CI) runs the offset, dc and ac benches at tt, 27 °C and 1.2 V on the extracted netlist of the sign-off's pex check and on copies in which the wiring of one net group is joined into one node, and writes the generated [fdamp wiring study](doc/fdamp_wiring_study.md) (`scripts/fdamp_wiring_study.tcl`, `tcl/dashpair/wiring.tcl`). The issue asked for the wiring set to 1 mΩ, as in the study of the reference cells; on the block that value left the ac bench's operating point of the n1a and n1b copy unsolved, so each group's wiring resistors are taken out and their pieces joined, which sets that wiring to exactly zero. The study's run on a72ebb0 gives the table below, each figure's shift from the as-extracted line after it.
 
 | copy | offset (mV) | shift | OCM error (mV) | shift | gain (dB) | shift | UGF (MHz) | shift | PM (°) | shift |
 |---|---|---|---|---|---|---|---|---|---|---|
-| as extracted | 0.0071 | | −1.406 | | 61.907 | | 26.692 | | 66.487 | |
-| VSS | −0.0003 | −0.0074 | −1.145 | +0.261 | 61.900 | −0.007 | 26.695 | +0.003 | 66.493 | +0.006 |
-| VDD | 0.0071 | +0.0000 | −1.406 | +0.000 | 61.909 | +0.002 | 26.800 | +0.108 | 66.503 | +0.015 |
-| t1 | 0.0068 | −0.0003 | −1.409 | −0.003 | 61.907 | +0.000 | 26.693 | +0.001 | 66.487 | −0.001 |
-| t6 | 0.0071 | +0.0000 | −1.398 | +0.008 | 61.907 | −0.000 | 26.692 | +0.000 | 66.487 | +0.000 |
-| n1a and n1b | 0.0071 | +0.0000 | −1.398 | +0.008 | 61.916 | +0.009 | 26.561 | −0.131 | 66.416 | −0.071 |
-| OUTP and OUTN | 0.0071 | −0.0000 | −1.028 | +0.378 | 61.929 | +0.022 | 26.597 | −0.095 | 66.401 | −0.087 |
-| d7 | 0.0071 | −0.0000 | −1.412 | −0.006 | 61.907 | +0.000 | 26.692 | +0.000 | 66.487 | +0.000 |
-| cms | 0.0071 | +0.0000 | −1.283 | +0.123 | 61.907 | +0.000 | 26.694 | +0.002 | 66.484 | −0.003 |
-| every net | −0.0000 | −0.0071 | −0.461 | +0.945 | 61.892 | −0.014 | 26.001 | −0.691 | 65.645 | −0.843 |
+| as extracted | 0.0071 | | −1.407 | | 61.907 | | 26.887 | | 67.143 | |
+| VSS | −0.0003 | −0.0074 | −1.147 | +0.261 | 61.900 | −0.007 | 26.890 | +0.003 | 67.149 | +0.006 |
+| VDD | 0.0071 | +0.0000 | −1.407 | +0.000 | 61.909 | +0.002 | 26.997 | +0.110 | 67.160 | +0.017 |
+| t1 | 0.0068 | −0.0003 | −1.410 | −0.003 | 61.907 | +0.000 | 26.888 | +0.001 | 67.142 | −0.001 |
+| t6 | 0.0071 | +0.0000 | −1.399 | +0.008 | 61.907 | −0.000 | 26.887 | +0.000 | 67.143 | +0.000 |
+| n1a and n1b | 0.0071 | +0.0000 | −1.400 | +0.008 | 61.916 | +0.009 | 26.753 | −0.134 | 67.069 | −0.074 |
+| OUTP and OUTN | 0.0071 | −0.0000 | −1.029 | +0.378 | 61.929 | +0.022 | 26.792 | −0.095 | 67.059 | −0.083 |
+| d7 | 0.0071 | −0.0000 | −1.413 | −0.006 | 61.907 | +0.000 | 26.887 | +0.000 | 67.143 | +0.000 |
+| cms | 0.0071 | +0.0000 | −1.285 | +0.123 | 61.907 | +0.000 | 26.889 | +0.002 | 67.139 | −0.003 |
+| every net | 0.0000 | −0.0071 | −0.461 | +0.947 | 61.892 | −0.014 | 26.177 | −0.710 | 66.289 | −0.853 |
 
 The nets behind each shift are these:
 
 - **Offset.** No group moves it by more than 0.1 mV, the layout budget's line for redrawing a net; the largest shift, −0.0074 mV, is VSS's, and the whole systematic offset of the extracted block is 0.0071 mV. No net was redrawn, so there is no before and after.
-- **Output common-mode error.** The outputs' own wiring sets most of it (+0.378 mV), then VSS (+0.261 mV) and cms (+0.123 mV); with every net joined it moves by +0.945 mV to the schematic's −0.46 mV. Before the output lanes were widened, the outputs' wiring alone moved it by +2.77 mV (a run of the study on 13d10af before it was committed; [fdamp layout costs](doc/fdamp_layout_costs.md), section 3, gives the widening).
+- **Output common-mode error.** The outputs' own wiring sets most of it (+0.378 mV), then VSS (+0.261 mV) and cms (+0.123 mV); with every net joined it moves by +0.947 mV to the schematic's −0.46 mV. Before the output lanes were widened, the outputs' wiring alone moved it by +2.77 mV (a run of the study on 13d10af before it was committed; [fdamp layout costs](doc/fdamp_layout_costs.md), section 3, gives the widening).
 - **Gain.** No group moves it by more than 0.03 dB.
-- **Unity-gain frequency and phase margin.** The wiring resistance costs neither: joining every net lowers both (by 0.69 MHz and 0.84°), and the largest single shifts are those of n1a and n1b (−0.131 MHz, −0.071°) and of the outputs (−0.087°). What the layout costs in phase margin is its wiring capacitance, which the study leaves in place; [fdamp layout costs](doc/fdamp_layout_costs.md), section 2, lays it to n1a and n1b, the outputs and the compensation nodes.
+- **Unity-gain frequency and phase margin.** The wiring resistance costs neither: joining every net lowers both (by 0.71 MHz and 0.85°), and the largest single shifts are those of n1a and n1b (−0.134 MHz, −0.074°) and of the outputs (−0.083°). What the layout costs in phase margin is its wiring capacitance, which the study leaves in place; [fdamp layout costs](doc/fdamp_layout_costs.md), section 2, lays it to n1a and n1b, the outputs and the compensation nodes.
 
-The study checks its as-extracted line against a second simulation, `signoff sim signoff/fdamp.toml offset dc ac --corner tt --at vdd=1.2 --samples 0`, which extracts the layout again: each figure agreed within 1e-4 relative in that run, where the study stops on 1e-3 (`fdamp-wiring-signoff-1` in `tests/cases/fdamp_wiring.test` runs the same comparison in CI). The copies themselves are tested in the same file: a group takes out exactly its resistors and joins its pieces, `t1` leaves the pieces of a net `t10` alone, a group with no resistor or a resistor that joins two nets stops the study, and a missing or garbled figure fails.
+The study checks its as-extracted line against a second simulation, `signoff sim signoff/fdamp.toml offset dc ac --corner tt --at vdd=1.2 --samples 0`, which extracts the layout again: each figure agreed within 1e-4 relative in the run of a72ebb0, where the study stops on 1e-3 (`fdamp-wiring-signoff-1` in `tests/cases/fdamp_wiring.test` runs the same comparison in CI). The copies themselves are tested in the same file: a group takes out exactly its resistors and joins its pieces, `t1` leaves the pieces of a net `t10` alone, a group with no resistor or a resistor that joins two nets stops the study, and a missing or garbled figure fails.
 
 ## 12 Amplifier testbenches and sign-off
 
@@ -456,7 +457,7 @@ The measurements are tested in `tests/cases/fdamp_*_bench.test` on linear networ
 
 Open loop, a mismatch sample's offset times the gain drives the outputs apart, and the output common mode read there is not the one the amplifier holds in its column, where it works at balance. The dc bench therefore closes the differential loop. `fdamp-dc-bench-9` in `tests/cases/fdamp_dc_bench.test` reads sample 7 at 1.08 V at balance, then opens the loop with the input trimmed by the offset the balanced run settled at: the two OCM errors agree within 0.1 mV (−1.268 mV both on 1085b69), where the untrimmed open loop reads −1.664 mV. `fdamp-dc-bench-10` plants ±5 mV in series with INP and reads the same OCM error as without it, within 0.1 mV, where the same 5 mV open loop moves it by more than 1 mV. The supply current and the tt figure come from the same balanced operating point.
 
-`signoff run signoff/fdamp.toml` (part of `make test`) runs DRC, LVS and the extraction of the layout (section 11.3), then holds every binding row to the extracted netlist at the five corners, both supplies, and 40 mismatch samples where the row asks for them. Its run in `.ci/run` on a fresh clone of f2b3246 meets every row, with the worst figures of section 2, and none of the amplifier's rows is pending.
+`signoff run signoff/fdamp.toml` (part of `make test`) runs DRC, LVS and the extraction of the layout (section 11.3), then holds every binding row to the extracted netlist at the five corners, both supplies, and 40 mismatch samples where the row asks for them. Its run in `.ci/run` on a fresh clone of a72ebb0 meets every row, with the worst figures of section 2, and none of the amplifier's rows is pending.
 
 Before the margin work, on 5f55da9, the schematic sign-off read −3.75 mV of ocm_error, −10.18 mV of ocm_error_mismatch on the open-loop bench, −1.93 mV of input offset and 73.18° of common-mode margin; the offset grows with M2's smaller area at L = 2 µm, and the margin's fall follows the faster common-mode loop.
 
@@ -473,7 +474,7 @@ The faults of the block are patches in `tests/faults/`, which signoff applies to
 
 A fault check of 18e08db (`signoff run signoff/fdamp.toml --only faults`, stopped before it had finished) read 38.95° of phase margin at worst under `rc_shorted` (ff −40 °C, 1.2 V). Its `cc_halved` copy draws the halved CC in one row, whose straps are under 1 µm long, and the taps of 18e08db missed them, so that copy failed LVS and its operating point did not converge. A tap now falls back to the middle of a strap too short for the height asked (`block-draw-2` in `tests/cases/block_draw.test`). The `cc_halved` copy then matches 141 devices in LVS and reads 34.85° of phase margin at tt, 1.2 V, on its extracted netlist (`signoff sim signoff/fdamp.toml ac --corner tt`, on 18e08db with that change).
 
-In the fault check of `.ci/run` on a fresh clone of f2b3246, every fault was caught by the check it names: `cc_halved` read 31.82° of phase margin at worst (ff −40 °C, 1.2 V), `rc_shorted` 40.95°, `input_double_width` 31.01 mV of offset (tt, 1.2 V, mean and 3σ of 40 samples), `mirror_net_open` split d7 in LVS into the net of RX7's end and the mirror's gates and the net of M6C's drain, `pair_spacing_cut` failed DRC on the kit's rule Cnt.f, and `make check-structure` printed `fdamp_m3: guard ring` for `guard_ring_deleted`. The faults took 150 s of the run. In the fault check of `.ci/run` on a fresh clone of 4dd59d6, every fault was caught by the check it names as well: `cc_halved` read 30.13° of phase margin at worst (ff −40 °C, 1.2 V), `rc_shorted` 38.95°, `input_double_width` 30.83 mV of offset (tt, 1.2 V, mean and 3σ of 40 samples), `mirror_net_open` split d7 in LVS, `pair_spacing_cut` failed DRC on the kit's rule Cnt.f, and `make check-structure` printed `fdamp_m3: guard ring` for `guard_ring_deleted`.
+In the fault check of `.ci/run` on a fresh clone of a72ebb0, every fault was caught by the check it names: `cc_halved` read 32.21° of phase margin at worst (ff −40 °C, 1.2 V), `rc_shorted` 41.31°, `input_double_width` 30.62 mV of offset (tt, 1.2 V, mean and 3σ of 40 samples), `mirror_net_open` split d7 in LVS into the net of RX7's end and the mirror's gates and the net of M6C's drain, `pair_spacing_cut` failed DRC on the kit's rule Cnt.f, and `make check-structure` printed `fdamp_m3: guard ring` for `guard_ring_deleted`. The faults took 176 s of the run. In the fault check of `.ci/run` on a fresh clone of 4dd59d6, every fault was caught by the check it names as well: `cc_halved` read 30.13° of phase margin at worst (ff −40 °C, 1.2 V), `rc_shorted` 38.95°, `input_double_width` 30.83 mV of offset (tt, 1.2 V, mean and 3σ of 40 samples), `mirror_net_open` split d7 in LVS, `pair_spacing_cut` failed DRC on the kit's rule Cnt.f, and `make check-structure` printed `fdamp_m3: guard ring` for `guard_ring_deleted`.
 
 The faulty copy of `input_double_width`, built on its own from 18e08db with the patch applied (`make fdamp-netlist`, `make fdamp-layout`), passes DRC and LVS, with 145 devices and the 8 ports matching, and `signoff sim signoff/fdamp.toml offset --corner tt --samples 0` reads 28.83 mV of offset on its extracted netlist at 1.2 V, so only the offset row can catch it.
 
@@ -512,35 +513,35 @@ The targets below run outside CI.
 
 `.ci/run` is the CI script. It checks the tools, runs both commands with `-j2`, so that a race between targets cannot pass unseen, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
 
-The stage times below are from `.ci/run` on a fresh clone of f2b3246, with an empty HOME and under `taskset -c 0,1`, while other runs used the other six cores. The issue on the extracted amplifier holds CI within 60 minutes on two cores and the amplifier's sign-off within the plan's 28 minutes. The whole run took 26 minutes, and the amplifier's sign-off 1,306 s (21.8 minutes): DRC 12 s, LVS 1 s, extraction 8 s, the benches 1,155 s and the six faults 150 s. Both commands run with `-j2`, so the Tcl tests run beside the two sign-off runs and the parts of the test stage add up to more than the stage. That run's Tcl tests failed on two figures of the footprint line that f2b3246 had changed, mended in aee68de; both sign-offs ended in `SIGNOFF PASS`.
+The stage times below are from `.ci/run` on fresh clones of f2b3246 and of a72ebb0, each with an empty HOME and under `taskset -c 0,1`, while other runs (the yield, crossing and wiring runs of this section) used the other six cores. The issue on the extracted amplifier holds CI within 60 minutes on two cores and the amplifier's sign-off within the plan's 28 minutes. On a72ebb0 the whole run took 30 minutes and ended green, and the amplifier's sign-off 1,461 s (24.4 minutes): DRC 18 s, LVS 8 s, extraction 12 s, the benches 1,284 s and the six faults 176 s. On f2b3246 it took 1,306 s; that run's Tcl tests failed on two figures of the footprint line that f2b3246 had changed, mended in aee68de, and both its sign-offs ended in `SIGNOFF PASS`. Both commands run with `-j2`, so the Tcl tests run beside the two sign-off runs and the parts of the test stage add up to more than the stage.
 
-| stage | 18e08db, two cores | f2b3246, two cores |
-|---|---|---|
-| install | 0 s | 0 s |
-| build, with the device tables, `make size` and `make block` | 40 s | 31 s |
-| `make size` within the build | 28 s | 21 s |
-| test | stopped at 2,266 s | 1,518 s |
-| Tcl tests within it | 523 s | 391 s |
-| `make check-structure` | 2 s | 3 s |
-| `make check-model` | 1 s | 1 s |
-| `make check-antenna` | 79 s | 65 s |
-| `signoff run signoff/prims.toml` | 190 s | 143 s |
-| `signoff run signoff/fdamp.toml` | stopped at 1,994 s | 1,306 s |
+| stage | 18e08db | f2b3246 | a72ebb0 |
+|---|---|---|---|
+| install | 0 s | 0 s | 0 s |
+| build, with the device tables, `make size` and `make block` | 40 s | 31 s | 42 s |
+| `make size` within the build | 28 s | 21 s | 24 s |
+| test | stopped at 2,266 s | 1,518 s | 1,725 s |
+| Tcl tests within it | 523 s | 391 s | 493 s |
+| `make check-structure` | 2 s | 3 s | 3 s |
+| `make check-model` | 1 s | 1 s | 2 s |
+| `make check-antenna` | 79 s | 65 s | 87 s |
+| `signoff run signoff/prims.toml` | 190 s | 143 s | 172 s |
+| `signoff run signoff/fdamp.toml` | stopped at 1,994 s | 1,306 s | 1,461 s |
 
 The benches of the amplifier's sign-off took the times below on the two cores, each with two runs at a time, from the time stamps of their run folders (first file written to last). On 18e08db the two-core run was stopped in the swing bench; the times it did not reach are from the clone that ran on six cores beside it, where every CDS transient ran into signoff's limit of 30 minutes a run.
 
-| bench | runs | 18e08db | f2b3246 |
-|---|---|---|---|
-| ac | 10 | 6.5 min | 47 s |
-| dc | 90 | 10.3 min | 86 s |
-| offset | 80 | 10.8 min | 58 s |
-| swing | 10 | 4 runs in 5.1 min, stopped | 172 s |
-| noise | 10 | not reached | 26 s |
-| cmrr | 80 | not reached | 50 s |
-| psrr | 80 | not reached | 47 s |
-| cds | 10 | every run past 30 min on six cores | 373 s |
-| cmloop | 10 | not reached | 55 s |
-| yield | 80 | not reached | 265 s |
+| bench | runs | 18e08db | f2b3246 | a72ebb0 |
+|---|---|---|---|---|
+| ac | 10 | 6.5 min | 47 s | 45 s |
+| dc | 90 | 10.3 min | 86 s | 71 s |
+| offset | 80 | 10.8 min | 58 s | 57 s |
+| swing | 10 | 4 runs in 5.1 min, stopped | 172 s | 230 s |
+| noise | 10 | not reached | 26 s | 32 s |
+| cmrr | 80 | not reached | 50 s | 74 s |
+| psrr | 80 | not reached | 47 s | 65 s |
+| cds | 10 | every run past 30 min on six cores | 373 s | 342 s |
+| cmloop | 10 | not reached | 55 s | 64 s |
+| yield | 80 | not reached | 265 s | 313 s |
 
 On 18e08db the extracted netlist's 3,679 wiring resistors made one operating point take 15 s to 40 s and one ac run about 70 s, against about 1 s on the schematic. f203a9f changed the benches, not what they measure:
 
