@@ -418,7 +418,7 @@ The differences in the table are differences of two sign-off figures, one of the
 
 ### 11.4 Wiring study of the block
 
-`make study-wiring` (outside CI) runs the offset, dc and ac benches at tt, 27 °C and 1.2 V on the extracted netlist of the sign-off's pex check and on copies in which the wiring of one net group is joined into one node, and writes the generated [fdamp wiring study](doc/fdamp_wiring_study.md) (`scripts/fdamp_wiring_study.tcl`, `tcl/dashpair/wiring.tcl`). The issue asked for the wiring set to 1 mΩ, as in the study of the reference cells; on the block that value left the ac bench's operating point of the n1a and n1b copy unsolved, so each group's wiring resistors are taken out and their pieces joined, which sets that wiring to exactly zero. The study's run on a72ebb0 gives the table below, each figure's shift from the as-extracted line after it.
+`make study-wiring` (outside CI) runs the offset, dc and ac benches at tt, 27 °C and 1.2 V on the extracted netlist of the sign-off's pex check and on copies in which the wiring of one net group is joined into one node, and writes the generated [fdamp wiring study](doc/fdamp_wiring_study.md) (`scripts/fdamp_wiring_study.tcl`, `tcl/dashpair/wiring.tcl`). The study of the reference cells sets the wiring to 1 mΩ; on the block that value left the ac bench's operating point of the n1a and n1b copy unsolved, so each group's wiring resistors are taken out and their pieces joined, which sets that wiring to exactly zero. The study's run on a72ebb0 gives the table below, each figure's shift from the as-extracted line after it.
 
 | copy | offset (mV) | shift | OCM error (mV) | shift | gain (dB) | shift | UGF (MHz) | shift | PM (°) | shift |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -513,7 +513,7 @@ The targets below run outside CI.
 
 `.ci/run` is the CI script. It checks the tools, runs both commands with `-j2`, so that a race between targets cannot pass unseen, prints `signoff/pending` and the time of each stage, and fails when a test or the sign-off fails.
 
-The stage times below are from `.ci/run` on fresh clones of f2b3246 and of a72ebb0, each with an empty HOME and under `taskset -c 0,1`, while other runs (the yield, crossing and wiring runs of this section) used the other six cores. The issue on the extracted amplifier holds CI within 60 minutes on two cores and the amplifier's sign-off within the plan's 28 minutes. On a72ebb0 the whole run took 30 minutes and ended green, and the amplifier's sign-off 1,461 s (24.4 minutes): DRC 18 s, LVS 8 s, extraction 12 s, the benches 1,284 s and the six faults 176 s. On f2b3246 it took 1,306 s; that run's Tcl tests failed on two figures of the footprint line that f2b3246 had changed, mended in aee68de, and both its sign-offs ended in `SIGNOFF PASS`. Both commands run with `-j2`, so the Tcl tests run beside the two sign-off runs and the parts of the test stage add up to more than the stage.
+The stage times below are from `.ci/run` on fresh clones of f2b3246 and of a72ebb0, each with an empty HOME and under `taskset -c 0,1`, while other runs (the yield, crossing and wiring runs of this section) used the other six cores. CI is held within 60 minutes on two cores, and the amplifier's sign-off within the plan's 28 minutes. On a72ebb0 the whole run took 30 minutes and ended green, and the amplifier's sign-off 1,461 s (24.4 minutes): DRC 18 s, LVS 8 s, extraction 12 s, the benches 1,284 s and the six faults 176 s. On f2b3246 it took 1,306 s; that run's Tcl tests failed on two figures of the footprint line that f2b3246 had changed, mended in aee68de, and both its sign-offs ended in `SIGNOFF PASS`. Both commands run with `-j2`, so the Tcl tests run beside the two sign-off runs and the parts of the test stage add up to more than the stage.
 
 | stage | 18e08db | f2b3246 | a72ebb0 |
 |---|---|---|---|
