@@ -151,6 +151,24 @@ test fdamp-wiring-corner-1 {the tt corner is read from the specification, and a 
         [wiring_error {dashpair::wiring::corner signoff/fdamp.limits.toml nowhere}]
 } -result {{process tt temp 27.0 vdd 1.2 res typ cap typ params {cload 2e-12 ibias 1e-05 vicm 0.3}} {wiring: the limits file build/tests/fdamp_wiring/none.toml is missing} {wiring: corner nowhere of signoff/fdamp.limits.toml could not be read: 0 corners are named nowhere}}
 
+test fdamp-wiring-corner-2 {a garbled limits file and a corner parameter that is no number fail} -body {
+    set garbled [open $folder/garbled.toml w]
+    puts $garbled "\[\[corner\]\]\nname = \"tt\"\nprocess = "
+    close $garbled
+    set bad [open $folder/bad_param.toml w]
+    puts $bad "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\nvdd = 1.2\nparams = { cload = \"2p\" }"
+    close $bad
+    list [string match "wiring: corner tt of $folder/garbled.toml could not be read: *" [wiring_error {dashpair::wiring::corner $folder/garbled.toml tt}]] \
+        [wiring_error {dashpair::wiring::corner $folder/bad_param.toml tt}]
+} -result {1 {wiring: corner tt of build/tests/fdamp_wiring/bad_param.toml could not be read: ValueError: could not convert string to float: '2p'}}
+
+test fdamp-wiring-elements-1 {wiring resistors, wiring capacitors and devices are counted, and a missing netlist fails} -body {
+    set handle [open $folder/snippet.spice w]
+    puts $handle [join [concat $snippet {"* Rw7 n1a n1b 1.0" "R1 a b 5"}] \n]
+    close $handle
+    list [dashpair::wiring::elements $folder/snippet.spice] [catch {dashpair::wiring::elements $folder/none.spice}]
+} -result {{Rw 6 Cw 1 X 1} 1}
+
 # The study's as-extracted figures on a netlist of the pex check against
 # what signoff sim prints on its own extraction of the same GDS. Both
 # extract again, so the test needs only make. About two and a half minutes.

@@ -62,7 +62,7 @@ Before attempt 4, copies of the extracted netlist of d069cff (the layout of f2b3
 | the same halved | 67.14 | 26.84 |
 | n1a's and n1b's wiring capacitance to VSS halved | 66.90 | 26.79 |
 | all of n1a's and n1b's wiring capacitance to other nets halved | 66.84 | 27.13 |
-| the wiring capacitance of ca and cb to nets other than n1a and n1b left out | 66.71 | 26.40 |
+| the wiring capacitance of ca and cb to nets other than n1a, n1b and each other left out | 66.71 | 26.40 |
 
 The two couplings across the differential nodes cost about 1.3° each. Most of the one between the outputs lies in M4, whose four rows each carry a Metal2 drain track of OUTP beside one of OUTN along 64 µm. Neighbouring rows face each other with their drain tracks, and in the pair's order A, B, A, B, each of the two drain faces held DA DB DA DB, three borders of OUTP beside OUTN. Attempt 4 orders a pair of four rows, or of any multiple of four, as A, A, B, B (`tcl/dashpair/draw/pair.tcl`), so that a drain face holds DA DB DB DA or DB DA DA DB, two borders, with A and B still nearest the active in two rows each; that alone cut the coupling from 69.7 fF to 51.5 fF and moved the margin to 66.81°. Both borders left are then the ones inside a row, so the space of attempt 3 between a row's A and B drain tracks (`m4_gap` of `fdamp/params.tcl`, 0.3 µm, the pair's `drain_gap`) now widens every border of the two faces, and cut the coupling to 32.7 fF. The margin reads 67.14°, 2.77° under the schematic's, inside the budget of 3°. The footprints sum to 11,997 µm² against the line of 12,000 µm², and the outline grows to 88.20 µm × 216.99 µm, 19,139 µm², against 20,000 µm².
 
