@@ -52,7 +52,7 @@ The layout costs the amplifier most in phase margin, 2.32° to 3.67° at every c
 - **Cut shapes.** A sliver contact or a resized Vmim cut passes the kit's DRC deck, LVS and the structure check, so no check run here catches one yet.
 - **LU.b and wide-line spacing.** The project's own measurements of these two rules are not written yet.
 
-Every amplifier row is met on the extracted layout, and none of its rows is pending. The pending list still holds the LEF, Verilog-A, datasheet and CACE views of the amplifier, none of which is built yet, and the rows of the next release.
+Every amplifier row is met on the extracted layout, and none of its rows is pending. The pending list still holds the LEF, Verilog-A, datasheet and CACE views of the amplifier, none of which is built yet, and the rows of the next release. That release has a locked specification of its own, `signoff/pixel.limits.toml` for the 4T pixel, `signoff/column.limits.toml` for the column switched-capacitor stage and `signoff/tile.limits.toml` for the column tile. None of the three blocks is built or has a sign-off configuration yet, so every row of theirs, with the cells, studies and faults that they need, stands in `signoff/pending`.
 
 `make yield`, outside CI, runs the yield bench on the extracted amplifier at 200 mismatch samples at tt at each supply and writes [fdamp parametric yield](doc/fdamp_yield.md). On a fresh clone of a72ebb0 all 200 passed at each supply. The output common-mode error reached −7.19 mV at 1.08 V and −7.50 mV at 1.2 V (sample 46 at both), with σ of 2.54 mV and 2.56 mV, and the input offset −1.98 mV (sample 122), with σ of 0.72 mV. The run took 821 s under `taskset -c 2-5`, four samples at a time, beside other runs. `make crossings` runs every block, the amplifier extracted, at the four crossing corners of `signoff/crossings/`; on a clone of a72ebb0 every row held, the least phase margin being 59.31° at ff 85 °C with bcs passives and 1.2 V ([fdamp crossing corners and parametric yield](doc/fdamp_crossings.md)).
 
