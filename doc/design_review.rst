@@ -9,8 +9,9 @@ The first plan of dashpair-cells was reviewed before any design work for
 ordinary operation, limits and mode changes, and budgets, again once the
 first primitive had landed, and a third time before the amplifier's
 layout. The thirteen findings of the first two rounds (R1 to R13), one of
-them from a random layout fault draw, and the five of the third (L1 to L5)
-are carried here in the project's terms, each with the case that fails, its severity, the
+them from a random layout fault draw, the five of the third (L1 to L5) and
+one on the documents after the layout's sign-off (D1) are carried here in
+the project's terms, each with the case that fails, its severity, the
 change made to the plan, and the test or run that covers it.
 Figures in the failing cases are the review's estimates from single-device
 probes and hand evaluation, not the project's own runs, and are replaced by
@@ -366,6 +367,13 @@ test or run does not exist, and the finding is still open.
        ports) and its extracted offset reads 28.83 mV at tt, which the
        input_offset row catches in the sign-off's fault run
      - built
+   * - D1
+     - VOCM taken for a gate input: 2.16 µA through a 10 kΩ source moves
+       the output common mode about 21 mV
+     - moderate
+     - README section 11.2 states the pin's load
+     - none, documents only
+     - documented
 
 3 Runs
 ======

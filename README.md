@@ -380,6 +380,8 @@ The pins are labelled on metal just inside the block's edge, as the table below 
 | VSS | bottom rail, at both side edges | Metal4 |
 | VOCM, VBP | lines across the whole width under the VDD rail, at both side edges | Metal3 |
 
+VOCM is not a gate input. It is the top of the reference divider, RDH and RDR in series to VSS (154.4 kΩ and 123.6 kΩ, 278 kΩ in all, in section 1 of the sizes report), which draws 2.16 µA at 0.6 V at tt (the budget line divider_leg). The common-mode loop holds the output common mode to the voltage at the pin, not to the source behind it. The drop across the source of a VOCM line, 2.16 µA for each block on it times the source's resistance, therefore adds to the output common-mode error. A source of 10 kΩ, or ten blocks sharing one of 1 kΩ, drops about 21 mV, past the ±15 mV of ocm_error, so a VOCM line must be driven from a source whose drop fits the error budget of the blocks on it. Every bench drives VOCM from an ideal source, so the pin current shows in none of the project's figures, and the supply_current row, which reads the current from VDD, does not include it.
+
 ### 11.3 Sign-off of the layout
 
 `signoff/fdamp.toml` names the layout beside the schematic netlist the plan writes. DRC is clean on the kit's deck, whose density rules signoff leaves to finished tiles, LVS matches 145 devices and the 8 ports with their bulk nets and sizes, and the extraction adds 1,393 fF and 3,691 resistors of wiring (the sign-off of `.ci/run` on a fresh clone of a72ebb0). `make check-antenna` runs the kit's antenna deck on the block and every primitive and finds no violation. Two goals hold the outline, 19,139 µm² against 20,000 µm² and 88.2 µm of width against 100 µm; the width is printed by a stretch row of the project's own, `block_width`, because the run measures a cell's width only for a row that names it.
