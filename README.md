@@ -380,7 +380,7 @@ The pins are labelled on metal just inside the block's edge, as the table below 
 | VSS | bottom rail, at both side edges | Metal4 |
 | VOCM, VBP | lines across the whole width under the VDD rail, at both side edges | Metal3 |
 
-VOCM is not a gate input. It is the top of the reference divider, RDH and RDR in series to VSS (154.4 kΩ and 123.6 kΩ, 278 kΩ in all), which draws 2.16 µA at 0.6 V at tt (the budget line divider_leg), both from `make size` on a72ebb0 in section 1 of the sizes report. The common-mode loop holds the output common mode to the voltage at the pin, not to the source behind it. The drop across the source of a VOCM line, 2.16 µA for each block on it times the source's resistance, therefore adds to the output common-mode error. A source of 10 kΩ, or ten blocks sharing one of 1 kΩ, drops about 21 mV by hand (2.16 µA × 10 kΩ, not simulated), past the ±15 mV of ocm_error, so a VOCM line must be driven from a source whose drop fits the error budget of the blocks on it. Every bench drives VOCM from an ideal source, so the pin current shows in none of the project's figures, and the supply_current row, which reads the current from VDD, does not include it.
+VOCM is not a gate input. It is the top of the reference divider, RDH and RDR in series to VSS (154.4 kΩ and 123.6 kΩ, 278 kΩ in all), which draws 2.16 µA at 0.6 V at tt (the budget line divider_leg), from `make size` on a72ebb0 in sections 1 and 3 of the sizes report. The common-mode loop holds the output common mode to the voltage at the pin, not to the source behind it. The drop across the source of a VOCM line, 2.16 µA for each block on it times the source's resistance, therefore adds to the output common-mode error. A source of 10 kΩ, or ten blocks sharing one of 1 kΩ, drops about 21 mV by hand (2.16 µA × 10 kΩ, not simulated), past the ±15 mV of ocm_error, so a VOCM line must be driven from a source whose drop fits the error budget of the blocks on it. Every bench drives VOCM from an ideal source, so the pin current shows in none of the project's figures, and the supply_current row, which reads the current from VDD, does not include it.
 
 ### 11.3 Sign-off of the layout
 
